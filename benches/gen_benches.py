@@ -1,0 +1,578 @@
+#!/usr/bin/env python3
+# ==========================================================================
+#  gen_benches.py   writes the macro benches and their case files
+# ==========================================================================
+"""Writes benches/NAME.sp and benches/NAME.json for every macro bench.
+
+The decks are generated because their stimuli (the Gray counter, sixteen events, the read
+address sequence and 256 storage-node initial conditions) follow from a few numbers, and
+the measurement scripts read the same numbers from the case files. Run it from the
+project's root after changing a sequence; both outputs are committed.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.gray import to_gray  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "benches"
+
+# --------------------------------------------------------------------------
+#  Timing of every bench
+# --------------------------------------------------------------------------
+
+PERIOD = 20.0            # RCLK period, ns (50 MHz)
+COUNT = 10.0             # Gray counter period, ns (100 MHz)
+EDGE = 0.05              # input edges, ns
+CLOCK0 = 20.0            # first RCLK rising edge, ns
+GRAY_PHASE = 0.8         # G edges follow RCLK by this much, so they reach WBL inside the sense window
+ADDRESS_HOLD = 3.0       # RADDR moves this long after RCLK
+EN_RISE = 10.0           # EN rises, ns
+READY_BY = 340.0         # latest READY at any corner, with margin
+GRAY_START = 200.0       # the capture bench's counter starts here
+UNDEFINED_BEFORE = 2.0   # a read this close before its word's event is not checked
+UNDEFINED_AFTER = 4.0    # nor one this close after it
+MAX_STEP = 2.0           # longest simulator step, ns; quiet stretches need no finer grid
+
+PINS = (["EN", "RCLK"] + [f"A{bit}" for bit in range(4)] + [f"EVT{word}" for word in range(16)]
+        + [f"G{bit}" for bit in range(8)])
+OUTPUTS = [f"Q{bit}" for bit in range(8)] + ["READY"]
+
+HEADER = """* {title}
+* Written by benches/gen_benches.py from its timing table; edit the generator, not this deck.
+
+.include $ROOT/blocks/dongram.spice
+
+* ==========================================================================
+*  Macro and supply
+* ==========================================================================
+
+Vdd VDD 0 {{vdd}}
+Xdut EN RCLK A0 A1 A2 A3 {events}
++ {gray} {data} READY VDD 0 dongram
+
+* ==========================================================================
+*  Output loads
+* ==========================================================================
+
+{loads}
+"""
+
+
+# --------------------------------------------------------------------------
+#  Waveform helpers
+# --------------------------------------------------------------------------
+
+def clock_edges(stop):
+    edges, time = [], CLOCK0
+    while time < stop:
+        edges.append(time)
+        time += PERIOD
+    return edges
+
+
+def logic_pwl(initial, toggles):
+    """PWL of a logic input from its initial level and the 50 % times of its edges."""
+    points = [(0.0, initial)]
+    level = initial
+    for time in sorted(toggles):
+        points.append((time - EDGE / 2, level))
+        level = 1 - level
+        points.append((time + EDGE / 2, level))
+    text = " ".join(f"{time:.4f}n {'{vdd}' if value else '0'}" for time, value in points)
+    return wrap(f"PWL({text})")
+
+
+def levels_pwl(changes, initial=0):
+    """PWL of a logic input given (time, level) pairs; only real changes make edges."""
+    toggles, level = [], initial
+    for time, value in sorted(changes):
+        if value != level:
+            toggles.append(time)
+            level = value
+    return logic_pwl(initial, toggles)
+
+
+def wrap(text, width=100):
+    lines, line = [], ""
+    for word in text.split(" "):
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def source(pin, waveform):
+    return f"V{pin.lower()} {pin}_in 0 {waveform}\nR{pin.lower()} {pin}_in {pin} 1k\n"
+
+
+def gray_counter(first_count, start, stop, windows=None):
+    """Toggle times of each G bit for a counter that holds first_count from start on.
+
+    With windows, a list of (from, to) times, the counter counts only inside them and holds between.
+    """
+    toggles = {bit: [] for bit in range(8)}
+    count, time = first_count, start + COUNT
+    while time < stop:
+        if windows is None or any(low <= time < high for low, high in windows):
+            changed = to_gray(count % 256) ^ to_gray((count + 1) % 256)
+            toggles[changed.bit_length() - 1].append(time)
+            count += 1
+        time += COUNT
+    initial = to_gray(first_count % 256)
+    return {bit: (initial >> bit & 1, toggles[bit]) for bit in range(8)}
+
+
+def address_changes(edges, words):
+    """RADDR set to each word one hold time after the previous edge (the first before the first edge)."""
+    changes = {bit: [] for bit in range(4)}
+    previous = None
+    for index, (edge, word) in enumerate(zip(edges, words)):
+        when = (edges[index - 1] + ADDRESS_HOLD) if index else max(edge - PERIOD + ADDRESS_HOLD, 0.5)
+        for bit in range(4):
+            changes[bit].append((when, word >> bit & 1))
+        previous = word
+    return changes
+
+
+def preload(words_gray):
+    lines = []
+    for word, gray in enumerate(words_gray):
+        nodes = []
+        for column in range(8):
+            bit = gray >> column & 1
+            cell = f"xdut.xcore.xcol{column}.xcell{word}"
+            nodes.append(f"v({cell}.q)={'{vdd}' if bit else '0'}")
+            nodes.append(f"v({cell}.qb)={'0' if bit else '{vdd}'}")
+        lines.append(wrap(".ic " + " ".join(nodes)))
+    return "\n".join(lines) + "\n"
+
+
+# Gear steps throughout: trapezoidal steps ring on the supply current and stall on the VDDP ramp.
+# d_cosim tightens trtol to 1; raising it back (set xtrtol) made the steps too long to recover.
+SOLVER = ".option method=gear\n"
+
+
+def deck(title, sources, words_gray, control, extra_ic=""):
+    text = HEADER.format(title=title,
+                         events=" ".join(f"EVT{word}" for word in range(16)),
+                         gray=" ".join(f"G{bit}" for bit in range(8)),
+                         data=" ".join(f"Q{bit}" for bit in range(8)),
+                         loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS))
+    text += "* ==========================================================================\n"
+    text += "*  Inputs, each through 1 kOhm with 50 ps edges\n"
+    text += "* ==========================================================================\n\n"
+    text += "".join(source(pin, sources[pin]) for pin in PINS)
+    text += "\n* ==========================================================================\n"
+    text += "*  Stored pattern, asleep at the start\n"
+    text += "* ==========================================================================\n\n"
+    text += preload(words_gray)
+    text += ".ic v(xdut.vddp)=0\n" + extra_ic
+    text += "\n" + SOLVER + "\n" + control + "\n.end\n"
+    return text
+
+
+SAVED = (["vdd", "en", "rclk", "ready"] + [f"a{bit}" for bit in range(4)] + [f"evt{word}" for word in range(16)]
+         + [f"g{bit}" for bit in range(8)] + [f"q{bit}" for bit in range(8)])
+
+
+def control(stop, data_file, inner=(), step=0.5):
+    """Save the pins and a few inner nets under short names, run, and write them out."""
+    names = [f"v({name})" for name in SAVED]
+    saves = " ".join(names + [f"v({node})" for _, node in inner])
+    aliases = "".join(f"let {alias} = v({node})\n" for alias, node in inner)
+    written = " ".join(names + [alias for alias, _ in inner])
+    return (".control\n"
+            f"{wrap('save ' + saves)}\n"
+            f"tran {step}n {stop:.1f}n 0 {MAX_STEP}n\n"
+            f"{aliases}"
+            "set wr_singlescale\n"
+            "set wr_vecnames\n"
+            f"{wrap('wrdata ' + data_file + ' ' + written)}\n"
+            ".endc")
+
+
+def held(level):
+    return logic_pwl(level, [])
+
+
+def write(name, text, case):
+    (OUT / f"{name}.sp").write_text(text)
+    (OUT / f"{name}.json").write_text(json.dumps(case, indent=1) + "\n")
+
+
+# --------------------------------------------------------------------------
+#  capture: sixteen events across the count from 127 to 128, reads throughout
+# --------------------------------------------------------------------------
+
+def capture():
+    # count 128 starts on a G edge placed GRAY_PHASE after an RCLK edge
+    cross = CLOCK0 + GRAY_PHASE + PERIOD * round((READY_BY + 2 * PERIOD - CLOCK0) / PERIOD)
+    events = [cross - COUNT / 2 + (word + 0.5) * COUNT / 16 for word in range(16)]
+    edges_during = [edge for edge in clock_edges(cross + 2 * PERIOD) if edge < cross + PERIOD - GRAY_PHASE]
+    back_start = edges_during[-1] + PERIOD
+    back = [back_start + PERIOD * word for word in range(16)]
+    stop = back[-1] + PERIOD + 1.0
+    edges = clock_edges(stop)
+
+    # read round-robin before the read-back, skipping words whose own event is near the edge
+    words = []
+    for edge in edges:
+        if edge >= back_start:
+            words.append(int(round((edge - back_start) / PERIOD)) % 16)
+            continue
+        word = (len(words) * 5) % 16
+        while any(events[candidate] - UNDEFINED_BEFORE - 1 <= edge < events[candidate] + UNDEFINED_AFTER + 1
+                  for candidate in [word]):
+            word = (word + 1) % 16
+        words.append(word)
+
+    # the counter starts near CAL, when the write drivers stop following it, and holds 128 from the crossing on
+    start = CLOCK0 + PERIOD * int((GRAY_START - CLOCK0) / PERIOD) + GRAY_PHASE
+    counter = gray_counter(128 - int(round((cross - start) / COUNT)) - 1, start - COUNT, stop)
+
+    # preload every word at least four bits away from both 127 and 128
+    preload_gray = [to_gray(127) ^ 0xBF if word % 2 else to_gray(128) ^ 0xFF for word in range(16)]
+    for gray in preload_gray:
+        assert bin(gray ^ to_gray(127)).count("1") >= 4 and bin(gray ^ to_gray(128)).count("1") >= 4
+
+    sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": clock_pwl(stop)}
+    for bit, changes in address_changes(edges, words).items():
+        sources[f"A{bit}"] = levels_pwl(changes)
+    for word in range(16):
+        sources[f"EVT{word}"] = logic_pwl(0, [events[word], events[word] + 5.0])
+    for bit, (initial, toggles) in counter.items():
+        sources[f"G{bit}"] = logic_pwl(initial, toggles)
+
+    text = deck("capture bench of the Dongram macro", sources, preload_gray,
+                control(stop, "capture.dat", [("vddp", "xdut.vddp")]))
+    case = {"data": "capture.dat", "period_ns": PERIOD, "readback_start_ns": back_start - 0.5,
+            "undefined_before_ns": UNDEFINED_BEFORE, "undefined_after_ns": UNDEFINED_AFTER,
+            "preload_gray": preload_gray, "stop_ns": stop}
+    write("capture", text, case)
+
+
+def clock_pwl(stop):
+    return f"PULSE(0 {{vdd}} {CLOCK0 - EDGE / 2:.4f}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:.4f}n {PERIOD}n)"
+
+
+# --------------------------------------------------------------------------
+#  pattern: one-hot and one-cold codes written into every column
+# --------------------------------------------------------------------------
+
+def pattern():
+    capture_gray = [1 << word for word in range(8)] + [0xFF ^ (1 << word) for word in range(8)]
+    preload_gray = [0xFF ^ gray for gray in capture_gray]
+    slot = 10.0
+    start = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD) + PERIOD / 2
+    events = [start + slot * word + 3.0 for word in range(16)]
+    # each word is read back while later words still capture, never sooner than 4 ns after its own event
+    back_start = CLOCK0 + PERIOD * (int((events[0] + UNDEFINED_AFTER - CLOCK0) / PERIOD) + 1)
+    stop = back_start + 16 * PERIOD + 1.0
+    edges = clock_edges(stop)
+    words = [int(round((edge - back_start) / PERIOD)) % 16 if edge >= back_start else 15 for edge in edges]
+
+    # G moves 3 ns before each event and again 7 ns after it
+    changes = {bit: [] for bit in range(8)}
+    for word, gray in enumerate(capture_gray):
+        for bit in range(8):
+            changes[bit].append((start + slot * word, gray >> bit & 1))
+    sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": clock_pwl(stop)}
+    for bit, items in address_changes(edges, words).items():
+        sources[f"A{bit}"] = levels_pwl(items)
+    for word in range(16):
+        sources[f"EVT{word}"] = logic_pwl(0, [events[word], events[word] + 3.0])
+    for bit in range(8):
+        sources[f"G{bit}"] = levels_pwl(changes[bit])
+
+    text = deck("pattern bench of the Dongram macro", sources, preload_gray,
+                control(stop, "pattern.dat", [("vddp", "xdut.vddp")]))
+    case = {"data": "pattern.dat", "period_ns": PERIOD, "readback_start_ns": back_start - 0.5,
+            "capture_gray": capture_gray, "preload_gray": preload_gray, "stop_ns": stop}
+    write("pattern", text, case)
+
+
+# --------------------------------------------------------------------------
+#  read: eight reads that move every Q bit both ways
+# --------------------------------------------------------------------------
+
+def read():
+    # word 0 stores zero and is the only word with a low cell in column 0, so its reads keep
+    # RBL high under fifteen leaking cells there; 0xAA and 0x55 alternate to move every bit
+    values = {0: 0x00, 1: 0xAA, 2: 0x55, 3: 0xAA, 4: 0x55}
+    sequence = [1, 2, 0, 3, 4, 0, 1, 2]
+    preload_gray = [0xFF] * 16
+    for word, value in values.items():
+        preload_gray[word] = to_gray(value)
+    assert all(preload_gray[word] & 1 for word in range(1, 16))
+    first = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD)
+    stop = first + PERIOD * len(sequence) + 1.0
+    edges = clock_edges(stop)
+    words = [sequence[int(round((edge - first) / PERIOD))] if first <= edge < first + PERIOD * len(sequence) else 15
+             for edge in edges]
+
+    sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": clock_pwl(stop)}
+    for bit, items in address_changes(edges, words).items():
+        sources[f"A{bit}"] = levels_pwl(items)
+    for word in range(16):
+        sources[f"EVT{word}"] = held(0)
+    for bit in range(8):
+        sources[f"G{bit}"] = held(0)
+
+    text = deck("read bench of the Dongram macro", sources, preload_gray,
+                control(stop, "read.dat", [("vddp", "xdut.vddp")]))
+    case = {"data": "read.dat", "period_ns": PERIOD, "first_read_ns": first, "preload_gray": preload_gray,
+            "reads": sequence, "stop_ns": stop}
+    write("read", text, case)
+
+
+# --------------------------------------------------------------------------
+#  wake: a cold start, EN low pulses of 20 ns, 50 ns and longer than the release
+# --------------------------------------------------------------------------
+
+RELEASE_BY = 110.0       # latest ISO and RESET_N release after EN rises, with margin
+ASLEEP_LONG = 150.0      # EN low for longer than the release delay
+
+
+def wake():
+    preload_gray = [to_gray((37 * word + 11) % 256) for word in range(16)]
+    first_reads = [0, 6]
+    last_reads = [6, 5, 7, 1, 2, 3]
+
+    # cold start and two reads; an event just before EN falls; EN low for 20 ns, 50 ns and
+    # longer than the release, each after the previous release; a last full wake-up and reads
+    ready_one = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD)
+    fall_one = ready_one + PERIOD * len(first_reads)
+    rise_one = fall_one + 20.0
+    fall_two = rise_one + RELEASE_BY
+    rise_two = fall_two + 50.0
+    fall_three = rise_two + RELEASE_BY
+    rise_three = fall_three + ASLEEP_LONG
+    ready_three = CLOCK0 + PERIOD * (int((rise_three + READY_BY - CLOCK0) / PERIOD) + 1)
+    stop = ready_three + PERIOD * len(last_reads) + 1.0
+    en = [EN_RISE, fall_one, rise_one, fall_two, rise_two, fall_three, rise_three]
+
+    # word 7 sees an event during the first search, word 6 one 0.5 ns before EN falls and
+    # word 5 one during the last search; only word 6's may write
+    events = {7: EN_RISE + 0.6 * READY_BY, 6: fall_one - 0.5, 5: rise_three + 0.6 * READY_BY}
+
+    edges = clock_edges(stop)
+    words = []
+    for edge in edges:
+        if ready_one <= edge < ready_one + PERIOD * len(first_reads):
+            words.append(first_reads[int(round((edge - ready_one) / PERIOD))])
+        elif ready_three <= edge < ready_three + PERIOD * len(last_reads):
+            words.append(last_reads[int(round((edge - ready_three) / PERIOD))])
+        else:
+            words.append(15)
+    sources = {"EN": logic_pwl(0, en), "RCLK": clock_pwl(stop)}
+    for bit, items in address_changes(edges, words).items():
+        sources[f"A{bit}"] = levels_pwl(items)
+    for word in range(16):
+        sources[f"EVT{word}"] = logic_pwl(0, [events[word], events[word] + 3.0]) if word in events else held(0)
+    windows = [(when - 3 * COUNT, when + 3 * COUNT) for when in events.values()]
+    counter = gray_counter(0, GRAY_PHASE - COUNT + CLOCK0, stop, windows)
+    for bit, (initial, toggles) in counter.items():
+        sources[f"G{bit}"] = logic_pwl(initial, toggles)
+
+    inner = [("vddp", "xdut.vddp"), ("iso", "xdut.iso"), ("reset_n", "xdut.reset_n")]
+    inner += [(f"c{bit}", f"xdut.c{bit}") for bit in range(32)]
+    text = deck("wake bench of the Dongram macro", sources, preload_gray, control(stop, "wake.dat", inner))
+    case = {"data": "wake.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 2,
+            "releases": 4, "events": [{"word": word} for word in sorted(events)],
+            "min_reads": len(first_reads) + len(last_reads), "stop_ns": stop}
+    write("wake", text, case)
+
+
+# --------------------------------------------------------------------------
+#  pdown: asleep from the start, supply current and retention
+# --------------------------------------------------------------------------
+
+def pdown():
+    preload_gray = [to_gray((53 * word + 29) % 256) for word in range(16)]
+    stop = 260.0
+    sources = {pin: held(0) for pin in PINS}
+    cells = [(f"xdut.xcore.xcol{column}.xcell{word}.{node}")
+             for word in range(16) for column in range(8) for node in ("q", "qb")]
+    saves = ["v(vdd)", "v(xdut.vddp)", "i(vdd)"] + [f"v({cell})" for cell in cells]
+    control_text = (".control\n"
+                    f"{wrap('save ' + ' '.join(saves))}\n"
+                    f"tran 1n {stop:.1f}n 0 {MAX_STEP}n\n"
+                    "let vddp = v(xdut.vddp)\n"
+                    "set wr_singlescale\n"
+                    "set wr_vecnames\n"
+                    f"{wrap('wrdata pdown.dat v(vdd) vddp i(vdd) ' + ' '.join(f'v({cell})' for cell in cells))}\n"
+                    ".endc")
+    text = deck("power-down bench of the Dongram macro", sources, preload_gray, control_text)
+    case = {"data": "pdown.dat", "window_ns": 200.0, "preload_gray": preload_gray, "stop_ns": stop}
+    write("pdown", text, case)
+
+
+# --------------------------------------------------------------------------
+#  power: reads at 50 MHz and one capture per word every sixteen counts
+# --------------------------------------------------------------------------
+
+def power():
+    preload_gray = [to_gray((71 * word + 5) % 256) for word in range(16)]
+    # one full round of sixteen captures; the pattern repeats after it
+    window = 16 * COUNT
+    start = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD)
+    stop = start + window + 2.0
+    edges = clock_edges(stop)
+    words = [(index * 7) % 16 for index in range(len(edges))]
+
+    # word w fires in count w of every sixteen, mid-count
+    events = {word: [] for word in range(16)}
+    count_start = start + GRAY_PHASE
+    time, slot = count_start + COUNT / 2, 0
+    while time < stop - 5.0:
+        events[slot % 16].append(time)
+        time += COUNT
+        slot += 1
+    sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": clock_pwl(stop)}
+    for bit, items in address_changes(edges, words).items():
+        sources[f"A{bit}"] = levels_pwl(items)
+    for word in range(16):
+        sources[f"EVT{word}"] = logic_pwl(0, sorted(edge + shift for edge in events[word] for shift in (0.0, 3.0)))
+    counter = gray_counter(0, GRAY_PHASE - COUNT + CLOCK0, stop)
+    for bit, (initial, toggles) in counter.items():
+        sources[f"G{bit}"] = logic_pwl(initial, toggles)
+
+    text = deck("active power bench of the Dongram macro", sources, preload_gray,
+                control(stop, "power.dat", [("vddp", "xdut.vddp")]).replace("save ", "save i(vdd) ", 1)
+                .replace("wrdata power.dat ", "wrdata power.dat i(vdd) ", 1))
+    case = {"data": "power.dat", "window_start_ns": start, "window_ns": window, "preload_gray": preload_gray,
+            "stop_ns": stop}
+    write("power", text, case)
+
+
+# --------------------------------------------------------------------------
+#  offset: the real search, then a successive approximation on each VPRE
+# --------------------------------------------------------------------------
+
+OFFSET_HEADER = """* offset bench of the Dongram macro
+* Written by benches/gen_benches.py from its timing table; edit the generator, not this deck.
+
+.include $ROOT/blocks/dg_core.spice
+.include $ROOT/blocks/dg_power.spice
+.include $ROOT/blocks/dg_trim_io.spice
+
+* ==========================================================================
+*  Core, sequencer and trim logic, as in the macro but with VPRE apart
+* ==========================================================================
+
+Vdd VDD 0 {{vdd}}
+Xcore VDD VDDP 0 A0 A1 A2 A3 RCLK RDYI {events}
++ {gray} ARM ISO CAL
++ {codes}
++ {complements}
++ {vpre} {latched} {binary} dg_core
+Xpower EN RDYI QEN {binary} {data} READY ARM ISO RESET_N VDDP VDD 0 dg_power
+Xtrim RCLK RESET_N {latched} CAL RDYI QEN
++ {codes}
++ {complements} VDDP 0 dg_trim_io
+
+{loads}
+
+* ==========================================================================
+*  Precharge instrument
+* ==========================================================================
+
+* Each VPRE follows VDDP, as the macro ties it, plus a step that the control loop sets.
+{instrument}
+"""
+
+OFFSET_LSB = 0.5         # instrument step, mV
+OFFSET_READS = 8
+
+
+def offset():
+    preload_gray = [0x00] + [0xFF] * 15
+    first = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD)
+    reads_at = [first + PERIOD * index for index in range(OFFSET_READS)]
+    stop = reads_at[-1] + PERIOD + 1.0
+
+    # G runs with its edges in the sense window until the measuring reads, then holds still
+    counter = gray_counter(0, GRAY_PHASE - COUNT + CLOCK0, first - PERIOD)
+    sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": clock_pwl(stop)}
+    for bit in range(4):
+        sources[f"A{bit}"] = held(0)
+    for word in range(16):
+        sources[f"EVT{word}"] = held(0)
+    for bit, (initial, toggles) in counter.items():
+        sources[f"G{bit}"] = logic_pwl(initial, toggles)
+
+    instrument = ""
+    for column in range(8):
+        instrument += (f"Vtrim{column} TRIM{column} 0 dc 0\n"
+                       f"Bvpre{column} VPRE{column}_in 0 V = v(VDDP) + v(TRIM{column})\n"
+                       f"Rvpre{column} VPRE{column}_in VPRE{column} 1k\n")
+    text = OFFSET_HEADER.format(
+        events=" ".join(f"EVT{word}" for word in range(16)), gray=" ".join(f"G{bit}" for bit in range(8)),
+        codes=" ".join(f"C{bit}" for bit in range(32)), complements=" ".join(f"CN{bit}" for bit in range(32)),
+        vpre=" ".join(f"VPRE{column}" for column in range(8)), latched=" ".join(f"D{column}" for column in range(8)),
+        binary=" ".join(f"B{column}" for column in range(8)), data=" ".join(f"Q{bit}" for bit in range(8)),
+        loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS), instrument=instrument)
+    text += "* ==========================================================================\n"
+    text += "*  Inputs, each through 1 kOhm with 50 ps edges\n"
+    text += "* ==========================================================================\n\n"
+    text += "".join(source(pin, sources[pin]) for pin in PINS)
+    text += "\n* ==========================================================================\n"
+    text += "*  Stored pattern, asleep at the start\n"
+    text += "* ==========================================================================\n\n"
+    text += preload(preload_gray).replace("xdut.xcore.", "xcore.")
+    text += ".ic v(VDDP)=0\n\n" + SOLVER + "\n"
+
+    # control loop: centre on TM before the first read, then one bit per read for every column
+    saved = (["v(VDD)", "v(VDDP)", "v(RCLK)", "v(READY)", "v(xcore.sae)", "v(xcore.t7)", "v(xcore.t8)"]
+             + [f"v(VPRE{column})" for column in range(8)] + [f"v(D{column})" for column in range(8)]
+             + [f"v(xcore.xcol{column}.tap)" for column in range(8)])
+    lines = [".control", wrap("save " + " ".join(saved)), f"stop when time = {first - 15:.1f}n"]
+    lines += [f"stop when time = {edge + 6:.1f}n" for edge in reads_at]
+    lines += [f"tran 0.5n {stop:.1f}n 0 {MAX_STEP}n",
+              "let last = length(time) - 1",
+              "let half = v(VDD)[last] / 2",
+              "let base = (v(xcore.t7)[last] + v(xcore.t8)[last]) / 2 - 64 * 0.5m"]
+    for column in range(8):
+        lines += [f"let code{column} = 128", f"alter vtrim{column} dc = base + 128 * 0.5m - v(VDDP)[last]"]
+    lines += ["let bit = 128", "let step = 0", f"while step < {OFFSET_READS}", "  resume",
+              "  let last = length(time) - 1"]
+    for column in range(8):
+        lines += [f"  if v(D{column})[last] < half", f"    let code{column} = code{column} - bit", "  end"]
+    lines += ["  let bit = bit / 2", f"  if step < {OFFSET_READS - 1}"]
+    for column in range(8):
+        lines += [f"    let code{column} = code{column} + bit",
+                  f"    alter vtrim{column} dc = base + code{column} * 0.5m - v(VDDP)[last]"]
+    lines += ["  end", "  let step = step + 1", "end", "resume",
+              "set wr_singlescale", "set wr_vecnames"]
+    aliases = ([("sae", "xcore.sae"), ("t7", "xcore.t7"), ("t8", "xcore.t8")]
+               + [(f"tap{column}", f"xcore.xcol{column}.tap") for column in range(8)])
+    lines += [f"let {alias} = v({node})" for alias, node in aliases]
+    written = (["v(VDD)", "v(VDDP)", "v(RCLK)", "v(READY)"] + [alias for alias, _ in aliases]
+               + [f"v(VPRE{column})" for column in range(8)] + [f"v(D{column})" for column in range(8)])
+    lines += [wrap("wrdata offset.dat " + " ".join(written)), ".endc"]
+    text += "\n".join(lines) + "\n.end\n"
+    case = {"data": "offset.dat", "period_ns": PERIOD, "measure_start_ns": first - 1.0, "reads": OFFSET_READS,
+            "lsb_mv": OFFSET_LSB, "preload_gray": preload_gray, "stop_ns": stop}
+    write("offset", text, case)
+
+
+# --------------------------------------------------------------------------
+#  entry
+# --------------------------------------------------------------------------
+
+BENCH_NAMES = ["capture", "pattern", "read", "wake", "pdown", "power", "offset"]
+
+if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--out"]:
+        OUT = Path(arguments[1])
+        arguments = arguments[2:]
+    for bench in arguments or BENCH_NAMES:
+        globals()[bench]()

@@ -1,0 +1,397 @@
+* power-down bench of the Dongram macro
+* Written by benches/gen_benches.py from its timing table; edit the generator, not this deck.
+
+.include $ROOT/blocks/dongram.spice
+
+* ==========================================================================
+*  Macro and supply
+* ==========================================================================
+
+Vdd VDD 0 {vdd}
+Xdut EN RCLK A0 A1 A2 A3 EVT0 EVT1 EVT2 EVT3 EVT4 EVT5 EVT6 EVT7 EVT8 EVT9 EVT10 EVT11 EVT12 EVT13 EVT14 EVT15
++ G0 G1 G2 G3 G4 G5 G6 G7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 dongram
+
+* ==========================================================================
+*  Output loads
+* ==========================================================================
+
+Cl_q0 Q0 0 10f
+Cl_q1 Q1 0 10f
+Cl_q2 Q2 0 10f
+Cl_q3 Q3 0 10f
+Cl_q4 Q4 0 10f
+Cl_q5 Q5 0 10f
+Cl_q6 Q6 0 10f
+Cl_q7 Q7 0 10f
+Cl_ready READY 0 10f
+* ==========================================================================
+*  Inputs, each through 1 kOhm with 50 ps edges
+* ==========================================================================
+
+Ven EN_in 0 PWL(0.0000n 0)
+Ren EN_in EN 1k
+Vrclk RCLK_in 0 PWL(0.0000n 0)
+Rrclk RCLK_in RCLK 1k
+Va0 A0_in 0 PWL(0.0000n 0)
+Ra0 A0_in A0 1k
+Va1 A1_in 0 PWL(0.0000n 0)
+Ra1 A1_in A1 1k
+Va2 A2_in 0 PWL(0.0000n 0)
+Ra2 A2_in A2 1k
+Va3 A3_in 0 PWL(0.0000n 0)
+Ra3 A3_in A3 1k
+Vevt0 EVT0_in 0 PWL(0.0000n 0)
+Revt0 EVT0_in EVT0 1k
+Vevt1 EVT1_in 0 PWL(0.0000n 0)
+Revt1 EVT1_in EVT1 1k
+Vevt2 EVT2_in 0 PWL(0.0000n 0)
+Revt2 EVT2_in EVT2 1k
+Vevt3 EVT3_in 0 PWL(0.0000n 0)
+Revt3 EVT3_in EVT3 1k
+Vevt4 EVT4_in 0 PWL(0.0000n 0)
+Revt4 EVT4_in EVT4 1k
+Vevt5 EVT5_in 0 PWL(0.0000n 0)
+Revt5 EVT5_in EVT5 1k
+Vevt6 EVT6_in 0 PWL(0.0000n 0)
+Revt6 EVT6_in EVT6 1k
+Vevt7 EVT7_in 0 PWL(0.0000n 0)
+Revt7 EVT7_in EVT7 1k
+Vevt8 EVT8_in 0 PWL(0.0000n 0)
+Revt8 EVT8_in EVT8 1k
+Vevt9 EVT9_in 0 PWL(0.0000n 0)
+Revt9 EVT9_in EVT9 1k
+Vevt10 EVT10_in 0 PWL(0.0000n 0)
+Revt10 EVT10_in EVT10 1k
+Vevt11 EVT11_in 0 PWL(0.0000n 0)
+Revt11 EVT11_in EVT11 1k
+Vevt12 EVT12_in 0 PWL(0.0000n 0)
+Revt12 EVT12_in EVT12 1k
+Vevt13 EVT13_in 0 PWL(0.0000n 0)
+Revt13 EVT13_in EVT13 1k
+Vevt14 EVT14_in 0 PWL(0.0000n 0)
+Revt14 EVT14_in EVT14 1k
+Vevt15 EVT15_in 0 PWL(0.0000n 0)
+Revt15 EVT15_in EVT15 1k
+Vg0 G0_in 0 PWL(0.0000n 0)
+Rg0 G0_in G0 1k
+Vg1 G1_in 0 PWL(0.0000n 0)
+Rg1 G1_in G1 1k
+Vg2 G2_in 0 PWL(0.0000n 0)
+Rg2 G2_in G2 1k
+Vg3 G3_in 0 PWL(0.0000n 0)
+Rg3 G3_in G3 1k
+Vg4 G4_in 0 PWL(0.0000n 0)
+Rg4 G4_in G4 1k
+Vg5 G5_in 0 PWL(0.0000n 0)
+Rg5 G5_in G5 1k
+Vg6 G6_in 0 PWL(0.0000n 0)
+Rg6 G6_in G6 1k
+Vg7 G7_in 0 PWL(0.0000n 0)
+Rg7 G7_in G7 1k
+
+* ==========================================================================
+*  Stored pattern, asleep at the start
+* ==========================================================================
+
+.ic v(xdut.xcore.xcol0.xcell0.q)={vdd} v(xdut.xcore.xcol0.xcell0.qb)=0
++ v(xdut.xcore.xcol1.xcell0.q)={vdd} v(xdut.xcore.xcol1.xcell0.qb)=0 v(xdut.xcore.xcol2.xcell0.q)=0
++ v(xdut.xcore.xcol2.xcell0.qb)={vdd} v(xdut.xcore.xcol3.xcell0.q)=0
++ v(xdut.xcore.xcol3.xcell0.qb)={vdd} v(xdut.xcore.xcol4.xcell0.q)={vdd}
++ v(xdut.xcore.xcol4.xcell0.qb)=0 v(xdut.xcore.xcol5.xcell0.q)=0 v(xdut.xcore.xcol5.xcell0.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell0.q)=0 v(xdut.xcore.xcol6.xcell0.qb)={vdd} v(xdut.xcore.xcol7.xcell0.q)=0
++ v(xdut.xcore.xcol7.xcell0.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell1.q)={vdd} v(xdut.xcore.xcol0.xcell1.qb)=0
++ v(xdut.xcore.xcol1.xcell1.q)={vdd} v(xdut.xcore.xcol1.xcell1.qb)=0 v(xdut.xcore.xcol2.xcell1.q)=0
++ v(xdut.xcore.xcol2.xcell1.qb)={vdd} v(xdut.xcore.xcol3.xcell1.q)={vdd}
++ v(xdut.xcore.xcol3.xcell1.qb)=0 v(xdut.xcore.xcol4.xcell1.q)={vdd} v(xdut.xcore.xcol4.xcell1.qb)=0
++ v(xdut.xcore.xcol5.xcell1.q)={vdd} v(xdut.xcore.xcol5.xcell1.qb)=0
++ v(xdut.xcore.xcol6.xcell1.q)={vdd} v(xdut.xcore.xcol6.xcell1.qb)=0 v(xdut.xcore.xcol7.xcell1.q)=0
++ v(xdut.xcore.xcol7.xcell1.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell2.q)=0 v(xdut.xcore.xcol0.xcell2.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell2.q)=0 v(xdut.xcore.xcol1.xcell2.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell2.q)={vdd} v(xdut.xcore.xcol2.xcell2.qb)=0 v(xdut.xcore.xcol3.xcell2.q)=0
++ v(xdut.xcore.xcol3.xcell2.qb)={vdd} v(xdut.xcore.xcol4.xcell2.q)=0
++ v(xdut.xcore.xcol4.xcell2.qb)={vdd} v(xdut.xcore.xcol5.xcell2.q)=0
++ v(xdut.xcore.xcol5.xcell2.qb)={vdd} v(xdut.xcore.xcol6.xcell2.q)={vdd}
++ v(xdut.xcore.xcol6.xcell2.qb)=0 v(xdut.xcore.xcol7.xcell2.q)={vdd} v(xdut.xcore.xcol7.xcell2.qb)=0
+.ic v(xdut.xcore.xcol0.xcell3.q)=0 v(xdut.xcore.xcol0.xcell3.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell3.q)={vdd} v(xdut.xcore.xcol1.xcell3.qb)=0 v(xdut.xcore.xcol2.xcell3.q)=0
++ v(xdut.xcore.xcol2.xcell3.qb)={vdd} v(xdut.xcore.xcol3.xcell3.q)=0
++ v(xdut.xcore.xcol3.xcell3.qb)={vdd} v(xdut.xcore.xcol4.xcell3.q)=0
++ v(xdut.xcore.xcol4.xcell3.qb)={vdd} v(xdut.xcore.xcol5.xcell3.q)={vdd}
++ v(xdut.xcore.xcol5.xcell3.qb)=0 v(xdut.xcore.xcol6.xcell3.q)={vdd} v(xdut.xcore.xcol6.xcell3.qb)=0
++ v(xdut.xcore.xcol7.xcell3.q)={vdd} v(xdut.xcore.xcol7.xcell3.qb)=0
+.ic v(xdut.xcore.xcol0.xcell4.q)={vdd} v(xdut.xcore.xcol0.xcell4.qb)=0
++ v(xdut.xcore.xcol1.xcell4.q)=0 v(xdut.xcore.xcol1.xcell4.qb)={vdd} v(xdut.xcore.xcol2.xcell4.q)=0
++ v(xdut.xcore.xcol2.xcell4.qb)={vdd} v(xdut.xcore.xcol3.xcell4.q)={vdd}
++ v(xdut.xcore.xcol3.xcell4.qb)=0 v(xdut.xcore.xcol4.xcell4.q)=0 v(xdut.xcore.xcol4.xcell4.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell4.q)=0 v(xdut.xcore.xcol5.xcell4.qb)={vdd} v(xdut.xcore.xcol6.xcell4.q)=0
++ v(xdut.xcore.xcol6.xcell4.qb)={vdd} v(xdut.xcore.xcol7.xcell4.q)={vdd}
++ v(xdut.xcore.xcol7.xcell4.qb)=0
+.ic v(xdut.xcore.xcol0.xcell5.q)={vdd} v(xdut.xcore.xcol0.xcell5.qb)=0
++ v(xdut.xcore.xcol1.xcell5.q)=0 v(xdut.xcore.xcol1.xcell5.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell5.q)={vdd} v(xdut.xcore.xcol2.xcell5.qb)=0 v(xdut.xcore.xcol3.xcell5.q)=0
++ v(xdut.xcore.xcol3.xcell5.qb)={vdd} v(xdut.xcore.xcol4.xcell5.q)={vdd}
++ v(xdut.xcore.xcol4.xcell5.qb)=0 v(xdut.xcore.xcol5.xcell5.q)={vdd} v(xdut.xcore.xcol5.xcell5.qb)=0
++ v(xdut.xcore.xcol6.xcell5.q)=0 v(xdut.xcore.xcol6.xcell5.qb)={vdd} v(xdut.xcore.xcol7.xcell5.q)=0
++ v(xdut.xcore.xcol7.xcell5.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell6.q)=0 v(xdut.xcore.xcol0.xcell6.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell6.q)={vdd} v(xdut.xcore.xcol1.xcell6.qb)=0
++ v(xdut.xcore.xcol2.xcell6.q)={vdd} v(xdut.xcore.xcol2.xcell6.qb)=0 v(xdut.xcore.xcol3.xcell6.q)=0
++ v(xdut.xcore.xcol3.xcell6.qb)={vdd} v(xdut.xcore.xcol4.xcell6.q)={vdd}
++ v(xdut.xcore.xcol4.xcell6.qb)=0 v(xdut.xcore.xcol5.xcell6.q)={vdd} v(xdut.xcore.xcol5.xcell6.qb)=0
++ v(xdut.xcore.xcol6.xcell6.q)={vdd} v(xdut.xcore.xcol6.xcell6.qb)=0 v(xdut.xcore.xcol7.xcell6.q)=0
++ v(xdut.xcore.xcol7.xcell6.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell7.q)=0 v(xdut.xcore.xcol0.xcell7.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell7.q)=0 v(xdut.xcore.xcol1.xcell7.qb)={vdd} v(xdut.xcore.xcol2.xcell7.q)=0
++ v(xdut.xcore.xcol2.xcell7.qb)={vdd} v(xdut.xcore.xcol3.xcell7.q)={vdd}
++ v(xdut.xcore.xcol3.xcell7.qb)=0 v(xdut.xcore.xcol4.xcell7.q)={vdd} v(xdut.xcore.xcol4.xcell7.qb)=0
++ v(xdut.xcore.xcol5.xcell7.q)=0 v(xdut.xcore.xcol5.xcell7.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell7.q)={vdd} v(xdut.xcore.xcol6.xcell7.qb)=0
++ v(xdut.xcore.xcol7.xcell7.q)={vdd} v(xdut.xcore.xcol7.xcell7.qb)=0
+.ic v(xdut.xcore.xcol0.xcell8.q)={vdd} v(xdut.xcore.xcol0.xcell8.qb)=0
++ v(xdut.xcore.xcol1.xcell8.q)={vdd} v(xdut.xcore.xcol1.xcell8.qb)=0
++ v(xdut.xcore.xcol2.xcell8.q)={vdd} v(xdut.xcore.xcol2.xcell8.qb)=0 v(xdut.xcore.xcol3.xcell8.q)=0
++ v(xdut.xcore.xcol3.xcell8.qb)={vdd} v(xdut.xcore.xcol4.xcell8.q)=0
++ v(xdut.xcore.xcol4.xcell8.qb)={vdd} v(xdut.xcore.xcol5.xcell8.q)={vdd}
++ v(xdut.xcore.xcol5.xcell8.qb)=0 v(xdut.xcore.xcol6.xcell8.q)=0 v(xdut.xcore.xcol6.xcell8.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell8.q)={vdd} v(xdut.xcore.xcol7.xcell8.qb)=0
+.ic v(xdut.xcore.xcol0.xcell9.q)={vdd} v(xdut.xcore.xcol0.xcell9.qb)=0
++ v(xdut.xcore.xcol1.xcell9.q)={vdd} v(xdut.xcore.xcol1.xcell9.qb)=0
++ v(xdut.xcore.xcol2.xcell9.q)={vdd} v(xdut.xcore.xcol2.xcell9.qb)=0 v(xdut.xcore.xcol3.xcell9.q)=0
++ v(xdut.xcore.xcol3.xcell9.qb)={vdd} v(xdut.xcore.xcol4.xcell9.q)=0
++ v(xdut.xcore.xcol4.xcell9.qb)={vdd} v(xdut.xcore.xcol5.xcell9.q)=0
++ v(xdut.xcore.xcol5.xcell9.qb)={vdd} v(xdut.xcore.xcol6.xcell9.q)=0
++ v(xdut.xcore.xcol6.xcell9.qb)={vdd} v(xdut.xcore.xcol7.xcell9.q)={vdd}
++ v(xdut.xcore.xcol7.xcell9.qb)=0
+.ic v(xdut.xcore.xcol0.xcell10.q)=0 v(xdut.xcore.xcol0.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell10.q)=0 v(xdut.xcore.xcol1.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell10.q)=0 v(xdut.xcore.xcol2.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol3.xcell10.q)={vdd} v(xdut.xcore.xcol3.xcell10.qb)=0
++ v(xdut.xcore.xcol4.xcell10.q)={vdd} v(xdut.xcore.xcol4.xcell10.qb)=0
++ v(xdut.xcore.xcol5.xcell10.q)={vdd} v(xdut.xcore.xcol5.xcell10.qb)=0
++ v(xdut.xcore.xcol6.xcell10.q)=0 v(xdut.xcore.xcol6.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell10.q)=0 v(xdut.xcore.xcol7.xcell10.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell11.q)=0 v(xdut.xcore.xcol0.xcell11.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell11.q)={vdd} v(xdut.xcore.xcol1.xcell11.qb)=0
++ v(xdut.xcore.xcol2.xcell11.q)={vdd} v(xdut.xcore.xcol2.xcell11.qb)=0
++ v(xdut.xcore.xcol3.xcell11.q)=0 v(xdut.xcore.xcol3.xcell11.qb)={vdd}
++ v(xdut.xcore.xcol4.xcell11.q)={vdd} v(xdut.xcore.xcol4.xcell11.qb)=0
++ v(xdut.xcore.xcol5.xcell11.q)=0 v(xdut.xcore.xcol5.xcell11.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell11.q)={vdd} v(xdut.xcore.xcol6.xcell11.qb)=0
++ v(xdut.xcore.xcol7.xcell11.q)=0 v(xdut.xcore.xcol7.xcell11.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell12.q)={vdd} v(xdut.xcore.xcol0.xcell12.qb)=0
++ v(xdut.xcore.xcol1.xcell12.q)=0 v(xdut.xcore.xcol1.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell12.q)={vdd} v(xdut.xcore.xcol2.xcell12.qb)=0
++ v(xdut.xcore.xcol3.xcell12.q)=0 v(xdut.xcore.xcol3.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol4.xcell12.q)={vdd} v(xdut.xcore.xcol4.xcell12.qb)=0
++ v(xdut.xcore.xcol5.xcell12.q)=0 v(xdut.xcore.xcol5.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell12.q)={vdd} v(xdut.xcore.xcol6.xcell12.qb)=0
++ v(xdut.xcore.xcol7.xcell12.q)={vdd} v(xdut.xcore.xcol7.xcell12.qb)=0
+.ic v(xdut.xcore.xcol0.xcell13.q)={vdd} v(xdut.xcore.xcol0.xcell13.qb)=0
++ v(xdut.xcore.xcol1.xcell13.q)=0 v(xdut.xcore.xcol1.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell13.q)=0 v(xdut.xcore.xcol2.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol3.xcell13.q)={vdd} v(xdut.xcore.xcol3.xcell13.qb)=0
++ v(xdut.xcore.xcol4.xcell13.q)=0 v(xdut.xcore.xcol4.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell13.q)={vdd} v(xdut.xcore.xcol5.xcell13.qb)=0
++ v(xdut.xcore.xcol6.xcell13.q)=0 v(xdut.xcore.xcol6.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell13.q)={vdd} v(xdut.xcore.xcol7.xcell13.qb)=0
+.ic v(xdut.xcore.xcol0.xcell14.q)=0 v(xdut.xcore.xcol0.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell14.q)={vdd} v(xdut.xcore.xcol1.xcell14.qb)=0
++ v(xdut.xcore.xcol2.xcell14.q)=0 v(xdut.xcore.xcol2.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol3.xcell14.q)=0 v(xdut.xcore.xcol3.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol4.xcell14.q)=0 v(xdut.xcore.xcol4.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell14.q)=0 v(xdut.xcore.xcol5.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell14.q)=0 v(xdut.xcore.xcol6.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell14.q)=0 v(xdut.xcore.xcol7.xcell14.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell15.q)=0 v(xdut.xcore.xcol0.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell15.q)=0 v(xdut.xcore.xcol1.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell15.q)={vdd} v(xdut.xcore.xcol2.xcell15.qb)=0
++ v(xdut.xcore.xcol3.xcell15.q)=0 v(xdut.xcore.xcol3.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol4.xcell15.q)=0 v(xdut.xcore.xcol4.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell15.q)={vdd} v(xdut.xcore.xcol5.xcell15.qb)=0
++ v(xdut.xcore.xcol6.xcell15.q)=0 v(xdut.xcore.xcol6.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell15.q)=0 v(xdut.xcore.xcol7.xcell15.qb)={vdd}
+.ic v(xdut.vddp)=0
+
+.option method=gear
+
+.control
+save v(vdd) v(xdut.vddp) i(vdd) v(xdut.xcore.xcol0.xcell0.q) v(xdut.xcore.xcol0.xcell0.qb)
++ v(xdut.xcore.xcol1.xcell0.q) v(xdut.xcore.xcol1.xcell0.qb) v(xdut.xcore.xcol2.xcell0.q)
++ v(xdut.xcore.xcol2.xcell0.qb) v(xdut.xcore.xcol3.xcell0.q) v(xdut.xcore.xcol3.xcell0.qb)
++ v(xdut.xcore.xcol4.xcell0.q) v(xdut.xcore.xcol4.xcell0.qb) v(xdut.xcore.xcol5.xcell0.q)
++ v(xdut.xcore.xcol5.xcell0.qb) v(xdut.xcore.xcol6.xcell0.q) v(xdut.xcore.xcol6.xcell0.qb)
++ v(xdut.xcore.xcol7.xcell0.q) v(xdut.xcore.xcol7.xcell0.qb) v(xdut.xcore.xcol0.xcell1.q)
++ v(xdut.xcore.xcol0.xcell1.qb) v(xdut.xcore.xcol1.xcell1.q) v(xdut.xcore.xcol1.xcell1.qb)
++ v(xdut.xcore.xcol2.xcell1.q) v(xdut.xcore.xcol2.xcell1.qb) v(xdut.xcore.xcol3.xcell1.q)
++ v(xdut.xcore.xcol3.xcell1.qb) v(xdut.xcore.xcol4.xcell1.q) v(xdut.xcore.xcol4.xcell1.qb)
++ v(xdut.xcore.xcol5.xcell1.q) v(xdut.xcore.xcol5.xcell1.qb) v(xdut.xcore.xcol6.xcell1.q)
++ v(xdut.xcore.xcol6.xcell1.qb) v(xdut.xcore.xcol7.xcell1.q) v(xdut.xcore.xcol7.xcell1.qb)
++ v(xdut.xcore.xcol0.xcell2.q) v(xdut.xcore.xcol0.xcell2.qb) v(xdut.xcore.xcol1.xcell2.q)
++ v(xdut.xcore.xcol1.xcell2.qb) v(xdut.xcore.xcol2.xcell2.q) v(xdut.xcore.xcol2.xcell2.qb)
++ v(xdut.xcore.xcol3.xcell2.q) v(xdut.xcore.xcol3.xcell2.qb) v(xdut.xcore.xcol4.xcell2.q)
++ v(xdut.xcore.xcol4.xcell2.qb) v(xdut.xcore.xcol5.xcell2.q) v(xdut.xcore.xcol5.xcell2.qb)
++ v(xdut.xcore.xcol6.xcell2.q) v(xdut.xcore.xcol6.xcell2.qb) v(xdut.xcore.xcol7.xcell2.q)
++ v(xdut.xcore.xcol7.xcell2.qb) v(xdut.xcore.xcol0.xcell3.q) v(xdut.xcore.xcol0.xcell3.qb)
++ v(xdut.xcore.xcol1.xcell3.q) v(xdut.xcore.xcol1.xcell3.qb) v(xdut.xcore.xcol2.xcell3.q)
++ v(xdut.xcore.xcol2.xcell3.qb) v(xdut.xcore.xcol3.xcell3.q) v(xdut.xcore.xcol3.xcell3.qb)
++ v(xdut.xcore.xcol4.xcell3.q) v(xdut.xcore.xcol4.xcell3.qb) v(xdut.xcore.xcol5.xcell3.q)
++ v(xdut.xcore.xcol5.xcell3.qb) v(xdut.xcore.xcol6.xcell3.q) v(xdut.xcore.xcol6.xcell3.qb)
++ v(xdut.xcore.xcol7.xcell3.q) v(xdut.xcore.xcol7.xcell3.qb) v(xdut.xcore.xcol0.xcell4.q)
++ v(xdut.xcore.xcol0.xcell4.qb) v(xdut.xcore.xcol1.xcell4.q) v(xdut.xcore.xcol1.xcell4.qb)
++ v(xdut.xcore.xcol2.xcell4.q) v(xdut.xcore.xcol2.xcell4.qb) v(xdut.xcore.xcol3.xcell4.q)
++ v(xdut.xcore.xcol3.xcell4.qb) v(xdut.xcore.xcol4.xcell4.q) v(xdut.xcore.xcol4.xcell4.qb)
++ v(xdut.xcore.xcol5.xcell4.q) v(xdut.xcore.xcol5.xcell4.qb) v(xdut.xcore.xcol6.xcell4.q)
++ v(xdut.xcore.xcol6.xcell4.qb) v(xdut.xcore.xcol7.xcell4.q) v(xdut.xcore.xcol7.xcell4.qb)
++ v(xdut.xcore.xcol0.xcell5.q) v(xdut.xcore.xcol0.xcell5.qb) v(xdut.xcore.xcol1.xcell5.q)
++ v(xdut.xcore.xcol1.xcell5.qb) v(xdut.xcore.xcol2.xcell5.q) v(xdut.xcore.xcol2.xcell5.qb)
++ v(xdut.xcore.xcol3.xcell5.q) v(xdut.xcore.xcol3.xcell5.qb) v(xdut.xcore.xcol4.xcell5.q)
++ v(xdut.xcore.xcol4.xcell5.qb) v(xdut.xcore.xcol5.xcell5.q) v(xdut.xcore.xcol5.xcell5.qb)
++ v(xdut.xcore.xcol6.xcell5.q) v(xdut.xcore.xcol6.xcell5.qb) v(xdut.xcore.xcol7.xcell5.q)
++ v(xdut.xcore.xcol7.xcell5.qb) v(xdut.xcore.xcol0.xcell6.q) v(xdut.xcore.xcol0.xcell6.qb)
++ v(xdut.xcore.xcol1.xcell6.q) v(xdut.xcore.xcol1.xcell6.qb) v(xdut.xcore.xcol2.xcell6.q)
++ v(xdut.xcore.xcol2.xcell6.qb) v(xdut.xcore.xcol3.xcell6.q) v(xdut.xcore.xcol3.xcell6.qb)
++ v(xdut.xcore.xcol4.xcell6.q) v(xdut.xcore.xcol4.xcell6.qb) v(xdut.xcore.xcol5.xcell6.q)
++ v(xdut.xcore.xcol5.xcell6.qb) v(xdut.xcore.xcol6.xcell6.q) v(xdut.xcore.xcol6.xcell6.qb)
++ v(xdut.xcore.xcol7.xcell6.q) v(xdut.xcore.xcol7.xcell6.qb) v(xdut.xcore.xcol0.xcell7.q)
++ v(xdut.xcore.xcol0.xcell7.qb) v(xdut.xcore.xcol1.xcell7.q) v(xdut.xcore.xcol1.xcell7.qb)
++ v(xdut.xcore.xcol2.xcell7.q) v(xdut.xcore.xcol2.xcell7.qb) v(xdut.xcore.xcol3.xcell7.q)
++ v(xdut.xcore.xcol3.xcell7.qb) v(xdut.xcore.xcol4.xcell7.q) v(xdut.xcore.xcol4.xcell7.qb)
++ v(xdut.xcore.xcol5.xcell7.q) v(xdut.xcore.xcol5.xcell7.qb) v(xdut.xcore.xcol6.xcell7.q)
++ v(xdut.xcore.xcol6.xcell7.qb) v(xdut.xcore.xcol7.xcell7.q) v(xdut.xcore.xcol7.xcell7.qb)
++ v(xdut.xcore.xcol0.xcell8.q) v(xdut.xcore.xcol0.xcell8.qb) v(xdut.xcore.xcol1.xcell8.q)
++ v(xdut.xcore.xcol1.xcell8.qb) v(xdut.xcore.xcol2.xcell8.q) v(xdut.xcore.xcol2.xcell8.qb)
++ v(xdut.xcore.xcol3.xcell8.q) v(xdut.xcore.xcol3.xcell8.qb) v(xdut.xcore.xcol4.xcell8.q)
++ v(xdut.xcore.xcol4.xcell8.qb) v(xdut.xcore.xcol5.xcell8.q) v(xdut.xcore.xcol5.xcell8.qb)
++ v(xdut.xcore.xcol6.xcell8.q) v(xdut.xcore.xcol6.xcell8.qb) v(xdut.xcore.xcol7.xcell8.q)
++ v(xdut.xcore.xcol7.xcell8.qb) v(xdut.xcore.xcol0.xcell9.q) v(xdut.xcore.xcol0.xcell9.qb)
++ v(xdut.xcore.xcol1.xcell9.q) v(xdut.xcore.xcol1.xcell9.qb) v(xdut.xcore.xcol2.xcell9.q)
++ v(xdut.xcore.xcol2.xcell9.qb) v(xdut.xcore.xcol3.xcell9.q) v(xdut.xcore.xcol3.xcell9.qb)
++ v(xdut.xcore.xcol4.xcell9.q) v(xdut.xcore.xcol4.xcell9.qb) v(xdut.xcore.xcol5.xcell9.q)
++ v(xdut.xcore.xcol5.xcell9.qb) v(xdut.xcore.xcol6.xcell9.q) v(xdut.xcore.xcol6.xcell9.qb)
++ v(xdut.xcore.xcol7.xcell9.q) v(xdut.xcore.xcol7.xcell9.qb) v(xdut.xcore.xcol0.xcell10.q)
++ v(xdut.xcore.xcol0.xcell10.qb) v(xdut.xcore.xcol1.xcell10.q) v(xdut.xcore.xcol1.xcell10.qb)
++ v(xdut.xcore.xcol2.xcell10.q) v(xdut.xcore.xcol2.xcell10.qb) v(xdut.xcore.xcol3.xcell10.q)
++ v(xdut.xcore.xcol3.xcell10.qb) v(xdut.xcore.xcol4.xcell10.q) v(xdut.xcore.xcol4.xcell10.qb)
++ v(xdut.xcore.xcol5.xcell10.q) v(xdut.xcore.xcol5.xcell10.qb) v(xdut.xcore.xcol6.xcell10.q)
++ v(xdut.xcore.xcol6.xcell10.qb) v(xdut.xcore.xcol7.xcell10.q) v(xdut.xcore.xcol7.xcell10.qb)
++ v(xdut.xcore.xcol0.xcell11.q) v(xdut.xcore.xcol0.xcell11.qb) v(xdut.xcore.xcol1.xcell11.q)
++ v(xdut.xcore.xcol1.xcell11.qb) v(xdut.xcore.xcol2.xcell11.q) v(xdut.xcore.xcol2.xcell11.qb)
++ v(xdut.xcore.xcol3.xcell11.q) v(xdut.xcore.xcol3.xcell11.qb) v(xdut.xcore.xcol4.xcell11.q)
++ v(xdut.xcore.xcol4.xcell11.qb) v(xdut.xcore.xcol5.xcell11.q) v(xdut.xcore.xcol5.xcell11.qb)
++ v(xdut.xcore.xcol6.xcell11.q) v(xdut.xcore.xcol6.xcell11.qb) v(xdut.xcore.xcol7.xcell11.q)
++ v(xdut.xcore.xcol7.xcell11.qb) v(xdut.xcore.xcol0.xcell12.q) v(xdut.xcore.xcol0.xcell12.qb)
++ v(xdut.xcore.xcol1.xcell12.q) v(xdut.xcore.xcol1.xcell12.qb) v(xdut.xcore.xcol2.xcell12.q)
++ v(xdut.xcore.xcol2.xcell12.qb) v(xdut.xcore.xcol3.xcell12.q) v(xdut.xcore.xcol3.xcell12.qb)
++ v(xdut.xcore.xcol4.xcell12.q) v(xdut.xcore.xcol4.xcell12.qb) v(xdut.xcore.xcol5.xcell12.q)
++ v(xdut.xcore.xcol5.xcell12.qb) v(xdut.xcore.xcol6.xcell12.q) v(xdut.xcore.xcol6.xcell12.qb)
++ v(xdut.xcore.xcol7.xcell12.q) v(xdut.xcore.xcol7.xcell12.qb) v(xdut.xcore.xcol0.xcell13.q)
++ v(xdut.xcore.xcol0.xcell13.qb) v(xdut.xcore.xcol1.xcell13.q) v(xdut.xcore.xcol1.xcell13.qb)
++ v(xdut.xcore.xcol2.xcell13.q) v(xdut.xcore.xcol2.xcell13.qb) v(xdut.xcore.xcol3.xcell13.q)
++ v(xdut.xcore.xcol3.xcell13.qb) v(xdut.xcore.xcol4.xcell13.q) v(xdut.xcore.xcol4.xcell13.qb)
++ v(xdut.xcore.xcol5.xcell13.q) v(xdut.xcore.xcol5.xcell13.qb) v(xdut.xcore.xcol6.xcell13.q)
++ v(xdut.xcore.xcol6.xcell13.qb) v(xdut.xcore.xcol7.xcell13.q) v(xdut.xcore.xcol7.xcell13.qb)
++ v(xdut.xcore.xcol0.xcell14.q) v(xdut.xcore.xcol0.xcell14.qb) v(xdut.xcore.xcol1.xcell14.q)
++ v(xdut.xcore.xcol1.xcell14.qb) v(xdut.xcore.xcol2.xcell14.q) v(xdut.xcore.xcol2.xcell14.qb)
++ v(xdut.xcore.xcol3.xcell14.q) v(xdut.xcore.xcol3.xcell14.qb) v(xdut.xcore.xcol4.xcell14.q)
++ v(xdut.xcore.xcol4.xcell14.qb) v(xdut.xcore.xcol5.xcell14.q) v(xdut.xcore.xcol5.xcell14.qb)
++ v(xdut.xcore.xcol6.xcell14.q) v(xdut.xcore.xcol6.xcell14.qb) v(xdut.xcore.xcol7.xcell14.q)
++ v(xdut.xcore.xcol7.xcell14.qb) v(xdut.xcore.xcol0.xcell15.q) v(xdut.xcore.xcol0.xcell15.qb)
++ v(xdut.xcore.xcol1.xcell15.q) v(xdut.xcore.xcol1.xcell15.qb) v(xdut.xcore.xcol2.xcell15.q)
++ v(xdut.xcore.xcol2.xcell15.qb) v(xdut.xcore.xcol3.xcell15.q) v(xdut.xcore.xcol3.xcell15.qb)
++ v(xdut.xcore.xcol4.xcell15.q) v(xdut.xcore.xcol4.xcell15.qb) v(xdut.xcore.xcol5.xcell15.q)
++ v(xdut.xcore.xcol5.xcell15.qb) v(xdut.xcore.xcol6.xcell15.q) v(xdut.xcore.xcol6.xcell15.qb)
++ v(xdut.xcore.xcol7.xcell15.q) v(xdut.xcore.xcol7.xcell15.qb)
+tran 1n 260.0n 0 2.0n
+let vddp = v(xdut.vddp)
+set wr_singlescale
+set wr_vecnames
+wrdata pdown.dat v(vdd) vddp i(vdd) v(xdut.xcore.xcol0.xcell0.q) v(xdut.xcore.xcol0.xcell0.qb)
++ v(xdut.xcore.xcol1.xcell0.q) v(xdut.xcore.xcol1.xcell0.qb) v(xdut.xcore.xcol2.xcell0.q)
++ v(xdut.xcore.xcol2.xcell0.qb) v(xdut.xcore.xcol3.xcell0.q) v(xdut.xcore.xcol3.xcell0.qb)
++ v(xdut.xcore.xcol4.xcell0.q) v(xdut.xcore.xcol4.xcell0.qb) v(xdut.xcore.xcol5.xcell0.q)
++ v(xdut.xcore.xcol5.xcell0.qb) v(xdut.xcore.xcol6.xcell0.q) v(xdut.xcore.xcol6.xcell0.qb)
++ v(xdut.xcore.xcol7.xcell0.q) v(xdut.xcore.xcol7.xcell0.qb) v(xdut.xcore.xcol0.xcell1.q)
++ v(xdut.xcore.xcol0.xcell1.qb) v(xdut.xcore.xcol1.xcell1.q) v(xdut.xcore.xcol1.xcell1.qb)
++ v(xdut.xcore.xcol2.xcell1.q) v(xdut.xcore.xcol2.xcell1.qb) v(xdut.xcore.xcol3.xcell1.q)
++ v(xdut.xcore.xcol3.xcell1.qb) v(xdut.xcore.xcol4.xcell1.q) v(xdut.xcore.xcol4.xcell1.qb)
++ v(xdut.xcore.xcol5.xcell1.q) v(xdut.xcore.xcol5.xcell1.qb) v(xdut.xcore.xcol6.xcell1.q)
++ v(xdut.xcore.xcol6.xcell1.qb) v(xdut.xcore.xcol7.xcell1.q) v(xdut.xcore.xcol7.xcell1.qb)
++ v(xdut.xcore.xcol0.xcell2.q) v(xdut.xcore.xcol0.xcell2.qb) v(xdut.xcore.xcol1.xcell2.q)
++ v(xdut.xcore.xcol1.xcell2.qb) v(xdut.xcore.xcol2.xcell2.q) v(xdut.xcore.xcol2.xcell2.qb)
++ v(xdut.xcore.xcol3.xcell2.q) v(xdut.xcore.xcol3.xcell2.qb) v(xdut.xcore.xcol4.xcell2.q)
++ v(xdut.xcore.xcol4.xcell2.qb) v(xdut.xcore.xcol5.xcell2.q) v(xdut.xcore.xcol5.xcell2.qb)
++ v(xdut.xcore.xcol6.xcell2.q) v(xdut.xcore.xcol6.xcell2.qb) v(xdut.xcore.xcol7.xcell2.q)
++ v(xdut.xcore.xcol7.xcell2.qb) v(xdut.xcore.xcol0.xcell3.q) v(xdut.xcore.xcol0.xcell3.qb)
++ v(xdut.xcore.xcol1.xcell3.q) v(xdut.xcore.xcol1.xcell3.qb) v(xdut.xcore.xcol2.xcell3.q)
++ v(xdut.xcore.xcol2.xcell3.qb) v(xdut.xcore.xcol3.xcell3.q) v(xdut.xcore.xcol3.xcell3.qb)
++ v(xdut.xcore.xcol4.xcell3.q) v(xdut.xcore.xcol4.xcell3.qb) v(xdut.xcore.xcol5.xcell3.q)
++ v(xdut.xcore.xcol5.xcell3.qb) v(xdut.xcore.xcol6.xcell3.q) v(xdut.xcore.xcol6.xcell3.qb)
++ v(xdut.xcore.xcol7.xcell3.q) v(xdut.xcore.xcol7.xcell3.qb) v(xdut.xcore.xcol0.xcell4.q)
++ v(xdut.xcore.xcol0.xcell4.qb) v(xdut.xcore.xcol1.xcell4.q) v(xdut.xcore.xcol1.xcell4.qb)
++ v(xdut.xcore.xcol2.xcell4.q) v(xdut.xcore.xcol2.xcell4.qb) v(xdut.xcore.xcol3.xcell4.q)
++ v(xdut.xcore.xcol3.xcell4.qb) v(xdut.xcore.xcol4.xcell4.q) v(xdut.xcore.xcol4.xcell4.qb)
++ v(xdut.xcore.xcol5.xcell4.q) v(xdut.xcore.xcol5.xcell4.qb) v(xdut.xcore.xcol6.xcell4.q)
++ v(xdut.xcore.xcol6.xcell4.qb) v(xdut.xcore.xcol7.xcell4.q) v(xdut.xcore.xcol7.xcell4.qb)
++ v(xdut.xcore.xcol0.xcell5.q) v(xdut.xcore.xcol0.xcell5.qb) v(xdut.xcore.xcol1.xcell5.q)
++ v(xdut.xcore.xcol1.xcell5.qb) v(xdut.xcore.xcol2.xcell5.q) v(xdut.xcore.xcol2.xcell5.qb)
++ v(xdut.xcore.xcol3.xcell5.q) v(xdut.xcore.xcol3.xcell5.qb) v(xdut.xcore.xcol4.xcell5.q)
++ v(xdut.xcore.xcol4.xcell5.qb) v(xdut.xcore.xcol5.xcell5.q) v(xdut.xcore.xcol5.xcell5.qb)
++ v(xdut.xcore.xcol6.xcell5.q) v(xdut.xcore.xcol6.xcell5.qb) v(xdut.xcore.xcol7.xcell5.q)
++ v(xdut.xcore.xcol7.xcell5.qb) v(xdut.xcore.xcol0.xcell6.q) v(xdut.xcore.xcol0.xcell6.qb)
++ v(xdut.xcore.xcol1.xcell6.q) v(xdut.xcore.xcol1.xcell6.qb) v(xdut.xcore.xcol2.xcell6.q)
++ v(xdut.xcore.xcol2.xcell6.qb) v(xdut.xcore.xcol3.xcell6.q) v(xdut.xcore.xcol3.xcell6.qb)
++ v(xdut.xcore.xcol4.xcell6.q) v(xdut.xcore.xcol4.xcell6.qb) v(xdut.xcore.xcol5.xcell6.q)
++ v(xdut.xcore.xcol5.xcell6.qb) v(xdut.xcore.xcol6.xcell6.q) v(xdut.xcore.xcol6.xcell6.qb)
++ v(xdut.xcore.xcol7.xcell6.q) v(xdut.xcore.xcol7.xcell6.qb) v(xdut.xcore.xcol0.xcell7.q)
++ v(xdut.xcore.xcol0.xcell7.qb) v(xdut.xcore.xcol1.xcell7.q) v(xdut.xcore.xcol1.xcell7.qb)
++ v(xdut.xcore.xcol2.xcell7.q) v(xdut.xcore.xcol2.xcell7.qb) v(xdut.xcore.xcol3.xcell7.q)
++ v(xdut.xcore.xcol3.xcell7.qb) v(xdut.xcore.xcol4.xcell7.q) v(xdut.xcore.xcol4.xcell7.qb)
++ v(xdut.xcore.xcol5.xcell7.q) v(xdut.xcore.xcol5.xcell7.qb) v(xdut.xcore.xcol6.xcell7.q)
++ v(xdut.xcore.xcol6.xcell7.qb) v(xdut.xcore.xcol7.xcell7.q) v(xdut.xcore.xcol7.xcell7.qb)
++ v(xdut.xcore.xcol0.xcell8.q) v(xdut.xcore.xcol0.xcell8.qb) v(xdut.xcore.xcol1.xcell8.q)
++ v(xdut.xcore.xcol1.xcell8.qb) v(xdut.xcore.xcol2.xcell8.q) v(xdut.xcore.xcol2.xcell8.qb)
++ v(xdut.xcore.xcol3.xcell8.q) v(xdut.xcore.xcol3.xcell8.qb) v(xdut.xcore.xcol4.xcell8.q)
++ v(xdut.xcore.xcol4.xcell8.qb) v(xdut.xcore.xcol5.xcell8.q) v(xdut.xcore.xcol5.xcell8.qb)
++ v(xdut.xcore.xcol6.xcell8.q) v(xdut.xcore.xcol6.xcell8.qb) v(xdut.xcore.xcol7.xcell8.q)
++ v(xdut.xcore.xcol7.xcell8.qb) v(xdut.xcore.xcol0.xcell9.q) v(xdut.xcore.xcol0.xcell9.qb)
++ v(xdut.xcore.xcol1.xcell9.q) v(xdut.xcore.xcol1.xcell9.qb) v(xdut.xcore.xcol2.xcell9.q)
++ v(xdut.xcore.xcol2.xcell9.qb) v(xdut.xcore.xcol3.xcell9.q) v(xdut.xcore.xcol3.xcell9.qb)
++ v(xdut.xcore.xcol4.xcell9.q) v(xdut.xcore.xcol4.xcell9.qb) v(xdut.xcore.xcol5.xcell9.q)
++ v(xdut.xcore.xcol5.xcell9.qb) v(xdut.xcore.xcol6.xcell9.q) v(xdut.xcore.xcol6.xcell9.qb)
++ v(xdut.xcore.xcol7.xcell9.q) v(xdut.xcore.xcol7.xcell9.qb) v(xdut.xcore.xcol0.xcell10.q)
++ v(xdut.xcore.xcol0.xcell10.qb) v(xdut.xcore.xcol1.xcell10.q) v(xdut.xcore.xcol1.xcell10.qb)
++ v(xdut.xcore.xcol2.xcell10.q) v(xdut.xcore.xcol2.xcell10.qb) v(xdut.xcore.xcol3.xcell10.q)
++ v(xdut.xcore.xcol3.xcell10.qb) v(xdut.xcore.xcol4.xcell10.q) v(xdut.xcore.xcol4.xcell10.qb)
++ v(xdut.xcore.xcol5.xcell10.q) v(xdut.xcore.xcol5.xcell10.qb) v(xdut.xcore.xcol6.xcell10.q)
++ v(xdut.xcore.xcol6.xcell10.qb) v(xdut.xcore.xcol7.xcell10.q) v(xdut.xcore.xcol7.xcell10.qb)
++ v(xdut.xcore.xcol0.xcell11.q) v(xdut.xcore.xcol0.xcell11.qb) v(xdut.xcore.xcol1.xcell11.q)
++ v(xdut.xcore.xcol1.xcell11.qb) v(xdut.xcore.xcol2.xcell11.q) v(xdut.xcore.xcol2.xcell11.qb)
++ v(xdut.xcore.xcol3.xcell11.q) v(xdut.xcore.xcol3.xcell11.qb) v(xdut.xcore.xcol4.xcell11.q)
++ v(xdut.xcore.xcol4.xcell11.qb) v(xdut.xcore.xcol5.xcell11.q) v(xdut.xcore.xcol5.xcell11.qb)
++ v(xdut.xcore.xcol6.xcell11.q) v(xdut.xcore.xcol6.xcell11.qb) v(xdut.xcore.xcol7.xcell11.q)
++ v(xdut.xcore.xcol7.xcell11.qb) v(xdut.xcore.xcol0.xcell12.q) v(xdut.xcore.xcol0.xcell12.qb)
++ v(xdut.xcore.xcol1.xcell12.q) v(xdut.xcore.xcol1.xcell12.qb) v(xdut.xcore.xcol2.xcell12.q)
++ v(xdut.xcore.xcol2.xcell12.qb) v(xdut.xcore.xcol3.xcell12.q) v(xdut.xcore.xcol3.xcell12.qb)
++ v(xdut.xcore.xcol4.xcell12.q) v(xdut.xcore.xcol4.xcell12.qb) v(xdut.xcore.xcol5.xcell12.q)
++ v(xdut.xcore.xcol5.xcell12.qb) v(xdut.xcore.xcol6.xcell12.q) v(xdut.xcore.xcol6.xcell12.qb)
++ v(xdut.xcore.xcol7.xcell12.q) v(xdut.xcore.xcol7.xcell12.qb) v(xdut.xcore.xcol0.xcell13.q)
++ v(xdut.xcore.xcol0.xcell13.qb) v(xdut.xcore.xcol1.xcell13.q) v(xdut.xcore.xcol1.xcell13.qb)
++ v(xdut.xcore.xcol2.xcell13.q) v(xdut.xcore.xcol2.xcell13.qb) v(xdut.xcore.xcol3.xcell13.q)
++ v(xdut.xcore.xcol3.xcell13.qb) v(xdut.xcore.xcol4.xcell13.q) v(xdut.xcore.xcol4.xcell13.qb)
++ v(xdut.xcore.xcol5.xcell13.q) v(xdut.xcore.xcol5.xcell13.qb) v(xdut.xcore.xcol6.xcell13.q)
++ v(xdut.xcore.xcol6.xcell13.qb) v(xdut.xcore.xcol7.xcell13.q) v(xdut.xcore.xcol7.xcell13.qb)
++ v(xdut.xcore.xcol0.xcell14.q) v(xdut.xcore.xcol0.xcell14.qb) v(xdut.xcore.xcol1.xcell14.q)
++ v(xdut.xcore.xcol1.xcell14.qb) v(xdut.xcore.xcol2.xcell14.q) v(xdut.xcore.xcol2.xcell14.qb)
++ v(xdut.xcore.xcol3.xcell14.q) v(xdut.xcore.xcol3.xcell14.qb) v(xdut.xcore.xcol4.xcell14.q)
++ v(xdut.xcore.xcol4.xcell14.qb) v(xdut.xcore.xcol5.xcell14.q) v(xdut.xcore.xcol5.xcell14.qb)
++ v(xdut.xcore.xcol6.xcell14.q) v(xdut.xcore.xcol6.xcell14.qb) v(xdut.xcore.xcol7.xcell14.q)
++ v(xdut.xcore.xcol7.xcell14.qb) v(xdut.xcore.xcol0.xcell15.q) v(xdut.xcore.xcol0.xcell15.qb)
++ v(xdut.xcore.xcol1.xcell15.q) v(xdut.xcore.xcol1.xcell15.qb) v(xdut.xcore.xcol2.xcell15.q)
++ v(xdut.xcore.xcol2.xcell15.qb) v(xdut.xcore.xcol3.xcell15.q) v(xdut.xcore.xcol3.xcell15.qb)
++ v(xdut.xcore.xcol4.xcell15.q) v(xdut.xcore.xcol4.xcell15.qb) v(xdut.xcore.xcol5.xcell15.q)
++ v(xdut.xcore.xcol5.xcell15.qb) v(xdut.xcore.xcol6.xcell15.q) v(xdut.xcore.xcol6.xcell15.qb)
++ v(xdut.xcore.xcol7.xcell15.q) v(xdut.xcore.xcol7.xcell15.qb)
+.endc
+.end

@@ -1,0 +1,51 @@
+* ==========================================================================
+*  dg_sa.spice   StrongARM sense latch with SR latch and CAL switch
+* ==========================================================================
+
+.subckt dg_sa RBL TAP T8 CALSW_N SAE D VDDP VSS
+
+* clocked input pair
+XMT   TAIL SAE     VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ weak tail lowers pair overdrive, more gain, less kick
+XMIR  XR   RBL     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u    $ 0.6 um2 for offset, small enough to keep kickback moderate
+XMIT  XT   TAP     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u    $ separate instance, own mismatch draw
+
+* regenerative core
+XMNR  OR   OT      XR   VSS  sg13_lv_nmos w=2u   l=0.5u    $ long, second offset contributor
+XMNT  OT   OR      XT   VSS  sg13_lv_nmos w=2u   l=0.5u    $ matches XMNR
+XMPR  OR   OT      VDDP VDDP sg13_lv_pmos w=1u   l=0.2u    $ regeneration, referred offset small
+XMPT  OT   OR      VDDP VDDP sg13_lv_pmos w=1u   l=0.2u    $ matches XMPR
+
+* reset while SAE is low
+XMRR  OR   SAE     VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u   $ restores OR within the 17 ns precharge phase
+XMRT  OT   SAE     VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u   $ matches XMRR
+XMSR  XR   SAE     VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u   $ clears XR so no decision is remembered
+XMST  XT   SAE     VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u   $ matches XMSR
+
+* The SR latch hangs on inverters, not on OR and OT directly. A gate input
+* whose charge depends on the held state gave the latch several millivolts
+* of memory of its last decision.
+XMIN1 SR   OR      VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u   $ threshold below the common-mode dip of OR and OT
+XMIP1 SR   OR      VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u   $ light load on OR
+XMIN2 ST   OT      VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u   $ same load on OT
+XMIP2 ST   OT      VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u   $ same load on OT
+
+* SR latch, D set by ST and cleared by SR
+XMD1  D    SR      VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ clears D in one stage
+XMD2  D    DB      VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ hold
+XMD3  D    DB      PD   VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up drives the converter input
+XMD4  PD   SR      VDDP VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
+XMB1  DB   ST      VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ sets D through DB
+XMB2  DB   D       VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ hold
+XMB3  DB   D       PB   VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
+XMB4  PB   ST      VDDP VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
+
+* CAL switch and its companions
+* The TAP capacitor matches the RBL capacitance, so the large common-mode
+* kick of the pair lands equally on both inputs. The dummy gives RBL, on
+* the CALSW_N edge that opens the switch, the charge that a rising RWL
+* couples into RBL in a read, so the trim search sees the read level.
+XMC   RBL  CALSW_N T8   VDDP sg13_lv_pmos w=0.15u l=0.13u  $ same as the precharge device, equal turn-off charge
+XMCT  VSS  TAP     VSS  VSS  sg13_lv_nmos w=2u   l=0.55u   $ about 17 fF, the RBL wire and cell load
+XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.13u  $ dummy, channel charge equals one RWL coupling
+
+.ends dg_sa

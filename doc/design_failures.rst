@@ -1,0 +1,161 @@
+==============================
+Dongram design failures
+==============================
+
+Each note gives a failure met while the first cut was built, its cause and the fix. Figures name
+the bench and corner that showed them.
+
+1. Write driver
+===============
+
+1.1 Bitline sag through a stacked pull-up
+-----------------------------------------
+
+The first dg_wdrv drove WBL from a NOR gate with two PMOS in series and made WBLB from WBL. At sf
+(blk_write) WBL sagged to 0.80 V while sixteen cells flipped, the WBLB inverter starved, and WBLB
+rose to 232 mV. The CAL gating moved into a small input NOR, so both bitline stages are plain
+inverters.
+
+1.2 Low level at the fast corner
+--------------------------------
+
+With 8 um pull-downs the WBL low level reached 121 mV at ff (blk_write) against 100 mV. The
+pull-downs are now 10 um, and every corner stays at or under 93 mV.
+
+2. Cell and converter
+=====================
+
+2.1 Gate tunnelling in the read driver
+--------------------------------------
+
+The first cell leaked 1.13 nA asleep at ff, 1.32 V, 85 C (blk_cellleak), of which about 0.12 nA
+was gate current in a 0.5 um read driver. The read driver is now 0.2 um, the core NMOS are 0.2 um
+(the least leaky width of the kit's LV NMOS) and the pull-up is 0.5 um long, which gives 1.04 nA.
+
+2.2 Converter over its delay line
+---------------------------------
+
+The first dg_g2b took 0.858 ns at ss (blk_g2b) against 0.85 ns. Carrying both polarities through
+XNOR gates was slower still (0.846 ns with twelve more devices), because the input inverters stay
+on the path. The slow prefix nodes and input inverters were upsized instead, which gives 0.73 ns.
+
+2.3 Unconnected converter output
+--------------------------------
+
+An internal net of dg_g2b carried another name than the B6 port, which was left open. blk_g2b
+showed 29 code errors, and the net was renamed.
+
+3. Sequencer and trim logic
+===========================
+
+3.1 Wide co-simulation ports
+----------------------------
+
+A 67-bit output vector hung the co-simulation at time zero. The Icarus link of d_cosim moves each
+port as one 32-bit word. The wrapper now has three output vectors of at most 32 bits, so it does
+not keep to one output vector. That rule protects against Verilator's port ordering, which the
+Icarus link does not have.
+
+3.2 Extra output delay of d_cosim
+---------------------------------
+
+d_cosim adds 1 ns to every output by default, on top of the bridges. The model sets delay=20p.
+
+3.3 Unknown outputs with no clock
+---------------------------------
+
+With reset held low from time zero Icarus saw no edge, and the outputs stayed unknown until the
+first RCLK edge. The wrapper pulses its reset once at 1 ps, and the outputs are known at once.
+
+3.4 Node names that differ only in case
+---------------------------------------
+
+An internal node c0 of dg_trim_io would have shorted the port C0, because SPICE names are not
+case sensitive. The internal nodes were renamed.
+
+3.5 Always-on leakage
+---------------------
+
+The first sequencer leaked 20 nA at ff, 1.32 V, 85 C (blk_power) against 30 nA. Long PMOS wherever
+a device is off while asleep, narrow NMOS (a longer LV NMOS leaks more in this kit) and thick-oxide
+NMOS in the header driver bring it to 15.6 nA.
+
+3.6 Q gate too slow with long devices
+-------------------------------------
+
+A 0.5 um long Q output PMOS took 0.34 ns at ss (0.38 ns at ss, 85 C) against 0.4 ns. It went back
+to 0.3 um, which gives 0.26 ns and less than 1 nA a bit asleep.
+
+3.7 Slow discharge
+------------------
+
+A 10 um discharge NMOS took 130 ns to pull VDDP below 0.1 V. It is 30 um wide, and takes about
+50 ns.
+
+4. Netlists
+===========
+
+4.1 Array supply cut off by a parameter name
+--------------------------------------------
+
+The first power-down run gave 26 nA at ff, 1.32 V, 85 C, and the high storage nodes sagged from
+1.32 V to 1.20 V over 260 ns. The array supply was floating. ngspice replaces a node whose name
+equals a parameter (here vdd, which every corner defines) when the node stands 100th or later on
+an instance line, and VDD was the 121st node of the dg_core instance. The supplies now come first
+in the port list of dg_core. Any earlier run of the whole macro is void.
+
+4.2 Read pulses while waking up
+-------------------------------
+
+Every RCLK edge fired a read pulse, also during the release wait before the search, which cost
+about 170 simulator time points a cycle for nothing and moved the bitlines of a macro that was not
+ready. dg_rtime now passes RCLK only while CAL or READY is high (an AOI gate in place of the input
+inverter), and an idle cycle costs about 47 time points.
+
+4.3 Time-step failures
+----------------------
+
+With trapezoidal steps and a relative tolerance of 2e-3, the capture and pattern runs stopped with
+"timestep too small" on the VDDP ramp at 17 to 19 ns, and the power-down run rang on the supply
+current (plus and minus 50 uA about a mean of 26 nA). Raising the time-step tolerance that d_cosim
+lowers to 1 (set xtrtol=7) made the steps too long to recover. Every macro bench now runs Gear
+steps at the default tolerances.
+
+5. Sense path
+=============
+
+5.1 Latch memory
+----------------
+
+A NAND SR latch tied straight to the latch outputs loaded them according to the stored state,
+which gave 10 to 20 mV of memory of the last decision, and the offset search locked onto the
+previous answer. Inverters now buffer both latch outputs into a NOR SR latch, and a hysteresis test
+shows none at 0.5 mV resolution (blk_saoffset).
+
+5.2 Offset
+----------
+
+The first latch had 14 mV of sigma offset (blk_saoffset). A weak 0.5 um tail, longer latch NMOS and
+a 2 by 0.3 um input pair give about 9.5 mV.
+
+5.3 Kickback
+------------
+
+A 4 by 0.4 um input pair kicked the floating RBL and TAP by about 460 mV, and their unequal
+capacitance made RBL read about 90 mV high, so a CAL cycle at code 9 gave the wrong decision
+(blk_sense). A 17 fF MOS capacitor on TAP, matched to the RBL load, and the smaller pair bring the
+fixed offset to 0 to 8 mV.
+
+5.4 Search and read saw different bitline levels
+------------------------------------------------
+
+In a read RBL rises about 10 mV as the precharge device opens and about 10 mV from RWL coupling, in
+the search only about 11 mV from the CAL switch, so the search trip sat 15.5 mV from the read trip
+(blk_sense). The precharge device and the CAL switch are now the same size and driven by matching
+gates, and a dummy PMOS on RBL gives the search the RWL coupling. The remaining error is 1.1 mV.
+
+5.5 T8 disturbed at the start of the search
+-------------------------------------------
+
+When CAL rises the eight CAL switches pull T8 up by 7 to 9 mV, which has not settled by the first
+strobe 10 ns later (blk_ladder). The trim logic now lets one strobe pass uncounted after CAL rises.

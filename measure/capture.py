@@ -1,0 +1,88 @@
+# ==========================================================================
+#  capture.py   stored codes against the counter at each event
+# ==========================================================================
+
+import json
+import sys
+
+from measure.gray import signed_error, to_binary
+from measure.wave import MeasureError, bus, data_path, load, reads, report, run, settle_time, supply
+
+GRAY_BUS = tuple(f"g{bit}" for bit in range(8))
+DATA = tuple(f"q{bit}" for bit in range(8))
+
+
+def analyse(waves, case):
+    vdd = supply(waves)
+    half = vdd / 2
+    period = case["period_ns"] * 1e-9
+    ready = waves.crossings("ready", half, "rise")
+    if len(ready) == 0:
+        raise MeasureError("READY never rose")
+    ready = float(ready[0])
+
+    # count at each event
+    events, counts = {}, {}
+    for word in range(16):
+        edges = waves.crossings(f"evt{word}", half, "rise", start=ready)
+        if len(edges) == 0:
+            raise MeasureError(f"word {word} has no event after READY")
+        events[word] = float(edges[0])
+        counts[word] = to_binary(int(bus(waves, GRAY_BUS, events[word], half)[0]))
+
+    # reads after READY, sorted into the read-back and the reads during capture
+    back_start = case["readback_start_ns"] * 1e-9
+    before = case["undefined_before_ns"] * 1e-9
+    after = case["undefined_after_ns"] * 1e-9
+    every = reads(waves, period, ready, half)
+    stored = {}
+    for read in every:
+        if read["edge"] >= back_start:
+            stored[read["word"]] = read
+    missing = sorted(set(range(16)) - set(stored))
+    if missing:
+        raise MeasureError(f"words {missing} were not read back")
+
+    errors = {word: signed_error(stored[word]["value"], counts[word]) for word in range(16)}
+    worst = max(abs(error) for error in errors.values())
+
+    checked = skipped = wrong = 0
+    for read in every:
+        if read["edge"] >= back_start:
+            continue
+        word = read["word"]
+        if events[word] - before <= read["edge"] < events[word] + after:
+            skipped += 1
+            continue
+        if read["edge"] < events[word]:
+            expected = to_binary(case["preload_gray"][word])
+        else:
+            expected = stored[word]["value"]
+        checked += 1
+        wrong += read["value"] != expected
+
+    # a last read that repeats the one before moves no bit, so it takes the slowest read-back settle
+    settles = [settle_time(waves, DATA, read["edge"], read["sample"], half) - read["edge"]
+               for read in every if read["edge"] >= back_start]
+    last = max(stored.values(), key=lambda read: read["edge"])
+    own = settle_time(waves, DATA, last["edge"], last["sample"], half) - last["edge"]
+    span = last["edge"] + (own if own > 0 else max(settles)) - min(events.values())
+
+    figures = {"error_counts": worst, "span_ns": span * 1e9, "read_errors": wrong,
+               "reads_checked": checked, "reads_skipped": skipped}
+    for word in range(16):
+        figures[f"word{word}_error"] = errors[word]
+    return figures
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        raise MeasureError("usage: capture.py CASE.json [DATA_FOLDER]")
+    with open(arguments[0]) as handle:
+        case = json.load(handle)
+    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
+    report(analyse(waves, case))
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,37 @@
+# ==========================================================================
+#  pattern.py   one-hot and one-cold codes read back
+# ==========================================================================
+
+import json
+
+from measure.gray import to_binary
+from measure.wave import MeasureError, data_path, load, reads, report, run, supply
+
+
+def analyse(waves, case):
+    vdd = supply(waves)
+    half = vdd / 2
+    ready = waves.crossings("ready", half, "rise")
+    if len(ready) == 0:
+        raise MeasureError("READY never rose")
+    back = [read for read in reads(waves, case["period_ns"] * 1e-9, float(ready[0]), half)
+            if read["edge"] >= case["readback_start_ns"] * 1e-9]
+    stored = {read["word"]: read["value"] for read in back}
+    missing = sorted(set(range(16)) - set(stored))
+    if missing:
+        raise MeasureError(f"words {missing} were not read back")
+    errors = sum(bin(stored[word] ^ to_binary(gray)).count("1") for word, gray in enumerate(case["capture_gray"]))
+    return {"bit_errors": errors}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        raise MeasureError("usage: pattern.py CASE.json [DATA_FOLDER]")
+    with open(arguments[0]) as handle:
+        case = json.load(handle)
+    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
+    report(analyse(waves, case))
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,50 @@
+# ==========================================================================
+#  read.py   read access time and read data
+# ==========================================================================
+
+import json
+
+from measure.gray import to_binary
+from measure.wave import MeasureError, data_path, load, reads, report, run, settle_time, supply
+
+DATA = tuple(f"q{bit}" for bit in range(8))
+
+
+def analyse(waves, case):
+    vdd = supply(waves)
+    half = vdd / 2
+    period = case["period_ns"] * 1e-9
+    first = case["first_read_ns"] * 1e-9
+    ready = waves.crossings("ready", half, "rise")
+    if len(ready) == 0 or ready[0] > first - period / 2:
+        raise MeasureError("READY did not rise before the first read")
+    every = reads(waves, period, first - period / 2, half)
+    wanted = case["reads"]
+    if len(every) < len(wanted):
+        raise MeasureError(f"{len(every)} reads after READY, {len(wanted)} expected")
+
+    # every bit must sit on its expected level at the sample time
+    access, errors = 0.0, 0
+    for read, word in zip(every, wanted):
+        if read["word"] != word:
+            raise MeasureError(f"read at {read['edge'] * 1e9:.2f} ns addressed word {read['word']}, not {word}")
+        expected = to_binary(case["preload_gray"][word])
+        if read["value"] != expected:
+            errors += 1
+            access = max(access, period)
+            continue
+        access = max(access, settle_time(waves, DATA, read["edge"], read["sample"], half) - read["edge"])
+    return {"access_ns": access * 1e9, "data_errors": errors, "reads": len(wanted)}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        raise MeasureError("usage: read.py CASE.json [DATA_FOLDER]")
+    with open(arguments[0]) as handle:
+        case = json.load(handle)
+    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
+    report(analyse(waves, case))
+
+
+if __name__ == "__main__":
+    run(main)
