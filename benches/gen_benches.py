@@ -36,6 +36,7 @@ GRAY_START = 200.0       # the capture bench's counter starts here
 UNDEFINED_BEFORE = 2.0   # a read this close before its word's event is not checked
 UNDEFINED_AFTER = 4.0    # nor one this close after it
 MAX_STEP = 2.0           # longest simulator step, ns; quiet stretches need no finer grid
+WAKE_MAX_STEP = 1.0      # the wake run at ss stops with a collapsed step at 2 ns, not at 1 ns
 
 PINS = (["EN", "RCLK"] + [f"A{bit}" for bit in range(4)] + [f"EVT{word}" for word in range(16)]
         + [f"G{bit}" for bit in range(8)])
@@ -63,7 +64,7 @@ Xdut EN RCLK A0 A1 A2 A3 {events}
 
 
 # --------------------------------------------------------------------------
-#  Waveform helpers
+#  Waveform pieces
 # --------------------------------------------------------------------------
 
 def clock_edges(stop):
@@ -159,20 +160,21 @@ def preload(words_gray):
 SOLVER = ".option method=gear\n"
 
 
+def inputs(sources):
+    """Every input pin's source and series resistor, then the heading of the stored pattern."""
+    rule = "* " + "=" * 74 + "\n"
+    return (rule + "*  Inputs, each through 1 kOhm with 50 ps edges\n" + rule + "\n"
+            + "".join(source(pin, sources[pin]) for pin in PINS)
+            + "\n" + rule + "*  Stored pattern, asleep at the start\n" + rule + "\n")
+
+
 def deck(title, sources, words_gray, control, extra_ic=""):
     text = HEADER.format(title=title,
                          events=" ".join(f"EVT{word}" for word in range(16)),
                          gray=" ".join(f"G{bit}" for bit in range(8)),
                          data=" ".join(f"Q{bit}" for bit in range(8)),
                          loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS))
-    text += "* ==========================================================================\n"
-    text += "*  Inputs, each through 1 kOhm with 50 ps edges\n"
-    text += "* ==========================================================================\n\n"
-    text += "".join(source(pin, sources[pin]) for pin in PINS)
-    text += "\n* ==========================================================================\n"
-    text += "*  Stored pattern, asleep at the start\n"
-    text += "* ==========================================================================\n\n"
-    text += preload(words_gray)
+    text += inputs(sources) + preload(words_gray)
     text += ".ic v(xdut.vddp)=0\n" + extra_ic
     text += "\n" + SOLVER + "\n" + control + "\n.end\n"
     return text
@@ -182,7 +184,7 @@ SAVED = (["vdd", "en", "rclk", "ready"] + [f"a{bit}" for bit in range(4)] + [f"e
          + [f"g{bit}" for bit in range(8)] + [f"q{bit}" for bit in range(8)])
 
 
-def control(stop, data_file, inner=(), step=0.5):
+def control(stop, data_file, inner=(), step=0.5, max_step=MAX_STEP):
     """Save the pins and a few inner nets under short names, run, and write them out."""
     names = [f"v({name})" for name in SAVED]
     saves = " ".join(names + [f"v({node})" for _, node in inner])
@@ -190,7 +192,7 @@ def control(stop, data_file, inner=(), step=0.5):
     written = " ".join(names + [alias for alias, _ in inner])
     return (".control\n"
             f"{wrap('save ' + saves)}\n"
-            f"tran {step}n {stop:.1f}n 0 {MAX_STEP}n\n"
+            f"tran {step}n {stop:.1f}n 0 {max_step}n\n"
             f"{aliases}"
             "set wr_singlescale\n"
             "set wr_vecnames\n"
@@ -383,7 +385,7 @@ def wake():
 
     inner = [("vddp", "xdut.vddp"), ("iso", "xdut.iso"), ("reset_n", "xdut.reset_n")]
     inner += [(f"c{bit}", f"xdut.c{bit}") for bit in range(32)]
-    text = deck("wake bench of the Dongram macro", sources, preload_gray, control(stop, "wake.dat", inner))
+    text = deck("wake bench of the Dongram macro", sources, preload_gray, control(stop, "wake.dat", inner, max_step=WAKE_MAX_STEP))
     case = {"data": "wake.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 2,
             "releases": 4, "events": [{"word": word} for word in sorted(events)],
             "min_reads": len(first_reads) + len(last_reads), "stop_ns": stop}
@@ -519,14 +521,7 @@ def offset():
         vpre=" ".join(f"VPRE{column}" for column in range(8)), latched=" ".join(f"D{column}" for column in range(8)),
         binary=" ".join(f"B{column}" for column in range(8)), data=" ".join(f"Q{bit}" for bit in range(8)),
         loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS), instrument=instrument)
-    text += "* ==========================================================================\n"
-    text += "*  Inputs, each through 1 kOhm with 50 ps edges\n"
-    text += "* ==========================================================================\n\n"
-    text += "".join(source(pin, sources[pin]) for pin in PINS)
-    text += "\n* ==========================================================================\n"
-    text += "*  Stored pattern, asleep at the start\n"
-    text += "* ==========================================================================\n\n"
-    text += preload(preload_gray).replace("xdut.xcore.", "xcore.")
+    text += inputs(sources) + preload(preload_gray).replace("xdut.xcore.", "xcore.")
     text += ".ic v(VDDP)=0\n\n" + SOLVER + "\n"
 
     # control loop: centre on TM before the first read, then one bit per read for every column

@@ -121,6 +121,29 @@ current (plus and minus 50 uA about a mean of 26 nA). Raising the time-step tole
 lowers to 1 (set xtrtol=7) made the steps too long to recover. Every macro bench now runs Gear
 steps at the default tolerances.
 
+4.4 Step collapse in the wake run at ss
+---------------------------------------
+
+The wake run at ss stopped with "timestep too small" at 1.22 us, at an RCLK edge of the last read
+sequence, after d_cosim had reported a time reversal of about 5 ps at 408.5 ns, where RESET_N fell
+after EN. ngspice had retreated from a rejected step after the Icarus side had already moved on.
+The logic now runs at a precision of 100 ps, inside which such retreats raise no report, but the
+step collapse at 1.22 us stayed. Four solver settings were run on the wake bench at ss: 40
+iterations a time point (itl4=40), Gear order 2 (maxord=2) and a 1 TOhm shunt on every node
+(rshunt=1e12) each stopped at the same time point, and a relative tolerance of 1e-4 had not reached
+it after 24 minutes and was stopped. A longest step of 1 ns in place of 2 ns ran through, with every
+wake row met at ss, and the wake deck now uses it. The other decks keep 2 ns, with which every
+corner of their own rows ran through.
+
+4.5 A planted fault that crashed the simulator
+----------------------------------------------
+
+The first planted fault shortened the SAE replica capacitor of dg_rtime, which made the read faster
+(2.24 ns at ss), so no row failed. A replica four times too long made the read run at ss stop with
+"timestep too small" at 202 and 262 ns; a crash is not a catch. The planted fault is now a wrong
+net on the B5 gate of dg_g2b, which reads bit 5 wrong on every word whose G7 is 1 (three of the
+eight reads at ss, at both temperatures).
+
 5. Sense path
 =============
 

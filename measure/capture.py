@@ -2,11 +2,8 @@
 #  capture.py   stored codes against the counter at each event
 # ==========================================================================
 
-import json
-import sys
-
 from measure.gray import signed_error, to_binary
-from measure.wave import MeasureError, bus, data_path, load, reads, report, run, settle_time, supply
+from measure.wave import MeasureError, bus, reads, run, settle_time, supply
 
 GRAY_BUS = tuple(f"g{bit}" for bit in range(8))
 DATA = tuple(f"q{bit}" for bit in range(8))
@@ -75,14 +72,5 @@ def analyse(waves, case):
     return figures
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise MeasureError("usage: capture.py CASE.json [DATA_FOLDER]")
-    with open(arguments[0]) as handle:
-        case = json.load(handle)
-    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
-    report(analyse(waves, case))
-
-
 if __name__ == "__main__":
-    run(main)
+    run("capture.py", analyse)

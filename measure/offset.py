@@ -2,11 +2,9 @@
 #  offset.py   latch trip points after the trim
 # ==========================================================================
 
-import json
-
 import numpy as np
 
-from measure.wave import MeasureError, data_path, load, report, run, supply
+from measure.wave import MeasureError, run, supply
 
 
 def trip_point(levels, decisions):
@@ -57,14 +55,5 @@ def analyse(waves, case):
     return figures
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise MeasureError("usage: offset.py CASE.json [DATA_FOLDER]")
-    with open(arguments[0]) as handle:
-        case = json.load(handle)
-    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
-    report(analyse(waves, case))
-
-
 if __name__ == "__main__":
-    run(main)
+    run("offset.py", analyse)

@@ -2,10 +2,8 @@
 #  pattern.py   one-hot and one-cold codes read back
 # ==========================================================================
 
-import json
-
 from measure.gray import to_binary
-from measure.wave import MeasureError, data_path, load, reads, report, run, supply
+from measure.wave import MeasureError, reads, run, supply
 
 
 def analyse(waves, case):
@@ -24,14 +22,5 @@ def analyse(waves, case):
     return {"bit_errors": errors}
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise MeasureError("usage: pattern.py CASE.json [DATA_FOLDER]")
-    with open(arguments[0]) as handle:
-        case = json.load(handle)
-    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
-    report(analyse(waves, case))
-
-
 if __name__ == "__main__":
-    run(main)
+    run("pattern.py", analyse)

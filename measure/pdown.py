@@ -2,11 +2,9 @@
 #  pdown.py   asleep supply current and retention
 # ==========================================================================
 
-import json
-
 import numpy as np
 
-from measure.wave import MeasureError, data_path, load, report, run, supply
+from measure.wave import MeasureError, run, supply
 
 
 def analyse(waves, case):
@@ -39,14 +37,5 @@ def analyse(waves, case):
     return {"idd_na": idd * 1e9, "retention_errors": int(off_rail)}
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise MeasureError("usage: pdown.py CASE.json [DATA_FOLDER]")
-    with open(arguments[0]) as handle:
-        case = json.load(handle)
-    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
-    report(analyse(waves, case))
-
-
 if __name__ == "__main__":
-    run(main)
+    run("pdown.py", analyse)

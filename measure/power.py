@@ -2,11 +2,9 @@
 #  power.py   active supply power and VDDP droop
 # ==========================================================================
 
-import json
-
 import numpy as np
 
-from measure.wave import MeasureError, data_path, load, report, run, supply
+from measure.wave import MeasureError, run, supply
 
 
 def analyse(waves, case):
@@ -32,14 +30,5 @@ def analyse(waves, case):
     return {"active_uw": power * 1e6, "droop_mv": droop * 1e3}
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise MeasureError("usage: power.py CASE.json [DATA_FOLDER]")
-    with open(arguments[0]) as handle:
-        case = json.load(handle)
-    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
-    report(analyse(waves, case))
-
-
 if __name__ == "__main__":
-    run(main)
+    run("power.py", analyse)

@@ -2,10 +2,8 @@
 #  read.py   read access time and read data
 # ==========================================================================
 
-import json
-
 from measure.gray import to_binary
-from measure.wave import MeasureError, data_path, load, reads, report, run, settle_time, supply
+from measure.wave import MeasureError, reads, run, settle_time, supply
 
 DATA = tuple(f"q{bit}" for bit in range(8))
 
@@ -37,14 +35,5 @@ def analyse(waves, case):
     return {"access_ns": access * 1e9, "data_errors": errors, "reads": len(wanted)}
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise MeasureError("usage: read.py CASE.json [DATA_FOLDER]")
-    with open(arguments[0]) as handle:
-        case = json.load(handle)
-    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
-    report(analyse(waves, case))
-
-
 if __name__ == "__main__":
-    run(main)
+    run("read.py", analyse)

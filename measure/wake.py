@@ -2,12 +2,10 @@
 #  wake.py   wake-up time, release level, retention and trim codes
 # ==========================================================================
 
-import json
-
 import numpy as np
 
 from measure.gray import signed_error, to_binary
-from measure.wave import MeasureError, bus, data_path, load, reads, report, run, supply
+from measure.wave import MeasureError, bus, reads, run, supply
 
 GRAY_BUS = tuple(f"g{bit}" for bit in range(8))
 DATA = tuple(f"q{bit}" for bit in range(8))
@@ -100,14 +98,5 @@ def analyse(waves, case):
     return figures
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise MeasureError("usage: wake.py CASE.json [DATA_FOLDER]")
-    with open(arguments[0]) as handle:
-        case = json.load(handle)
-    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
-    report(analyse(waves, case))
-
-
 if __name__ == "__main__":
-    run(main)
+    run("wake.py", analyse)

@@ -2,6 +2,7 @@
 #  wave.py   wrdata loading, crossings and sampling
 # ==========================================================================
 
+import json
 import math
 import os
 import sys
@@ -107,10 +108,20 @@ def report(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def run(main):
-    """Run a measurement's main and turn a MeasureError into a non-zero exit with its reason."""
+def measure_case(script, analyse, arguments):
+    """Load a case file and its waveforms, analyse them and print the figures."""
+    if len(arguments) not in (1, 2):
+        raise MeasureError(f"usage: {script} CASE.json [DATA_FOLDER]")
+    with open(arguments[0]) as handle:
+        case = json.load(handle)
+    waves = load(data_path(case["data"], arguments[1] if len(arguments) > 1 else None))
+    report(analyse(waves, case))
+
+
+def run(script, analyse):
+    """Run a measurement from the command line, turning a MeasureError into a non-zero exit."""
     try:
-        main(sys.argv[1:])
+        measure_case(script, analyse, sys.argv[1:])
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@
 //  dg_trim.sv   wake-up binary search of the sense-latch trims
 // ==========================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module dg_trim (
     input  logic        rclk,

@@ -2,7 +2,7 @@
 //  dg_trim_cosim.sv   d_cosim wrapper of the trim search
 // ==========================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 // The Icarus shim of d_cosim moves each port as one 32-bit word, so no port
 // may be wider than 32 bits and the outputs take three vectors. Ports are
@@ -23,10 +23,12 @@ module dg_trim_cosim (
   logic [1:0]  start = 2'b00;
 
   // A reset held low from time zero gives Icarus no edge, so reset is pulsed
-  // low once at 1 ps, as the level-sensitive flops of the macro would see it.
+  // low once at 0.1 ns, as the level-sensitive flops of the macro would see it.
+  // The 100 ps precision keeps the small step retreats of ngspice inside one
+  // tick, where the d_cosim shim reports no time reversal.
   initial begin
-    #0.001 start = 2'b01;
-    #0.001 start = 2'b11;
+    #0.1 start = 2'b01;
+    #0.1 start = 2'b11;
   end
 
   assign reset_n = (start == 2'b00) | (start == 2'b11) & pins_in[1];
