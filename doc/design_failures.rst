@@ -132,8 +132,8 @@ step collapse at 1.22 us stayed. Four solver settings were run on the wake bench
 iterations a time point (itl4=40), Gear order 2 (maxord=2) and a 1 TOhm shunt on every node
 (rshunt=1e12) each stopped at the same time point, and a relative tolerance of 1e-4 had not reached
 it after 24 minutes and was stopped. A longest step of 1 ns in place of 2 ns ran through, with every
-wake row met at ss, and the wake deck now uses it. The other decks keep 2 ns, with which every
-corner of their own rows ran through.
+wake row met at ss, and the wake deck now uses it. The other decks keep 2 ns. In the CI run of
+commit 9c0c09d every corner of every deck ran through.
 
 4.5 A planted fault that crashed the simulator
 ----------------------------------------------

@@ -1,0 +1,195 @@
+==================
+Dongram datasheet
+==================
+
+1. Description
+==============
+
+Dongram is a 16-word by 8-bit time-stamp capture SRAM macro on IHP SG13G2 for a heterodyne
+wavefront-sensing imager. An outside 8-bit Gray counter runs at 100 MHz and reaches every column
+through the write drivers. When a word's event input rises, that word's one-shot pulses its write
+wordline and the word stores the count on the bus. A separate read port returns any word in binary
+through StrongARM sense latches and a Gray-to-binary XOR tree. Between frames the periphery is
+powered down while the array keeps its data, and at each wake-up a binary search trims the eight
+sense latches against a resistor ladder before READY rises.
+
+The macro is specified from 1.08 to 1.32 V and from -20 to 85 C. The array runs from VDD at all
+times and the periphery from VDDP, which a thick-oxide PMOS header switches from VDD.
+
+2. Pins
+=======
+
+The pins are listed in the following table.
+
+============== ====== ================================================================================
+Pin            Dir    Function
+============== ====== ================================================================================
+VDD, VSS       supply 1.08 to 1.32 V. The array and the sequencer are always on
+EN             in     High wakes the macro, low powers the periphery down
+RCLK           in     Read clock, at most 50 MHz. Every rising edge after READY reads RADDR. It also
+                      clocks the wake-up search and must run during wake-up
+RADDR[3:0]     in     Read address (A0 to A3 in the netlist), set up 1 ns before RCLK rises and held
+                      3 ns after
+EVT[15:0]      in     Event of each word, captured on its rising edge while READY is high. High and
+                      low for at least 2 ns
+G[7:0]         in     Gray counter bus, one bit changing per count
+Q[7:0]         out    Binary data of the last read, held until the next read. Low from EN falling
+                      until the first read after READY
+READY          out    High once the trim is done. Low from EN falling
+============== ====== ================================================================================
+
+3. Operation
+============
+
+3.1 Capture
+-----------
+
+An event edge fires the word's one-shot, which opens the write wordline for a pulse of about twice
+the longest write time with sixteen words writing at once. The word stores whatever code the write
+bitlines carry when the wordline closes. Because the Gray bus changes one bit per count, an event
+near a count boundary stores one of the two adjacent counts, and the stored code lies within one
+count of the count at the event provided the write closes less than 10 ns after the event. A
+one-shot is armed by ARM through a latch that is transparent only while EVT is low, so an edge that
+starts armed always finishes, and events before READY are ignored.
+
+3.2 Read
+--------
+
+Each RCLK rising edge starts a self-timed read pulse. The precharge turns off, the decoded read
+wordline turns on, and a delay chain that copies the cell read stack fires SAE. Each column's
+StrongARM latch compares its floating read bitline with one tap of the ladder, chosen by the
+column's trim code, and a NOR latch holds the Gray bit. A three-level XOR tree converts the eight
+bits to binary, and always-on output gates drive Q.
+
+A read of a word whose event rises from 2 ns before to 4 ns after the read clock edge returns
+undefined data for that word.
+
+3.3 Wake-up and trim
+--------------------
+
+When EN rises the header turns on and VDDP ramps up. A delay chain that is cleared while EN is low
+releases ISO and RESET_N once VDDP has settled, at every corner also after a short EN low pulse. The
+trim logic synchronises RESET_N to RCLK, waits four cycles for the ladder, and raises CAL. During
+the search every read pulse runs with its read wordline held off, and a CAL switch loads each read
+bitline to tap T8 until the pulse opens it, so the latch sees the same kickback and supply droop
+as in a read. The first strobe after CAL rises is not counted, because the CAL switches still pull
+T8 then. Each of the next four strobes decides one code bit for all eight columns, keeping the bit
+when the latch finds the bitline above the selected tap. T8 lies half a step above the read
+threshold TM, so every column's trip point ends within half a step of TM. CAL then falls and READY
+rises one cycle later. The write bitlines are held still while CAL is high, so the running counter
+cannot couple onto the bitlines during the search. A trim is valid for the supply at which it was
+made, and a change of supply asks for a new wake-up.
+
+The wake sequence with RCLK at 50 MHz is given in the following table.
+
+=========================================== ============== ==========================================
+Step                                        Length         Ends when
+=========================================== ============== ==========================================
+VDDP ramp and release delay                 46 to 75 ns    ISO falls and RESET_N rises
+Reset synchronisation                       2 cycles       The search logic leaves reset
+Ladder wait                                 4 cycles       CAL rises
+Uncounted strobe                            1 cycle        T8 has settled
+Search                                      4 cycles       CAL falls
+Bitline restore                             1 cycle        READY rises
+=========================================== ============== ==========================================
+
+3.4 Power-down
+--------------
+
+When EN falls, ARM, READY and Q fall at once, so no new write starts. ISO rises at least 5 ns
+later, after the longest write pulse, and clamps the write wordlines and resets the trim logic.
+The header then opens and VDDP discharges to VSS. The array keeps its data from VDD.
+
+4. Timing
+=========
+
+The following table gives the timing that the macro is designed and checked to. Measured figures
+are in the results table of the README, each with the run that made it.
+
+============================================ ================ =================
+Parameter                                    Value            Checked by
+============================================ ================ =================
+RCLK frequency                               at most 50 MHz   every macro bench
+RCLK to valid Q (ss, 1.08 V, -20 and 85 C)   at most 4 ns     read bench
+RADDR setup to RCLK rising                   at least 1 ns    every macro bench
+RADDR hold after RCLK rising                 at least 3 ns    every macro bench
+EVT high, EVT low                            at least 2 ns    blk_oneshot
+Stored code against the count at the event   within 1 count   capture bench
+Read of a word near its own event            undefined from 2 ns before to 4 ns after
+EN rising to READY                           at most 1 us     wake bench
+============================================ ================ =================
+
+5. Area
+=======
+
+No layout is drawn yet, so no area is given. The first cell to be drawn is the column slice
+dg_column.
+
+6. Blocks
+=========
+
+Each block is one subcircuit in blocks/. The following table gives the blocks with their device
+counts.
+
+=========== ===== ======= ==========================================================================
+Block       Count Devices Topology
+=========== ===== ======= ==========================================================================
+dg_cell     128   8       6T core written through WBL and WBLB, two-NMOS read stack gated by RWL and Q
+dg_wdrv     8     8       CAL-gated input NOR and two inverters, sized for sixteen cells at once
+dg_oneshot  16    18      Edge detector with a long-channel delay, dynamic arm latch, ISO clamp
+dg_rdec     1     112     Predecoders with RWLEN, sixteen NOR2 wordline drivers
+dg_pre      8     1       PMOS precharge from VPRE, equal to the CAL switch
+dg_sa       8     26      StrongARM latch, NMOS input pair, NOR SR latch, CAL switch and dummy
+dg_tapsel   8     30      Four-level PMOS tree, taps within 300 mV of VDDP
+dg_ladder   1     17      rppd string, 10 mV taps at 1.2 V, about 30 uA
+dg_g2b      1     130     Sklansky prefix tree of twelve XORs, three levels for every bit
+dg_rtime    1     42      RCLK gated by CAL or READY, replica-timed SAE and pulse end
+dg_power    1     92      Header, 30 pF decap, discharge, release chain, always-on output gates
+dg_trim     1     RTL     Reset synchroniser and search, co-simulated with 67 kit inverter outputs
+=========== ===== ======= ==========================================================================
+
+The devices were counted from the netlists in blocks/. The whole macro holds 2205 MOS devices in
+the blocks of the table, 67 kit inverter cells between dg_trim and the analog blocks, 19 rppd
+resistors (17 in the ladder, 2 in the release chain) and one cap_cmim capacitor.
+
+7. Benches
+==========
+
+Every macro bench is a plain ngspice deck written by benches/gen_benches.py and measured by a Python
+script in measure/. All run on schematics with estimated wire loads, one thread a run, with Gear
+steps. The following table gives each bench with its corners and its time in the CI run named in
+section 8. A run is one thread, and eight ran at once, so its wall time is close to its CPU time.
+
+============ ======================= ===== ============= ===================================================
+Bench        Corners                 Runs  Minutes a run Checks
+============ ======================= ===== ============= ===================================================
+capture      tt, ss, ff, sf, fs      5     25.8 to 27.6  Sixteen captures across a count boundary with reads
+                                                         running, then a read-back of every word
+pattern      tt, sf                  2     18.3 and 19.5 One-hot and one-cold Gray codes in every column
+read         ss at -20 and 85 C      2     11.3 and 11.9 Eight reads that move every Q bit both ways
+wake         tt, ss, ff, sf, fs      5     23.4 to 26.1  Two full wake-ups, EN low for 20, 50 and 150 ns,
+                                                         events before READY and 0.5 ns before EN falls
+offset       tt, 8 mismatch samples  8     13.7 to 14.5  The real search with G counting, then each column's
+                                                         trip point in eight reads
+power        tt                      1     20.0          Reads at 50 MHz with one capture a word
+pdown        ff                      1     0.6           Asleep from the start with a stored pattern
+============ ======================= ===== ============= ===================================================
+
+The 24 spec runs took 4066 s of wall time on eight cores, and the planted fault's two read runs
+took 562 s more. The whole CI run took 77.3 minutes of wall time and 459 CPU minutes. This is over
+the plan's aim of 30 minutes for CI and 20 CPU minutes for a run; the row stays open in the pending
+list (ci_time), and the next step is to cut simulated time (the wait for READY, the last asleep
+period and the power window) before any circuit.
+
+8. Results
+==========
+
+The figures of every row are in the results table of the README. They come from the CI run:
+.ci/run of commit 9c0c09d in a clean clone on 2026-12-20, whose last line was SIGNOFF OPEN, with
+every figure from schematics with estimated wire loads. The main ones are a read access of 2.908
+ns at ss, 85 C (limit 4 ns), READY 300.7 ns after EN at ss (limit 1000 ns), a residual trip-point
+error of 6.27 to 8.30 mV over eight mismatch samples at tt (limit 12 mV), 148.7 nA asleep at ff
+(limit 400 nA) and 122.4 uW active at tt (limit 450 uW). No layout is drawn and no model is built
+yet, so no figure comes from an extracted netlist or from the model. The trim made at 1.08 V and
+read at 1.32 V (design review R10) has not been simulated.
+

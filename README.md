@@ -30,10 +30,39 @@ benches are plain ngspice decks measured by Python.
 ## Results
 
 The following table gives every row of the specification and the project's own function rows.
-Each figure names the run that made it. All figures come from schematics with estimated wire loads.
-No layout has been drawn yet, so no figure comes from an extracted netlist, and none from the model.
+All figures come from the CI run: `.ci/run` of commit 9c0c09d in a clean clone on 2026-12-20, whose
+last line was SIGNOFF OPEN (every failed item is in `signoff/pending`). Every figure is from
+schematics with estimated wire loads; no layout has been drawn yet, so none comes from an extracted
+netlist, and none from the model. The planted fault (a wrong net in the Gray-to-binary tree) was
+caught by read_data in the same run.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Result | Where | Status |
+|---|---|---|---|---|---|
+| capture_typical | stored code against the count at the event, at tt | at most 1 count | 1 count | tt | met |
+| capture | the same at every corner, reads running | at most 1 count | 1 count at every corner | tt, ss, ff, sf, fs | met |
+| capture_span | first event to last read-back valid | at most 500 ns | 325.3 to 326.95 ns | ss worst | met |
+| read_access | RCLK to valid binary Q | at most 4 ns | 2.900 and 2.908 ns | ss, 1.08 V, -20 and 85 C | met |
+| wake_up | EN rising to READY | at most 1000 ns | 270.4 to 300.7 ns | ss worst | met |
+| wake_up_fast (stretch) | EN rising to READY | at most 500 ns | 300.7 ns | ss worst | met |
+| residual_offset | worst trip-point error after trim | at most 12 mV | 6.27 to 8.30 mV | tt, 8 mismatch samples | met |
+| offset_before_trim (stretch) | worst trip-point error at the middle code | no limit | 7.9 to 31.6 mV | tt, 8 mismatch samples | measured |
+| power_down | supply current asleep | at most 400 nA | 148.7 nA | ff, 1.32 V, 85 C | met |
+| power_down_low (stretch) | supply current asleep | at most 250 nA | 148.7 nA | ff, 1.32 V, 85 C | met |
+| active_power | reads at 50 MHz with captures | at most 450 uW | 122.4 uW (VDDP droop 15.7 mV) | tt | met |
+| capture_reads | reads during the captures returned wrong | at most 0 | 0 | every corner | met |
+| capture_pattern | one-hot and one-cold codes read back wrong | at most 0 | 0 bits | tt, sf | met |
+| read_data | reads of the read bench returned wrong | at most 0 | 0 | ss, -20 and 85 C | met |
+| wake_release | VDDP at each release of ISO and RESET_N | at least 95 % | 99.86 to 99.88 % | every corner | met |
+| wake_retention | stored words read wrong after wake-ups | at most 0 | 0 | every corner | met |
+| wake_event | word captured just before EN falls | at most 1 count | 0 or 1 count | every corner | met |
+| wake_q_low | Q high between EN falling and the first read | at most 0 | 0 | every corner | met |
+| power_down_retention | storage nodes off their rail asleep | at most 0 | 0 | ff | met |
+| model_agreement | model read access against extracted transistors | at most 15 % | not measured |  | pending: no model yet |
+| logic_bench | self-checking bench of the search around the model | at most 0 | not measured |  | pending: no logic bench yet |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | not measured |  | pending: no command bench yet |
+| logic_setup_slack | setup slack, slow and fast, 5 % derate | at least 0 ns | not measured |  | pending: no flow script yet |
+| logic_hold_slack | hold slack, slow and fast, 5 % derate | at least 0 ns | not measured |  | pending: no flow script yet |
+| logic_route | route and antenna violations | at most 0 | not measured |  | pending: no flow script yet |
 
 ## Tools
 
