@@ -38,10 +38,10 @@ Xsa     RBL TAP T8 CALSW_N SAE D VDDP VSS dg_sa
 
 * wire estimates
 * RBL runs between supply shields, so only a small residue couples to the write bitlines
-Cw_rbl      RBL  VSS   10f
-Cw_rbl_wbl  RBL  WBL   0.15f
-Cw_rbl_wblb RBL  WBLB  0.15f
-Cw_wbl      WBL  VSS   12f
-Cw_wblb     WBLB VSS   12f
+Cw_rbl      RBL  VSS   10f  $ wire estimate: about 50 um of M2 over sixteen cells between VSS and VDD shields
+Cw_rbl_wbl  RBL  WBL   0.15f $ wire estimate: coupling left past the shield, design review R4
+Cw_rbl_wblb RBL  WBLB  0.15f $ wire estimate: as Cw_rbl_wbl
+Cw_wbl      WBL  VSS   12f  $ wire estimate: about 60 um of M2 over sixteen cells to the driver
+Cw_wblb     WBLB VSS   12f  $ wire estimate: as Cw_wbl
 
 .ends dg_column

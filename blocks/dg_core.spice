@@ -77,66 +77,66 @@ Xladder VDDP VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dg_ladder
 Xg2b    D0 D1 D2 D3 D4 D5 D6 D7 B0 B1 B2 B3 B4 B5 B6 B7 VDDP VSS dg_g2b
 
 * wire estimates
-Cw_wwl0  WWL0  VSS 6f
-Cw_wwl1  WWL1  VSS 6f
-Cw_wwl2  WWL2  VSS 6f
-Cw_wwl3  WWL3  VSS 6f
-Cw_wwl4  WWL4  VSS 6f
-Cw_wwl5  WWL5  VSS 6f
-Cw_wwl6  WWL6  VSS 6f
-Cw_wwl7  WWL7  VSS 6f
-Cw_wwl8  WWL8  VSS 6f
-Cw_wwl9  WWL9  VSS 6f
-Cw_wwl10 WWL10 VSS 6f
-Cw_wwl11 WWL11 VSS 6f
-Cw_wwl12 WWL12 VSS 6f
-Cw_wwl13 WWL13 VSS 6f
-Cw_wwl14 WWL14 VSS 6f
-Cw_wwl15 WWL15 VSS 6f
-Cw_rwl0  RWL0  VSS 6f
-Cw_rwl1  RWL1  VSS 6f
-Cw_rwl2  RWL2  VSS 6f
-Cw_rwl3  RWL3  VSS 6f
-Cw_rwl4  RWL4  VSS 6f
-Cw_rwl5  RWL5  VSS 6f
-Cw_rwl6  RWL6  VSS 6f
-Cw_rwl7  RWL7  VSS 6f
-Cw_rwl8  RWL8  VSS 6f
-Cw_rwl9  RWL9  VSS 6f
-Cw_rwl10 RWL10 VSS 6f
-Cw_rwl11 RWL11 VSS 6f
-Cw_rwl12 RWL12 VSS 6f
-Cw_rwl13 RWL13 VSS 6f
-Cw_rwl14 RWL14 VSS 6f
-Cw_rwl15 RWL15 VSS 6f
-Cw_t0    T0    VSS 15f
-Cw_t1    T1    VSS 15f
-Cw_t2    T2    VSS 15f
-Cw_t3    T3    VSS 15f
-Cw_t4    T4    VSS 15f
-Cw_t5    T5    VSS 15f
-Cw_t6    T6    VSS 15f
-Cw_t7    T7    VSS 15f
-Cw_t8    T8    VSS 15f
-Cw_t9    T9    VSS 15f
-Cw_t10   T10   VSS 15f
-Cw_t11   T11   VSS 15f
-Cw_t12   T12   VSS 15f
-Cw_t13   T13   VSS 15f
-Cw_t14   T14   VSS 15f
-Cw_t15   T15   VSS 15f
-Cw_g0     G0     VSS 5f
-Cw_g1     G1     VSS 5f
-Cw_g2     G2     VSS 5f
-Cw_g3     G3     VSS 5f
-Cw_g4     G4     VSS 5f
-Cw_g5     G5     VSS 5f
-Cw_g6     G6     VSS 5f
-Cw_g7     G7     VSS 5f
-Cw_pre_n  PRE_N   VSS 20f
-Cw_sae    SAE     VSS 20f
-Cw_calsw  CALSW_N VSS 20f
-Cw_rwlen  RWLEN   VSS 20f
-Cw_vddp   VDDP    VSS 150f
+Cw_wwl0  WWL0  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl1  WWL1  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl2  WWL2  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl3  WWL3  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl4  WWL4  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl5  WWL5  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl6  WWL6  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl7  WWL7  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl8  WWL8  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl9  WWL9  VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl10 WWL10 VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl11 WWL11 VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl12 WWL12 VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl13 WWL13 VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl14 WWL14 VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_wwl15 WWL15 VSS 6f       $ wire estimate: about 30 um of M3 across eight columns
+Cw_rwl0  RWL0  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl1  RWL1  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl2  RWL2  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl3  RWL3  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl4  RWL4  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl5  RWL5  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl6  RWL6  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl7  RWL7  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl8  RWL8  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl9  RWL9  VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl10 RWL10 VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl11 RWL11 VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl12 RWL12 VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl13 RWL13 VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl14 RWL14 VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_rwl15 RWL15 VSS 6f       $ wire estimate: as the write wordline, across eight columns
+Cw_t0    T0    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t1    T1    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t2    T2    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t3    T3    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t4    T4    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t5    T5    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t6    T6    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t7    T7    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t8    T8    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t9    T9    VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t10   T10   VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t11   T11   VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t12   T12   VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t13   T13   VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t14   T14   VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_t15   T15   VSS 15f      $ wire estimate: about 70 um of M3 from the ladder along eight tap selectors
+Cw_g0     G0     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_g1     G1     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_g2     G2     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_g3     G3     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_g4     G4     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_g5     G5     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_g6     G6     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_g7     G7     VSS 5f     $ wire estimate: about 25 um from the pin to its column driver
+Cw_pre_n  PRE_N   VSS 20f   $ wire estimate: about 100 um across eight precharge gates
+Cw_sae    SAE     VSS 20f   $ wire estimate: about 100 um across eight latches
+Cw_calsw  CALSW_N VSS 20f   $ wire estimate: about 100 um across eight CAL switches
+Cw_rwlen  RWLEN   VSS 20f   $ wire estimate: about 100 um to the sixteen wordline drivers
+Cw_vddp   VDDP    VSS 150f  $ wire estimate: the VDDP grid over the periphery, decap excluded
 
 .ends dg_core

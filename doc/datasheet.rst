@@ -80,12 +80,14 @@ rises one cycle later. The write bitlines are held still while CAL is high, so t
 cannot couple onto the bitlines during the search. A trim is valid for the supply at which it was
 made, and a change of supply asks for a new wake-up.
 
-The wake sequence with RCLK at 50 MHz is given in the following table.
+The wake sequence with RCLK at 50 MHz is given in the following table. The release delay is the
+range of blk_power at the five corners (schematic, signoff sim run of 2026-12-21); the other steps
+are cycles of the trim logic.
 
 =========================================== ============== ==========================================
 Step                                        Length         Ends when
 =========================================== ============== ==========================================
-VDDP ramp and release delay                 46 to 75 ns    ISO falls and RESET_N rises
+VDDP ramp and release delay                 48 to 73 ns    ISO falls and RESET_N rises
 Reset synchronisation                       2 cycles       The search logic leaves reset
 Ladder wait                                 4 cycles       CAL rises
 Uncounted strobe                            1 cycle        T8 has settled
@@ -96,8 +98,10 @@ Bitline restore                             1 cycle        READY rises
 3.4 Power-down
 --------------
 
-When EN falls, ARM, READY and Q fall at once, so no new write starts. ISO rises at least 5 ns
-later, after the longest write pulse, and clamps the write wordlines and resets the trim logic.
+When EN falls, ARM, READY and Q fall at once, so no new write starts. ISO rises later, after an
+RC delay of dg_power sized to outlast the longest write pulse, and clamps the write wordlines and
+resets the trim logic. The wake bench checks the order with an event 0.5 ns before EN falls
+(wake_event row, CI run of section 8).
 The header then opens and VDDP discharges to VSS. The array keeps its data from VDD.
 
 4. Timing
@@ -129,7 +133,7 @@ dg_column.
 =========
 
 Each block is one subcircuit in blocks/. The following table gives the blocks with their device
-counts.
+counts. The levels and currents in it are design values of the schematics, not measurements.
 
 =========== ===== ======= ==========================================================================
 Block       Count Devices Topology

@@ -2,8 +2,10 @@
 Dongram design failures
 ==============================
 
-Each note gives a failure met while the first cut was built, its cause and the fix. Figures name
-the bench and corner that showed them.
+Each note gives a failure met while the first cut was built, its cause and the fix. Every figure
+comes from a schematic run made with signoff sim while designing, on the bench named in its note,
+at tt unless a corner is named; the figures after a fix come from the same bench rerun then, and
+later changes may have moved them. The CI run of commit 9c0c09d is named where it is used.
 
 1. Write driver
 ===============
@@ -20,7 +22,7 @@ inverters.
 --------------------------------
 
 With 8 um pull-downs the WBL low level reached 121 mV at ff (blk_write) against 100 mV. The
-pull-downs are now 10 um, and every corner stays at or under 93 mV.
+pull-downs are now 10 um, and every corner of blk_write stays at or under 93 mV.
 
 2. Cell and converter
 =====================
@@ -83,13 +85,13 @@ NMOS in the header driver bring it to 15.6 nA.
 3.6 Q gate too slow with long devices
 -------------------------------------
 
-A 0.5 um long Q output PMOS took 0.34 ns at ss (0.38 ns at ss, 85 C) against 0.4 ns. It went back
+A 0.5 um long Q output PMOS took 0.34 ns at ss (0.38 ns at ss, 85 C; blk_power) against 0.4 ns. It went back
 to 0.3 um, which gives 0.26 ns and less than 1 nA a bit asleep.
 
 3.7 Slow discharge
 ------------------
 
-A 10 um discharge NMOS took 130 ns to pull VDDP below 0.1 V. It is 30 um wide, and takes about
+A 10 um discharge NMOS took 130 ns to pull VDDP below 0.1 V (blk_power). It is 30 um wide, and takes about
 50 ns.
 
 4. Netlists
@@ -98,7 +100,7 @@ A 10 um discharge NMOS took 130 ns to pull VDDP below 0.1 V. It is 30 um wide, a
 4.1 Array supply cut off by a parameter name
 --------------------------------------------
 
-The first power-down run gave 26 nA at ff, 1.32 V, 85 C, and the high storage nodes sagged from
+The first power-down run (pdown bench) gave 26 nA at ff, 1.32 V, 85 C, and the high storage nodes sagged from
 1.32 V to 1.20 V over 260 ns. The array supply was floating. ngspice replaces a node whose name
 equals a parameter (here vdd, which every corner defines) when the node stands 100th or later on
 an instance line, and VDD was the 121st node of the dg_core instance. The supplies now come first
@@ -108,7 +110,7 @@ in the port list of dg_core. Any earlier run of the whole macro is void.
 -------------------------------
 
 Every RCLK edge fired a read pulse, also during the release wait before the search, which cost
-about 170 simulator time points a cycle for nothing and moved the bitlines of a macro that was not
+about 170 simulator time points a cycle (capture bench) for nothing and moved the bitlines of a macro that was not
 ready. dg_rtime now passes RCLK only while CAL or READY is high (an AOI gate in place of the input
 inverter), and an idle cycle costs about 47 time points.
 
@@ -119,7 +121,7 @@ With trapezoidal steps and a relative tolerance of 2e-3, the capture and pattern
 "timestep too small" on the VDDP ramp at 17 to 19 ns, and the power-down run rang on the supply
 current (plus and minus 50 uA about a mean of 26 nA). Raising the time-step tolerance that d_cosim
 lowers to 1 (set xtrtol=7) made the steps too long to recover. Every macro bench now runs Gear
-steps at the default tolerances.
+steps at the default tolerances, except for the longest step of the wake deck (4.4).
 
 4.4 Step collapse in the wake run at ss
 ---------------------------------------

@@ -13,10 +13,11 @@ worked step by step through the plan before it was accepted, and no requirement 
 2. Findings
 ===========
 
-The following table lists each finding with the case that showed it, its severity, the fix and
-the run that covers it. Status gives where the covering run stands now. "CI run" is the .ci/run of
-commit 9c0c09d in a clean clone on 2026-12-20, with every figure from schematics with estimated
-wire loads.
+The following table lists each finding with the case that showed it, its severity, the fix and the
+run that covers it. Status gives where the covering run stands now. "CI run" is the .ci/run of
+commit 9c0c09d in a clean clone on 2026-12-20, with every figure from schematics with estimated wire
+loads. The figures of the failing cases were worked from the plan's own figures and were not
+simulated; a block bench named in a status is a schematic run made with signoff sim while designing.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,7 @@ wire loads.
      - Write driver sized for sixteen cells flipping at once (WBL low level at most 100 mV at
        sf, 1.08 V, -20 C), pulse width set with sixteen concurrent writes.
      - capture bench at every corner; blk_write at every corner; the sweep's simultaneous case
-     - Met on schematics. Capture error at most 1 count at every corner (CI run); blk_write at or under 93 mV, run while designing. The sweep is not built yet (pending)
+     - Met on schematics. Capture error at most 1 count at every corner (CI run); blk_write at or under 93 mV at every corner (schematic, while designing). The sweep is not built yet (pending)
    * - R3
      - The search strobed two ladder nodes, while a read strobes a floating RBL, so kickback and
        VDDP droop differ by 5 to 27 mV between search and read.

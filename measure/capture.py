@@ -3,7 +3,7 @@
 # ==========================================================================
 
 from measure.gray import signed_error, to_binary
-from measure.wave import MeasureError, bus, reads, run, settle_time, supply
+from measure.wave import MeasureError, bus, reads, ready_time, run, settle_time, supply
 
 GRAY_BUS = tuple(f"g{bit}" for bit in range(8))
 DATA = tuple(f"q{bit}" for bit in range(8))
@@ -13,10 +13,7 @@ def analyse(waves, case):
     vdd = supply(waves)
     half = vdd / 2
     period = case["period_ns"] * 1e-9
-    ready = waves.crossings("ready", half, "rise")
-    if len(ready) == 0:
-        raise MeasureError("READY never rose")
-    ready = float(ready[0])
+    ready = ready_time(waves, half)
 
     # count at each event
     events, counts = {}, {}

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from measure.wave import MeasureError, run, supply
+from measure.wave import MeasureError, ready_time, run, supply
 
 
 def trip_point(levels, decisions):
@@ -29,9 +29,7 @@ def analyse(waves, case):
     half = vdd / 2
     period = case["period_ns"] * 1e-9
     start = case["measure_start_ns"] * 1e-9
-    ready = waves.crossings("ready", half, "rise")
-    if len(ready) == 0 or ready[0] > start:
-        raise MeasureError("READY did not rise before the measuring reads")
+    ready_time(waves, half, start, "the measuring reads")
     edges = waves.crossings("rclk", half, "rise", start=start)[: case["reads"]]
     if len(edges) < case["reads"]:
         raise MeasureError(f"{len(edges)} measuring reads, {case['reads']} expected")

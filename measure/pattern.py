@@ -3,16 +3,14 @@
 # ==========================================================================
 
 from measure.gray import to_binary
-from measure.wave import MeasureError, reads, run, supply
+from measure.wave import MeasureError, reads, ready_time, run, supply
 
 
 def analyse(waves, case):
     vdd = supply(waves)
     half = vdd / 2
-    ready = waves.crossings("ready", half, "rise")
-    if len(ready) == 0:
-        raise MeasureError("READY never rose")
-    back = [read for read in reads(waves, case["period_ns"] * 1e-9, float(ready[0]), half)
+    ready = ready_time(waves, half)
+    back = [read for read in reads(waves, case["period_ns"] * 1e-9, ready, half)
             if read["edge"] >= case["readback_start_ns"] * 1e-9]
     stored = {read["word"]: read["value"] for read in back}
     missing = sorted(set(range(16)) - set(stored))

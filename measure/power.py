@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from measure.wave import MeasureError, run, supply
+from measure.wave import MeasureError, ready_time, run, supply
 
 
 def analyse(waves, case):
@@ -12,9 +12,7 @@ def analyse(waves, case):
     half = vdd / 2
     start = case["window_start_ns"] * 1e-9
     stop = start + case["window_ns"] * 1e-9
-    ready = waves.crossings("ready", half, "rise")
-    if len(ready) == 0 or ready[0] > start:
-        raise MeasureError("READY did not rise before the power window")
+    ready_time(waves, half, start, "the power window")
     clocks = waves.crossings("rclk", half, "rise", start=start)
     if stop > waves.time[-1]:
         raise MeasureError("the run ends before the power window does")

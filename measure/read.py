@@ -3,7 +3,7 @@
 # ==========================================================================
 
 from measure.gray import to_binary
-from measure.wave import MeasureError, reads, run, settle_time, supply
+from measure.wave import MeasureError, reads, ready_time, run, settle_time, supply
 
 DATA = tuple(f"q{bit}" for bit in range(8))
 
@@ -13,9 +13,7 @@ def analyse(waves, case):
     half = vdd / 2
     period = case["period_ns"] * 1e-9
     first = case["first_read_ns"] * 1e-9
-    ready = waves.crossings("ready", half, "rise")
-    if len(ready) == 0 or ready[0] > first - period / 2:
-        raise MeasureError("READY did not rise before the first read")
+    ready_time(waves, half, first - period / 2, "the first read")
     every = reads(waves, period, first - period / 2, half)
     wanted = case["reads"]
     if len(every) < len(wanted):

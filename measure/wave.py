@@ -127,6 +127,14 @@ def run(script, analyse):
         sys.exit(1)
 
 
+def ready_time(waves, threshold, by=None, before="the end of the run"):
+    """When READY first rose; an error if it never did, or not by the given time."""
+    ready = waves.crossings("ready", threshold, "rise")
+    if len(ready) == 0 or (by is not None and ready[0] > by):
+        raise MeasureError(f"READY did not rise before {before}")
+    return float(ready[0])
+
+
 def bus(waves, names, when, threshold):
     """The integer that a group of logic vectors (LSB first) holds at each time."""
     when = np.atleast_1d(np.asarray(when, dtype=float))

@@ -2,11 +2,13 @@
 #  test_wave.py   crossings, buses, file loading and Gray codes
 # ==========================================================================
 
+import json
+
 import numpy as np
 import pytest
 
 from measure.gray import signed_error, to_binary, to_gray
-from measure.wave import MeasureError, load
+from measure.wave import MeasureError, load, measure_case, ready_time, report
 
 from conftest import VDD, Builder
 
@@ -74,3 +76,41 @@ def test_load_refuses_a_missing_file(tmp_path):
 def test_missing_vector_is_an_error():
     with pytest.raises(MeasureError):
         Builder(10e-9).waves()["nothing"]
+
+
+def peak(waves, case):
+    return {"peak": float(waves["a"].max()) * case["scale"]}
+
+
+def test_measure_case_reads_the_case_and_its_data(tmp_path, capsys):
+    write(tmp_path / "run.dat", " time v(a)\n 0 0.25\n 1e-9 1.5\n")
+    case = write(tmp_path / "case.json", json.dumps({"data": "run.dat", "scale": 2}))
+    measure_case("peak.py", peak, [case, str(tmp_path)])
+    assert capsys.readouterr().out == "peak = 3\n"
+
+
+@pytest.mark.parametrize("arguments", [[], ["a.json", "folder", "extra"]])
+def test_measure_case_refuses_wrong_arguments(arguments):
+    with pytest.raises(MeasureError, match="usage"):
+        measure_case("peak.py", peak, arguments)
+
+
+def test_measure_case_fails_without_its_data(tmp_path):
+    case = write(tmp_path / "case.json", json.dumps({"data": "run.dat", "scale": 2}))
+    with pytest.raises(MeasureError):
+        measure_case("peak.py", peak, [case, str(tmp_path)])
+
+
+def test_report_refuses_a_value_that_is_not_finite():
+    with pytest.raises(MeasureError):
+        report({"peak": float("nan")})
+
+
+def test_ready_time_is_the_first_rise_and_fails_late_or_never():
+    waves = Builder(100e-9).logic("ready", 0, [40e-9, 70e-9, 80e-9]).waves()
+    assert ready_time(waves, VDD / 2) == pytest.approx(40e-9, abs=1e-12)
+    assert ready_time(waves, VDD / 2, by=50e-9) == pytest.approx(40e-9, abs=1e-12)
+    with pytest.raises(MeasureError, match="the first read"):
+        ready_time(waves, VDD / 2, by=30e-9, before="the first read")
+    with pytest.raises(MeasureError):
+        ready_time(Builder(100e-9).logic("ready", 0, []).waves(), VDD / 2)

@@ -58,8 +58,10 @@ Ctap6 TAP6 0 20f
 Ctap7 TAP7 0 20f
 
 * eight bitlines, precharged to VDDP, that the CAL switches pull to T8
-VPRE_N PRE_N   0 PWL(0 0 200n 0 200.05n {vdd})
-VCSW   CALSW_N 0 PWL(0 0 5n 0 25n {vdd} 200n {vdd} 200.05n 0)
+VPRE_N PRE_NS   0 PWL(0 0 200n 0 200.05n {vdd})
+RPRE_N PRE_NS   PRE_N   1k
+VCSW   CALSW_NS 0 PWL(0 0 5n 0 25n {vdd} 200n {vdd} 200.05n 0)
+RCSW   CALSW_NS CALSW_N 1k
 Xpre0  RBL0 PRE_N VDDP VDDP dg_pre
 Xpre1  RBL1 PRE_N VDDP VDDP dg_pre
 Xpre2  RBL2 PRE_N VDDP VDDP dg_pre

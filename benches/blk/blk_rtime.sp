@@ -16,8 +16,11 @@
 * ==========================================================================
 
 VDDP   VDDP 0 {vdd}
-VTAP   TAP  0 {tm}
-VT8    T8   0 {tm+vdd/240}
+* TAP and T8 from 1 kOhm sources, about the ladder's output resistance, so kickback moves them
+VTAP   TAPS 0 {tm}
+RTAP   TAPS TAP 1k
+VT8    T8S  0 {tm+vdd/240}
+RT8    T8S  T8  1k
 
 * RCLK at 50 MHz, first edge at 5 ns, from a 1 kOhm source
 VCK    RCKS 0 PULSE(0 {vdd} 5n 50p 50p 9.95n 20n)
