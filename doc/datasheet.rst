@@ -179,11 +179,13 @@ power        tt                      1     20.0          Reads at 50 MHz with on
 pdown        ff                      1     0.6           Asleep from the start with a stored pattern
 ============ ======================= ===== ============= ===================================================
 
-The 24 spec runs took 4066 s of wall time on eight cores, and the planted fault's two read runs
-took 562 s more. The whole CI run took 77.3 minutes of wall time and 459 CPU minutes. This is over
-the plan's aim of 30 minutes for CI and 20 CPU minutes for a run; the row stays open in the pending
-list (ci_time), and the next step is to cut simulated time (the wait for READY, the last asleep
-period and the power window) before any circuit.
+The 24 spec runs took 4066 s of wall time on eight cores, and the planted fault's two read runs took
+562 s more. The whole CI run took 77.3 minutes of wall time and 459 CPU minutes. This is over the
+plan's aim of 30 minutes for CI and 20 CPU minutes for a run; the row stays open in the pending list
+(ci_time), and the next step is to cut simulated time (the wait for READY, the last asleep period
+and the power window) before any circuit. The CI run of commit dff9d1b on 2026-12-21 took 3925 s for
+the spec runs, 713 s for the fault and 77.5 minutes in all, with each run within 4 minutes of the
+times above.
 
 8. Results
 ==========

@@ -67,7 +67,7 @@ d_cosim adds 1 ns to every output by default, on top of the bridges. The model s
 ---------------------------------
 
 With reset held low from time zero Icarus saw no edge, and the outputs stayed unknown until the
-first RCLK edge. The wrapper pulses its reset once at 1 ps, and the outputs are known at once.
+first RCLK edge. The wrapper pulses its reset once at 0.1 ns, and the outputs are known at once.
 
 3.4 Node names that differ only in case
 ---------------------------------------

@@ -34,7 +34,8 @@ All figures come from the CI run: `.ci/run` of commit 9c0c09d in a clean clone o
 last line was SIGNOFF OPEN (every failed item is in `signoff/pending`). Every figure is from
 schematics with estimated wire loads; no layout has been drawn yet, so none comes from an extracted
 netlist, and none from the model. The planted fault (a wrong net in the Gray-to-binary tree) was
-caught by read_data in the same run.
+caught by read_data in the same run. The CI run of commit dff9d1b on 2026-12-21, whose changes to
+the circuits were comments only, gave the same value for every row and also ended SIGNOFF OPEN.
 
 | Row | Figure | Limit | Result | Where | Status |
 |---|---|---|---|---|---|
