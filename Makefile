@@ -10,7 +10,7 @@ VVP      := build/rtl/dg_trim.vvp
 RTL      := rtl/dg_trim.sv rtl/dg_trim_cosim.sv
 DECKS    := $(addprefix benches/,$(addsuffix .sp,capture pattern read wake offset pdown power))
 
-.PHONY: all rtl benches typical wake corners mismatch test pytest signoff clean
+.PHONY: all deps rtl benches typical wake corners mismatch crossings test pytest signoff clean
 
 all: rtl
 
@@ -18,7 +18,17 @@ all: rtl
 #  Build
 # --------------------------------------------------------------------------
 
-rtl: $(VVP)
+# Python packages, pinned in requirements.txt
+DEPS := build/requirements.stamp
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+rtl: $(VVP) $(DEPS)
 
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
@@ -38,10 +48,18 @@ wake: rtl
 	$(SIGNOFF) sim $(CONFIG) wake
 
 corners: rtl
-	for bench in capture pattern read wake pdown power; do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
+	for bench in capture pattern read wake sequence pdown power; do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
 mismatch: rtl
 	$(SIGNOFF) sim $(CONFIG) offset --samples 8
+
+# each block's own bench where the supply, temperature and passive ranges cross
+CROSSINGS      := ss,ss_hot,ff_low,ff_cold,ff_wcs,ss_bcs
+BLOCK_BENCHES  := blk_write blk_oneshot blk_cellleak blk_rdec blk_g2b blk_sense blk_saoffset \
+                  blk_ladder blk_rtime blk_power blk_trim
+
+crossings: rtl
+	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS)
 
 # --------------------------------------------------------------------------
 #  Checks

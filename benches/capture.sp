@@ -35,94 +35,87 @@ Rrclk RCLK_in RCLK 1k
 Va0 A0_in 0 PWL(0.0000n 0 22.9750n 0 23.0250n {vdd} 42.9750n {vdd} 43.0250n 0 62.9750n 0 63.0250n {vdd} 82.9750n
 + {vdd} 83.0250n 0 102.9750n 0 103.0250n {vdd} 122.9750n {vdd} 123.0250n 0 142.9750n 0 143.0250n
 + {vdd} 162.9750n {vdd} 163.0250n 0 182.9750n 0 183.0250n {vdd} 202.9750n {vdd} 203.0250n 0
-+ 222.9750n 0 223.0250n {vdd} 242.9750n {vdd} 243.0250n 0 262.9750n 0 263.0250n {vdd} 282.9750n
-+ {vdd} 283.0250n 0 302.9750n 0 303.0250n {vdd} 322.9750n {vdd} 323.0250n 0 342.9750n 0 343.0250n
-+ {vdd} 362.9750n {vdd} 363.0250n 0 402.9750n 0 403.0250n {vdd} 422.9750n {vdd} 423.0250n 0
-+ 442.9750n 0 443.0250n {vdd} 462.9750n {vdd} 463.0250n 0 482.9750n 0 483.0250n {vdd} 502.9750n
-+ {vdd} 503.0250n 0 522.9750n 0 523.0250n {vdd} 542.9750n {vdd} 543.0250n 0 562.9750n 0 563.0250n
-+ {vdd} 582.9750n {vdd} 583.0250n 0 602.9750n 0 603.0250n {vdd} 622.9750n {vdd} 623.0250n 0
-+ 642.9750n 0 643.0250n {vdd} 662.9750n {vdd} 663.0250n 0 682.9750n 0 683.0250n {vdd} 702.9750n
-+ {vdd} 703.0250n 0)
++ 222.9750n 0 223.0250n {vdd} 242.9750n {vdd} 243.0250n 0 302.9750n 0 303.0250n {vdd} 322.9750n
++ {vdd} 323.0250n 0 342.9750n 0 343.0250n {vdd} 362.9750n {vdd} 363.0250n 0 382.9750n 0 383.0250n
++ {vdd} 402.9750n {vdd} 403.0250n 0 422.9750n 0 423.0250n {vdd} 442.9750n {vdd} 443.0250n 0
++ 462.9750n 0 463.0250n {vdd} 482.9750n {vdd} 483.0250n 0 502.9750n 0 503.0250n {vdd} 522.9750n
++ {vdd} 523.0250n 0 542.9750n 0 543.0250n {vdd} 562.9750n {vdd} 563.0250n 0 582.9750n 0 583.0250n
++ {vdd} 602.9750n {vdd} 603.0250n 0)
 Ra0 A0_in A0 1k
 Va1 A1_in 0 PWL(0.0000n 0 42.9750n 0 43.0250n {vdd} 82.9750n {vdd} 83.0250n 0 122.9750n 0 123.0250n {vdd}
-+ 162.9750n {vdd} 163.0250n 0 202.9750n 0 203.0250n {vdd} 242.9750n {vdd} 243.0250n 0 282.9750n 0
-+ 283.0250n {vdd} 322.9750n {vdd} 323.0250n 0 422.9750n 0 423.0250n {vdd} 462.9750n {vdd} 463.0250n
-+ 0 502.9750n 0 503.0250n {vdd} 542.9750n {vdd} 543.0250n 0 582.9750n 0 583.0250n {vdd} 622.9750n
-+ {vdd} 623.0250n 0 662.9750n 0 663.0250n {vdd} 702.9750n {vdd} 703.0250n 0)
++ 162.9750n {vdd} 163.0250n 0 202.9750n 0 203.0250n {vdd} 242.9750n {vdd} 243.0250n 0 322.9750n 0
++ 323.0250n {vdd} 362.9750n {vdd} 363.0250n 0 402.9750n 0 403.0250n {vdd} 442.9750n {vdd} 443.0250n
++ 0 482.9750n 0 483.0250n {vdd} 522.9750n {vdd} 523.0250n 0 562.9750n 0 563.0250n {vdd} 602.9750n
++ {vdd} 603.0250n 0)
 Ra1 A1_in A1 1k
 Va2 A2_in 0 PWL(0.0000n 0 22.9750n 0 23.0250n {vdd} 42.9750n {vdd} 43.0250n 0 62.9750n 0 63.0250n {vdd}
 + 102.9750n {vdd} 103.0250n 0 122.9750n 0 123.0250n {vdd} 142.9750n {vdd} 143.0250n 0 182.9750n 0
-+ 183.0250n {vdd} 202.9750n {vdd} 203.0250n 0 222.9750n 0 223.0250n {vdd} 262.9750n {vdd} 263.0250n
-+ 0 282.9750n 0 283.0250n {vdd} 302.9750n {vdd} 303.0250n 0 342.9750n 0 343.0250n {vdd} 382.9750n
-+ {vdd} 383.0250n 0 462.9750n 0 463.0250n {vdd} 542.9750n {vdd} 543.0250n 0 622.9750n 0 623.0250n
-+ {vdd} 702.9750n {vdd} 703.0250n 0)
++ 183.0250n {vdd} 202.9750n {vdd} 203.0250n 0 222.9750n 0 223.0250n {vdd} 282.9750n {vdd} 283.0250n
++ 0 362.9750n 0 363.0250n {vdd} 442.9750n {vdd} 443.0250n 0 522.9750n 0 523.0250n {vdd} 602.9750n
++ {vdd} 603.0250n 0)
 Ra2 A2_in A2 1k
 Va3 A3_in 0 PWL(0.0000n 0 42.9750n 0 43.0250n {vdd} 82.9750n {vdd} 83.0250n 0 102.9750n 0 103.0250n {vdd}
 + 142.9750n {vdd} 143.0250n 0 162.9750n 0 163.0250n {vdd} 202.9750n {vdd} 203.0250n 0 242.9750n 0
-+ 243.0250n {vdd} 262.9750n {vdd} 263.0250n 0 302.9750n 0 303.0250n {vdd} 322.9750n {vdd} 323.0250n
-+ 0 362.9750n 0 363.0250n {vdd} 382.9750n {vdd} 383.0250n 0 542.9750n 0 543.0250n {vdd} 702.9750n
-+ {vdd} 703.0250n 0)
-Ra3 A3_in A3 1k
-Vevt0 EVT0_in 0 PWL(0.0000n 0 376.0875n 0 376.1375n {vdd} 381.0875n {vdd} 381.1375n 0)
-Revt0 EVT0_in EVT0 1k
-Vevt1 EVT1_in 0 PWL(0.0000n 0 376.7125n 0 376.7625n {vdd} 381.7125n {vdd} 381.7625n 0)
-Revt1 EVT1_in EVT1 1k
-Vevt2 EVT2_in 0 PWL(0.0000n 0 377.3375n 0 377.3875n {vdd} 382.3375n {vdd} 382.3875n 0)
-Revt2 EVT2_in EVT2 1k
-Vevt3 EVT3_in 0 PWL(0.0000n 0 377.9625n 0 378.0125n {vdd} 382.9625n {vdd} 383.0125n 0)
-Revt3 EVT3_in EVT3 1k
-Vevt4 EVT4_in 0 PWL(0.0000n 0 378.5875n 0 378.6375n {vdd} 383.5875n {vdd} 383.6375n 0)
-Revt4 EVT4_in EVT4 1k
-Vevt5 EVT5_in 0 PWL(0.0000n 0 379.2125n 0 379.2625n {vdd} 384.2125n {vdd} 384.2625n 0)
-Revt5 EVT5_in EVT5 1k
-Vevt6 EVT6_in 0 PWL(0.0000n 0 379.8375n 0 379.8875n {vdd} 384.8375n {vdd} 384.8875n 0)
-Revt6 EVT6_in EVT6 1k
-Vevt7 EVT7_in 0 PWL(0.0000n 0 380.4625n 0 380.5125n {vdd} 385.4625n {vdd} 385.5125n 0)
-Revt7 EVT7_in EVT7 1k
-Vevt8 EVT8_in 0 PWL(0.0000n 0 381.0875n 0 381.1375n {vdd} 386.0875n {vdd} 386.1375n 0)
-Revt8 EVT8_in EVT8 1k
-Vevt9 EVT9_in 0 PWL(0.0000n 0 381.7125n 0 381.7625n {vdd} 386.7125n {vdd} 386.7625n 0)
-Revt9 EVT9_in EVT9 1k
-Vevt10 EVT10_in 0 PWL(0.0000n 0 382.3375n 0 382.3875n {vdd} 387.3375n {vdd} 387.3875n 0)
-Revt10 EVT10_in EVT10 1k
-Vevt11 EVT11_in 0 PWL(0.0000n 0 382.9625n 0 383.0125n {vdd} 387.9625n {vdd} 388.0125n 0)
-Revt11 EVT11_in EVT11 1k
-Vevt12 EVT12_in 0 PWL(0.0000n 0 383.5875n 0 383.6375n {vdd} 388.5875n {vdd} 388.6375n 0)
-Revt12 EVT12_in EVT12 1k
-Vevt13 EVT13_in 0 PWL(0.0000n 0 384.2125n 0 384.2625n {vdd} 389.2125n {vdd} 389.2625n 0)
-Revt13 EVT13_in EVT13 1k
-Vevt14 EVT14_in 0 PWL(0.0000n 0 384.8375n 0 384.8875n {vdd} 389.8375n {vdd} 389.8875n 0)
-Revt14 EVT14_in EVT14 1k
-Vevt15 EVT15_in 0 PWL(0.0000n 0 385.4625n 0 385.5125n {vdd} 390.4625n {vdd} 390.5125n 0)
-Revt15 EVT15_in EVT15 1k
-Vg0 G0_in 0 PWL(0.0000n {vdd} 210.7750n {vdd} 210.8250n 0 230.7750n 0 230.8250n {vdd} 250.7750n {vdd} 250.8250n
-+ 0 270.7750n 0 270.8250n {vdd} 290.7750n {vdd} 290.8250n 0 310.7750n 0 310.8250n {vdd} 330.7750n
-+ {vdd} 330.8250n 0 350.7750n 0 350.8250n {vdd} 370.7750n {vdd} 370.8250n 0 390.7750n 0 390.8250n
-+ {vdd} 410.7750n {vdd} 410.8250n 0 430.7750n 0 430.8250n {vdd} 450.7750n {vdd} 450.8250n 0
-+ 470.7750n 0 470.8250n {vdd} 490.7750n {vdd} 490.8250n 0 510.7750n 0 510.8250n {vdd} 530.7750n
-+ {vdd} 530.8250n 0 550.7750n 0 550.8250n {vdd} 570.7750n {vdd} 570.8250n 0 590.7750n 0 590.8250n
-+ {vdd} 610.7750n {vdd} 610.8250n 0 630.7750n 0 630.8250n {vdd} 650.7750n {vdd} 650.8250n 0
-+ 670.7750n 0 670.8250n {vdd} 690.7750n {vdd} 690.8250n 0 710.7750n 0 710.8250n {vdd})
-Rg0 G0_in G0 1k
-Vg1 G1_in 0 PWL(0.0000n {vdd} 200.7750n {vdd} 200.8250n 0 240.7750n 0 240.8250n {vdd} 280.7750n {vdd} 280.8250n
-+ 0 320.7750n 0 320.8250n {vdd} 360.7750n {vdd} 360.8250n 0 400.7750n 0 400.8250n {vdd} 440.7750n
-+ {vdd} 440.8250n 0 480.7750n 0 480.8250n {vdd} 520.7750n {vdd} 520.8250n 0 560.7750n 0 560.8250n
-+ {vdd} 600.7750n {vdd} 600.8250n 0 640.7750n 0 640.8250n {vdd} 680.7750n {vdd} 680.8250n 0
-+ 720.7750n 0 720.8250n {vdd})
-Rg1 G1_in G1 1k
-Vg2 G2_in 0 PWL(0.0000n 0 260.7750n 0 260.8250n {vdd} 340.7750n {vdd} 340.8250n 0 420.7750n 0 420.8250n {vdd}
-+ 500.7750n {vdd} 500.8250n 0 580.7750n 0 580.8250n {vdd} 660.7750n {vdd} 660.8250n 0)
-Rg2 G2_in G2 1k
-Vg3 G3_in 0 PWL(0.0000n {vdd} 300.7750n {vdd} 300.8250n 0 460.7750n 0 460.8250n {vdd} 620.7750n {vdd} 620.8250n
++ 243.0250n {vdd} 282.9750n {vdd} 283.0250n 0 442.9750n 0 443.0250n {vdd} 602.9750n {vdd} 603.0250n
 + 0)
+Ra3 A3_in A3 1k
+Vevt0 EVT0_in 0 PWL(0.0000n 0 275.5875n 0 275.6375n {vdd} 280.5875n {vdd} 280.6375n 0)
+Revt0 EVT0_in EVT0 1k
+Vevt1 EVT1_in 0 PWL(0.0000n 0 276.2125n 0 276.2625n {vdd} 281.2125n {vdd} 281.2625n 0)
+Revt1 EVT1_in EVT1 1k
+Vevt2 EVT2_in 0 PWL(0.0000n 0 276.8375n 0 276.8875n {vdd} 281.8375n {vdd} 281.8875n 0)
+Revt2 EVT2_in EVT2 1k
+Vevt3 EVT3_in 0 PWL(0.0000n 0 277.4625n 0 277.5125n {vdd} 282.4625n {vdd} 282.5125n 0)
+Revt3 EVT3_in EVT3 1k
+Vevt4 EVT4_in 0 PWL(0.0000n 0 278.0875n 0 278.1375n {vdd} 283.0875n {vdd} 283.1375n 0)
+Revt4 EVT4_in EVT4 1k
+Vevt5 EVT5_in 0 PWL(0.0000n 0 278.7125n 0 278.7625n {vdd} 283.7125n {vdd} 283.7625n 0)
+Revt5 EVT5_in EVT5 1k
+Vevt6 EVT6_in 0 PWL(0.0000n 0 279.3375n 0 279.3875n {vdd} 284.3375n {vdd} 284.3875n 0)
+Revt6 EVT6_in EVT6 1k
+Vevt7 EVT7_in 0 PWL(0.0000n 0 279.9625n 0 280.0125n {vdd} 284.9625n {vdd} 285.0125n 0)
+Revt7 EVT7_in EVT7 1k
+Vevt8 EVT8_in 0 PWL(0.0000n 0 280.5875n 0 280.6375n {vdd} 285.5875n {vdd} 285.6375n 0)
+Revt8 EVT8_in EVT8 1k
+Vevt9 EVT9_in 0 PWL(0.0000n 0 281.2125n 0 281.2625n {vdd} 286.2125n {vdd} 286.2625n 0)
+Revt9 EVT9_in EVT9 1k
+Vevt10 EVT10_in 0 PWL(0.0000n 0 281.8375n 0 281.8875n {vdd} 286.8375n {vdd} 286.8875n 0)
+Revt10 EVT10_in EVT10 1k
+Vevt11 EVT11_in 0 PWL(0.0000n 0 282.4625n 0 282.5125n {vdd} 287.4625n {vdd} 287.5125n 0)
+Revt11 EVT11_in EVT11 1k
+Vevt12 EVT12_in 0 PWL(0.0000n 0 283.0875n 0 283.1375n {vdd} 288.0875n {vdd} 288.1375n 0)
+Revt12 EVT12_in EVT12 1k
+Vevt13 EVT13_in 0 PWL(0.0000n 0 283.7125n 0 283.7625n {vdd} 288.7125n {vdd} 288.7625n 0)
+Revt13 EVT13_in EVT13 1k
+Vevt14 EVT14_in 0 PWL(0.0000n 0 284.3375n 0 284.3875n {vdd} 289.3375n {vdd} 289.3875n 0)
+Revt14 EVT14_in EVT14 1k
+Vevt15 EVT15_in 0 PWL(0.0000n 0 284.9625n 0 285.0125n {vdd} 289.9625n {vdd} 290.0125n 0)
+Revt15 EVT15_in EVT15 1k
+Vg0 G0_in 0 PWL(0.0000n {vdd} 230.2750n {vdd} 230.3250n 0 250.2750n 0 250.3250n {vdd} 270.2750n {vdd} 270.3250n
++ 0 290.2750n 0 290.3250n {vdd} 310.2750n {vdd} 310.3250n 0 330.2750n 0 330.3250n {vdd} 350.2750n
++ {vdd} 350.3250n 0 370.2750n 0 370.3250n {vdd} 390.2750n {vdd} 390.3250n 0 410.2750n 0 410.3250n
++ {vdd} 430.2750n {vdd} 430.3250n 0 450.2750n 0 450.3250n {vdd} 470.2750n {vdd} 470.3250n 0
++ 490.2750n 0 490.3250n {vdd} 510.2750n {vdd} 510.3250n 0 530.2750n 0 530.3250n {vdd} 550.2750n
++ {vdd} 550.3250n 0 570.2750n 0 570.3250n {vdd} 590.2750n {vdd} 590.3250n 0 610.2750n 0 610.3250n
++ {vdd})
+Rg0 G0_in G0 1k
+Vg1 G1_in 0 PWL(0.0000n 0 220.2750n 0 220.3250n {vdd} 260.2750n {vdd} 260.3250n 0 300.2750n 0 300.3250n {vdd}
++ 340.2750n {vdd} 340.3250n 0 380.2750n 0 380.3250n {vdd} 420.2750n {vdd} 420.3250n 0 460.2750n 0
++ 460.3250n {vdd} 500.2750n {vdd} 500.3250n 0 540.2750n 0 540.3250n {vdd} 580.2750n {vdd} 580.3250n
++ 0 620.2750n 0 620.3250n {vdd})
+Rg1 G1_in G1 1k
+Vg2 G2_in 0 PWL(0.0000n {vdd} 240.2750n {vdd} 240.3250n 0 320.2750n 0 320.3250n {vdd} 400.2750n {vdd} 400.3250n
++ 0 480.2750n 0 480.3250n {vdd} 560.2750n {vdd} 560.3250n 0)
+Rg2 G2_in G2 1k
+Vg3 G3_in 0 PWL(0.0000n 0 360.2750n 0 360.3250n {vdd} 520.2750n {vdd} 520.3250n 0)
 Rg3 G3_in G3 1k
-Vg4 G4_in 0 PWL(0.0000n {vdd} 220.7750n {vdd} 220.8250n 0 540.7750n 0 540.8250n {vdd})
+Vg4 G4_in 0 PWL(0.0000n 0 440.2750n 0 440.3250n {vdd})
 Rg4 G4_in G4 1k
-Vg5 G5_in 0 PWL(0.0000n 0 700.7750n 0 700.8250n {vdd})
+Vg5 G5_in 0 PWL(0.0000n 0 600.2750n 0 600.3250n {vdd})
 Rg5 G5_in G5 1k
 Vg6 G6_in 0 PWL(0.0000n {vdd})
 Rg6 G6_in G6 1k
-Vg7 G7_in 0 PWL(0.0000n 0 380.7750n 0 380.8250n {vdd})
+Vg7 G7_in 0 PWL(0.0000n 0 280.2750n 0 280.3250n {vdd})
 Rg7 G7_in G7 1k
 
 * ==========================================================================
@@ -259,20 +252,32 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.xcell15.q)={vdd} v(xdut.xcore.xcol7.xcell15.qb)=0
 .ic v(xdut.vddp)=0
 
-.option method=gear
+.option method=gear klu
 
 .control
 save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
 + v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-+ v(xdut.vddp)
-tran 0.5n 721.0n 0 2.0n
++ v(xdut.vddp) v(xdut.xcore.pre_n) v(xdut.xcore.sae) v(xdut.xcore.xcol0.wbl) v(xdut.xcore.xcol1.wbl)
++ v(xdut.xcore.xcol2.wbl) v(xdut.xcore.xcol3.wbl) v(xdut.xcore.xcol4.wbl) v(xdut.xcore.xcol5.wbl)
++ v(xdut.xcore.xcol6.wbl) v(xdut.xcore.xcol7.wbl)
+tran 0.5n 621.0n 0 2.0n
 let vddp = v(xdut.vddp)
+let pre_n = v(xdut.xcore.pre_n)
+let sae = v(xdut.xcore.sae)
+let wbl0 = v(xdut.xcore.xcol0.wbl)
+let wbl1 = v(xdut.xcore.xcol1.wbl)
+let wbl2 = v(xdut.xcore.xcol2.wbl)
+let wbl3 = v(xdut.xcore.xcol3.wbl)
+let wbl4 = v(xdut.xcore.xcol4.wbl)
+let wbl5 = v(xdut.xcore.xcol5.wbl)
+let wbl6 = v(xdut.xcore.xcol6.wbl)
+let wbl7 = v(xdut.xcore.xcol7.wbl)
 set wr_singlescale
 set wr_vecnames
 wrdata capture.dat v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2)
 + v(evt3) v(evt4) v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13)
 + v(evt14) v(evt15) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4)
-+ v(q5) v(q6) v(q7) vddp
++ v(q5) v(q6) v(q7) vddp pre_n sae wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
 .endc
 .end

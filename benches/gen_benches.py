@@ -11,6 +11,7 @@ project's root after changing a sequence; both outputs are committed.
 """
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -28,13 +29,13 @@ PERIOD = 20.0            # RCLK period, ns (50 MHz)
 COUNT = 10.0             # Gray counter period, ns (100 MHz)
 EDGE = 0.05              # input edges, ns
 CLOCK0 = 20.0            # first RCLK rising edge, ns
-GRAY_PHASE = 0.8         # G edges follow RCLK by this much, so they reach WBL inside the sense window
+GRAY_PHASE = 0.3         # G edges follow RCLK by this much, so WBL moves between precharge-off and SAE
 ADDRESS_HOLD = 3.0       # RADDR moves this long after RCLK
 EN_RISE = 10.0           # EN rises, ns
-READY_BY = 340.0         # latest READY at any corner, with margin
-GRAY_START = 200.0       # the capture bench's counter starts here
-UNDEFINED_BEFORE = 2.0   # a read this close before its word's event is not checked
-UNDEFINED_AFTER = 4.0    # nor one this close after it
+READY_BY = 270.0         # latest READY at any corner (251 ns at ss), with one RCLK period of margin
+GRAY_START = READY_BY - 40.0  # the capture bench's counter starts here
+UNDEFINED_BEFORE = 3.0   # a word's event this long before a read of it makes the read undefined
+UNDEFINED_AFTER = 2.0    # and so does one this long after the read edge
 MAX_STEP = 2.0           # longest simulator step, ns; quiet stretches need no finer grid
 WAKE_MAX_STEP = 1.0      # the wake run at ss stops with a collapsed step at 2 ns, not at 1 ns
 
@@ -156,8 +157,13 @@ def preload(words_gray):
 
 
 # Gear steps throughout: trapezoidal steps ring on the supply current and stall on the VDDP ramp.
-# d_cosim tightens trtol to 1; raising it back (set xtrtol) made the steps too long to recover.
-SOLVER = ".option method=gear\n"
+# KLU solves the macro in about 18 % less CPU time with the same results. It stays out of the
+# configuration's options, because it breaks .noise, and out of the offset deck, whose VPRE
+# sources made it crawl through the VDDP ramp.
+# d_cosim tightens trtol to 1. Raising it to 4 (set xtrtol) took 31 % off the read deck at tt, but
+# the step collapsed on the VDDP ramp of the capture deck at ss and of the offset deck, so it stays.
+SOLVER = ".option method=gear klu\n"
+OFFSET_SOLVER = ".option method=gear\n"
 
 
 def inputs(sources):
@@ -214,8 +220,8 @@ def write(name, text, case):
 # --------------------------------------------------------------------------
 
 def capture():
-    # count 128 starts on a G edge placed GRAY_PHASE after an RCLK edge
-    cross = CLOCK0 + GRAY_PHASE + PERIOD * round((READY_BY + 2 * PERIOD - CLOCK0) / PERIOD)
+    # count 128 starts on a G edge placed GRAY_PHASE after the first RCLK edge a count past READY_BY
+    cross = CLOCK0 + GRAY_PHASE + PERIOD * math.ceil((READY_BY + COUNT - CLOCK0) / PERIOD)
     events = [cross - COUNT / 2 + (word + 0.5) * COUNT / 16 for word in range(16)]
     edges_during = [edge for edge in clock_edges(cross + 2 * PERIOD) if edge < cross + PERIOD - GRAY_PHASE]
     back_start = edges_during[-1] + PERIOD
@@ -230,12 +236,11 @@ def capture():
             words.append(int(round((edge - back_start) / PERIOD)) % 16)
             continue
         word = (len(words) * 5) % 16
-        while any(events[candidate] - UNDEFINED_BEFORE - 1 <= edge < events[candidate] + UNDEFINED_AFTER + 1
-                  for candidate in [word]):
+        while edge - UNDEFINED_BEFORE - 1 <= events[word] <= edge + UNDEFINED_AFTER + 1:
             word = (word + 1) % 16
         words.append(word)
 
-    # the counter starts near CAL, when the write drivers stop following it, and holds 128 from the crossing on
+    # the counter starts shortly before READY_BY and runs to the end, one edge in every sense window
     start = CLOCK0 + PERIOD * int((GRAY_START - CLOCK0) / PERIOD) + GRAY_PHASE
     counter = gray_counter(128 - int(round((cross - start) / COUNT)) - 1, start - COUNT, stop)
 
@@ -252,8 +257,9 @@ def capture():
     for bit, (initial, toggles) in counter.items():
         sources[f"G{bit}"] = logic_pwl(initial, toggles)
 
-    text = deck("capture bench of the Dongram macro", sources, preload_gray,
-                control(stop, "capture.dat", [("vddp", "xdut.vddp")]))
+    inner = [("vddp", "xdut.vddp"), ("pre_n", "xdut.xcore.pre_n"), ("sae", "xdut.xcore.sae")]
+    inner += [(f"wbl{column}", f"xdut.xcore.xcol{column}.wbl") for column in range(8)]
+    text = deck("capture bench of the Dongram macro", sources, preload_gray, control(stop, "capture.dat", inner))
     case = {"data": "capture.dat", "period_ns": PERIOD, "readback_start_ns": back_start - 0.5,
             "undefined_before_ns": UNDEFINED_BEFORE, "undefined_after_ns": UNDEFINED_AFTER,
             "preload_gray": preload_gray, "stop_ns": stop}
@@ -274,8 +280,8 @@ def pattern():
     slot = 10.0
     start = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD) + PERIOD / 2
     events = [start + slot * word + 3.0 for word in range(16)]
-    # each word is read back while later words still capture, never sooner than 4 ns after its own event
-    back_start = CLOCK0 + PERIOD * (int((events[0] + UNDEFINED_AFTER - CLOCK0) / PERIOD) + 1)
+    # each word is read back while later words still capture, never inside its own undefined window
+    back_start = CLOCK0 + PERIOD * (int((events[0] + UNDEFINED_BEFORE - CLOCK0) / PERIOD) + 1)
     stop = back_start + 16 * PERIOD + 1.0
     edges = clock_edges(stop)
     words = [int(round((edge - back_start) / PERIOD)) % 16 if edge >= back_start else 15 for edge in edges]
@@ -335,21 +341,47 @@ def read():
 
 
 # --------------------------------------------------------------------------
-#  wake: a cold start, EN low pulses of 20 ns, 50 ns and longer than the release
+#  wake: a cold start to READY, and one read
 # --------------------------------------------------------------------------
 
 RELEASE_BY = 110.0       # latest ISO and RESET_N release after EN rises, with margin
 ASLEEP_LONG = 150.0      # EN low for longer than the release delay
+WAKE_INNER = ([("vddp", "xdut.vddp"), ("iso", "xdut.iso"), ("reset_n", "xdut.reset_n")]
+              + [(f"c{bit}", f"xdut.c{bit}") for bit in range(32)])
 
 
 def wake():
     preload_gray = [to_gray((37 * word + 11) % 256) for word in range(16)]
+    stop = READY_BY + PERIOD + 1.0
+    edges = clock_edges(stop)
+    sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": clock_pwl(stop)}
+    for bit, items in address_changes(edges, [0] * len(edges)).items():
+        sources[f"A{bit}"] = levels_pwl(items)
+    for pin in [f"EVT{word}" for word in range(16)] + [f"G{bit}" for bit in range(8)]:
+        sources[pin] = held(0)
+
+    text = deck("wake bench of the Dongram macro", sources, preload_gray,
+                control(stop, "wake.dat", WAKE_INNER, max_step=WAKE_MAX_STEP))
+    case = {"data": "wake.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 1,
+            "releases": 1, "events": [], "min_reads": 1, "stop_ns": stop}
+    write("wake", text, case)
+
+
+# --------------------------------------------------------------------------
+#  sequence: EN low pulses short and long, events around them, retention
+# --------------------------------------------------------------------------
+
+def sequence():
+    preload_gray = [to_gray((37 * word + 11) % 256) for word in range(16)]
     first_reads = [0, 6]
     last_reads = [6, 5, 7, 1, 2, 3]
 
-    # cold start and two reads; an event just before EN falls; EN low for 20 ns, 50 ns and
+    # cold start with EN low for 2 ns across a strobe of the search and for 4 ns across an RCLK
+    # edge after READY; two reads; an event just before EN falls; EN low for 20 ns, 50 ns and
     # longer than the release, each after the previous release; a last full wake-up and reads
     ready_one = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD)
+    strobe = CLOCK0 + PERIOD * 7
+    after_ready = ready_one - PERIOD
     fall_one = ready_one + PERIOD * len(first_reads)
     rise_one = fall_one + 20.0
     fall_two = rise_one + RELEASE_BY
@@ -358,7 +390,8 @@ def wake():
     rise_three = fall_three + ASLEEP_LONG
     ready_three = CLOCK0 + PERIOD * (int((rise_three + READY_BY - CLOCK0) / PERIOD) + 1)
     stop = ready_three + PERIOD * len(last_reads) + 1.0
-    en = [EN_RISE, fall_one, rise_one, fall_two, rise_two, fall_three, rise_three]
+    en = [EN_RISE, strobe - 1.0, strobe + 1.0, after_ready - 2.0, after_ready + 2.0,
+          fall_one, rise_one, fall_two, rise_two, fall_three, rise_three]
 
     # word 7 sees an event during the first search, word 6 one 0.5 ns before EN falls and
     # word 5 one during the last search; only word 6's may write
@@ -383,13 +416,12 @@ def wake():
     for bit, (initial, toggles) in counter.items():
         sources[f"G{bit}"] = logic_pwl(initial, toggles)
 
-    inner = [("vddp", "xdut.vddp"), ("iso", "xdut.iso"), ("reset_n", "xdut.reset_n")]
-    inner += [(f"c{bit}", f"xdut.c{bit}") for bit in range(32)]
-    text = deck("wake bench of the Dongram macro", sources, preload_gray, control(stop, "wake.dat", inner, max_step=WAKE_MAX_STEP))
-    case = {"data": "wake.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 2,
+    text = deck("wake sequence bench of the Dongram macro", sources, preload_gray,
+                control(stop, "sequence.dat", WAKE_INNER, max_step=WAKE_MAX_STEP))
+    case = {"data": "sequence.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 2,
             "releases": 4, "events": [{"word": word} for word in sorted(events)],
             "min_reads": len(first_reads) + len(last_reads), "stop_ns": stop}
-    write("wake", text, case)
+    write("sequence", text, case)
 
 
 # --------------------------------------------------------------------------
@@ -522,7 +554,7 @@ def offset():
         binary=" ".join(f"B{column}" for column in range(8)), data=" ".join(f"Q{bit}" for bit in range(8)),
         loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS), instrument=instrument)
     text += inputs(sources) + preload(preload_gray).replace("xdut.xcore.", "xcore.")
-    text += ".ic v(VDDP)=0\n\n" + SOLVER + "\n"
+    text += ".ic v(VDDP)=0\n\n" + OFFSET_SOLVER + "\n"
 
     # control loop: centre on TM before the first read, then one bit per read for every column
     saved = (["v(VDD)", "v(VDDP)", "v(RCLK)", "v(READY)", "v(xcore.sae)", "v(xcore.t7)", "v(xcore.t8)"]
@@ -562,7 +594,7 @@ def offset():
 #  entry
 # --------------------------------------------------------------------------
 
-BENCH_NAMES = ["capture", "pattern", "read", "wake", "pdown", "power", "offset"]
+BENCH_NAMES = ["capture", "pattern", "read", "wake", "sequence", "pdown", "power", "offset"]
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]

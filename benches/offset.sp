@@ -108,24 +108,22 @@ Vevt14 EVT14_in 0 PWL(0.0000n 0)
 Revt14 EVT14_in EVT14 1k
 Vevt15 EVT15_in 0 PWL(0.0000n 0)
 Revt15 EVT15_in EVT15 1k
-Vg0 G0_in 0 PWL(0.0000n 0 20.7750n 0 20.8250n {vdd} 40.7750n {vdd} 40.8250n 0 60.7750n 0 60.8250n {vdd} 80.7750n
-+ {vdd} 80.8250n 0 100.7750n 0 100.8250n {vdd} 120.7750n {vdd} 120.8250n 0 140.7750n 0 140.8250n
-+ {vdd} 160.7750n {vdd} 160.8250n 0 180.7750n 0 180.8250n {vdd} 200.7750n {vdd} 200.8250n 0
-+ 220.7750n 0 220.8250n {vdd} 240.7750n {vdd} 240.8250n 0 260.7750n 0 260.8250n {vdd} 280.7750n
-+ {vdd} 280.8250n 0 300.7750n 0 300.8250n {vdd} 320.7750n {vdd} 320.8250n 0)
+Vg0 G0_in 0 PWL(0.0000n 0 20.2750n 0 20.3250n {vdd} 40.2750n {vdd} 40.3250n 0 60.2750n 0 60.3250n {vdd} 80.2750n
++ {vdd} 80.3250n 0 100.2750n 0 100.3250n {vdd} 120.2750n {vdd} 120.3250n 0 140.2750n 0 140.3250n
++ {vdd} 160.2750n {vdd} 160.3250n 0 180.2750n 0 180.3250n {vdd} 200.2750n {vdd} 200.3250n 0
++ 220.2750n 0 220.3250n {vdd} 240.2750n {vdd} 240.3250n 0 260.2750n 0 260.3250n {vdd})
 Rg0 G0_in G0 1k
-Vg1 G1_in 0 PWL(0.0000n 0 30.7750n 0 30.8250n {vdd} 70.7750n {vdd} 70.8250n 0 110.7750n 0 110.8250n {vdd}
-+ 150.7750n {vdd} 150.8250n 0 190.7750n 0 190.8250n {vdd} 230.7750n {vdd} 230.8250n 0 270.7750n 0
-+ 270.8250n {vdd} 310.7750n {vdd} 310.8250n 0)
+Vg1 G1_in 0 PWL(0.0000n 0 30.2750n 0 30.3250n {vdd} 70.2750n {vdd} 70.3250n 0 110.2750n 0 110.3250n {vdd}
++ 150.2750n {vdd} 150.3250n 0 190.2750n 0 190.3250n {vdd} 230.2750n {vdd} 230.3250n 0 270.2750n 0
++ 270.3250n {vdd})
 Rg1 G1_in G1 1k
-Vg2 G2_in 0 PWL(0.0000n 0 50.7750n 0 50.8250n {vdd} 130.7750n {vdd} 130.8250n 0 210.7750n 0 210.8250n {vdd}
-+ 290.7750n {vdd} 290.8250n 0)
+Vg2 G2_in 0 PWL(0.0000n 0 50.2750n 0 50.3250n {vdd} 130.2750n {vdd} 130.3250n 0 210.2750n 0 210.3250n {vdd})
 Rg2 G2_in G2 1k
-Vg3 G3_in 0 PWL(0.0000n 0 90.7750n 0 90.8250n {vdd} 250.7750n {vdd} 250.8250n 0)
+Vg3 G3_in 0 PWL(0.0000n 0 90.2750n 0 90.3250n {vdd} 250.2750n {vdd} 250.3250n 0)
 Rg3 G3_in G3 1k
-Vg4 G4_in 0 PWL(0.0000n 0 170.7750n 0 170.8250n {vdd})
+Vg4 G4_in 0 PWL(0.0000n 0 170.2750n 0 170.3250n {vdd})
 Rg4 G4_in G4 1k
-Vg5 G5_in 0 PWL(0.0000n 0 330.7750n 0 330.8250n {vdd})
+Vg5 G5_in 0 PWL(0.0000n 0)
 Rg5 G5_in G5 1k
 Vg6 G6_in 0 PWL(0.0000n 0)
 Rg6 G6_in G6 1k
@@ -273,16 +271,16 @@ save v(VDD) v(VDDP) v(RCLK) v(READY) v(xcore.sae) v(xcore.t7) v(xcore.t8) v(VPRE
 + v(VPRE3) v(VPRE4) v(VPRE5) v(VPRE6) v(VPRE7) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7)
 + v(xcore.xcol0.tap) v(xcore.xcol1.tap) v(xcore.xcol2.tap) v(xcore.xcol3.tap) v(xcore.xcol4.tap)
 + v(xcore.xcol5.tap) v(xcore.xcol6.tap) v(xcore.xcol7.tap)
-stop when time = 345.0n
+stop when time = 285.0n
+stop when time = 306.0n
+stop when time = 326.0n
+stop when time = 346.0n
 stop when time = 366.0n
 stop when time = 386.0n
 stop when time = 406.0n
 stop when time = 426.0n
 stop when time = 446.0n
-stop when time = 466.0n
-stop when time = 486.0n
-stop when time = 506.0n
-tran 0.5n 521.0n 0 2.0n
+tran 0.5n 461.0n 0 2.0n
 let last = length(time) - 1
 let half = v(VDD)[last] / 2
 let base = (v(xcore.t7)[last] + v(xcore.t8)[last]) / 2 - 64 * 0.5m

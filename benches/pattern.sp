@@ -32,77 +32,77 @@ Ven EN_in 0 PWL(0.0000n 0 9.9750n 0 10.0250n {vdd})
 Ren EN_in EN 1k
 Vrclk RCLK_in 0 PULSE(0 {vdd} 19.9750n 0.05n 0.05n 9.9500n 20.0n)
 Rrclk RCLK_in RCLK 1k
-Va0 A0_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 362.9750n {vdd} 363.0250n 0 382.9750n 0 383.0250n {vdd}
-+ 402.9750n {vdd} 403.0250n 0 422.9750n 0 423.0250n {vdd} 442.9750n {vdd} 443.0250n 0 462.9750n 0
-+ 463.0250n {vdd} 482.9750n {vdd} 483.0250n 0 502.9750n 0 503.0250n {vdd} 522.9750n {vdd} 523.0250n
-+ 0 542.9750n 0 543.0250n {vdd} 562.9750n {vdd} 563.0250n 0 582.9750n 0 583.0250n {vdd} 602.9750n
-+ {vdd} 603.0250n 0 622.9750n 0 623.0250n {vdd} 642.9750n {vdd} 643.0250n 0 662.9750n 0 663.0250n
-+ {vdd} 682.9750n {vdd} 683.0250n 0)
+Va0 A0_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 302.9750n {vdd} 303.0250n 0 322.9750n 0 323.0250n {vdd}
++ 342.9750n {vdd} 343.0250n 0 362.9750n 0 363.0250n {vdd} 382.9750n {vdd} 383.0250n 0 402.9750n 0
++ 403.0250n {vdd} 422.9750n {vdd} 423.0250n 0 442.9750n 0 443.0250n {vdd} 462.9750n {vdd} 463.0250n
++ 0 482.9750n 0 483.0250n {vdd} 502.9750n {vdd} 503.0250n 0 522.9750n 0 523.0250n {vdd} 542.9750n
++ {vdd} 543.0250n 0 562.9750n 0 563.0250n {vdd} 582.9750n {vdd} 583.0250n 0 602.9750n 0 603.0250n
++ {vdd} 622.9750n {vdd} 623.0250n 0)
 Ra0 A0_in A0 1k
-Va1 A1_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 362.9750n {vdd} 363.0250n 0 402.9750n 0 403.0250n {vdd}
-+ 442.9750n {vdd} 443.0250n 0 482.9750n 0 483.0250n {vdd} 522.9750n {vdd} 523.0250n 0 562.9750n 0
-+ 563.0250n {vdd} 602.9750n {vdd} 603.0250n 0 642.9750n 0 643.0250n {vdd} 682.9750n {vdd} 683.0250n
+Va1 A1_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 302.9750n {vdd} 303.0250n 0 342.9750n 0 343.0250n {vdd}
++ 382.9750n {vdd} 383.0250n 0 422.9750n 0 423.0250n {vdd} 462.9750n {vdd} 463.0250n 0 502.9750n 0
++ 503.0250n {vdd} 542.9750n {vdd} 543.0250n 0 582.9750n 0 583.0250n {vdd} 622.9750n {vdd} 623.0250n
 + 0)
 Ra1 A1_in A1 1k
-Va2 A2_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 362.9750n {vdd} 363.0250n 0 442.9750n 0 443.0250n {vdd}
-+ 522.9750n {vdd} 523.0250n 0 602.9750n 0 603.0250n {vdd} 682.9750n {vdd} 683.0250n 0)
+Va2 A2_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 302.9750n {vdd} 303.0250n 0 382.9750n 0 383.0250n {vdd}
++ 462.9750n {vdd} 463.0250n 0 542.9750n 0 543.0250n {vdd} 622.9750n {vdd} 623.0250n 0)
 Ra2 A2_in A2 1k
-Va3 A3_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 362.9750n {vdd} 363.0250n 0 522.9750n 0 523.0250n {vdd}
-+ 682.9750n {vdd} 683.0250n 0)
+Va3 A3_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 302.9750n {vdd} 303.0250n 0 462.9750n 0 463.0250n {vdd}
++ 622.9750n {vdd} 623.0250n 0)
 Ra3 A3_in A3 1k
-Vevt0 EVT0_in 0 PWL(0.0000n 0 372.9750n 0 373.0250n {vdd} 375.9750n {vdd} 376.0250n 0)
+Vevt0 EVT0_in 0 PWL(0.0000n 0 312.9750n 0 313.0250n {vdd} 315.9750n {vdd} 316.0250n 0)
 Revt0 EVT0_in EVT0 1k
-Vevt1 EVT1_in 0 PWL(0.0000n 0 382.9750n 0 383.0250n {vdd} 385.9750n {vdd} 386.0250n 0)
+Vevt1 EVT1_in 0 PWL(0.0000n 0 322.9750n 0 323.0250n {vdd} 325.9750n {vdd} 326.0250n 0)
 Revt1 EVT1_in EVT1 1k
-Vevt2 EVT2_in 0 PWL(0.0000n 0 392.9750n 0 393.0250n {vdd} 395.9750n {vdd} 396.0250n 0)
+Vevt2 EVT2_in 0 PWL(0.0000n 0 332.9750n 0 333.0250n {vdd} 335.9750n {vdd} 336.0250n 0)
 Revt2 EVT2_in EVT2 1k
-Vevt3 EVT3_in 0 PWL(0.0000n 0 402.9750n 0 403.0250n {vdd} 405.9750n {vdd} 406.0250n 0)
+Vevt3 EVT3_in 0 PWL(0.0000n 0 342.9750n 0 343.0250n {vdd} 345.9750n {vdd} 346.0250n 0)
 Revt3 EVT3_in EVT3 1k
-Vevt4 EVT4_in 0 PWL(0.0000n 0 412.9750n 0 413.0250n {vdd} 415.9750n {vdd} 416.0250n 0)
+Vevt4 EVT4_in 0 PWL(0.0000n 0 352.9750n 0 353.0250n {vdd} 355.9750n {vdd} 356.0250n 0)
 Revt4 EVT4_in EVT4 1k
-Vevt5 EVT5_in 0 PWL(0.0000n 0 422.9750n 0 423.0250n {vdd} 425.9750n {vdd} 426.0250n 0)
+Vevt5 EVT5_in 0 PWL(0.0000n 0 362.9750n 0 363.0250n {vdd} 365.9750n {vdd} 366.0250n 0)
 Revt5 EVT5_in EVT5 1k
-Vevt6 EVT6_in 0 PWL(0.0000n 0 432.9750n 0 433.0250n {vdd} 435.9750n {vdd} 436.0250n 0)
+Vevt6 EVT6_in 0 PWL(0.0000n 0 372.9750n 0 373.0250n {vdd} 375.9750n {vdd} 376.0250n 0)
 Revt6 EVT6_in EVT6 1k
-Vevt7 EVT7_in 0 PWL(0.0000n 0 442.9750n 0 443.0250n {vdd} 445.9750n {vdd} 446.0250n 0)
+Vevt7 EVT7_in 0 PWL(0.0000n 0 382.9750n 0 383.0250n {vdd} 385.9750n {vdd} 386.0250n 0)
 Revt7 EVT7_in EVT7 1k
-Vevt8 EVT8_in 0 PWL(0.0000n 0 452.9750n 0 453.0250n {vdd} 455.9750n {vdd} 456.0250n 0)
+Vevt8 EVT8_in 0 PWL(0.0000n 0 392.9750n 0 393.0250n {vdd} 395.9750n {vdd} 396.0250n 0)
 Revt8 EVT8_in EVT8 1k
-Vevt9 EVT9_in 0 PWL(0.0000n 0 462.9750n 0 463.0250n {vdd} 465.9750n {vdd} 466.0250n 0)
+Vevt9 EVT9_in 0 PWL(0.0000n 0 402.9750n 0 403.0250n {vdd} 405.9750n {vdd} 406.0250n 0)
 Revt9 EVT9_in EVT9 1k
-Vevt10 EVT10_in 0 PWL(0.0000n 0 472.9750n 0 473.0250n {vdd} 475.9750n {vdd} 476.0250n 0)
+Vevt10 EVT10_in 0 PWL(0.0000n 0 412.9750n 0 413.0250n {vdd} 415.9750n {vdd} 416.0250n 0)
 Revt10 EVT10_in EVT10 1k
-Vevt11 EVT11_in 0 PWL(0.0000n 0 482.9750n 0 483.0250n {vdd} 485.9750n {vdd} 486.0250n 0)
+Vevt11 EVT11_in 0 PWL(0.0000n 0 422.9750n 0 423.0250n {vdd} 425.9750n {vdd} 426.0250n 0)
 Revt11 EVT11_in EVT11 1k
-Vevt12 EVT12_in 0 PWL(0.0000n 0 492.9750n 0 493.0250n {vdd} 495.9750n {vdd} 496.0250n 0)
+Vevt12 EVT12_in 0 PWL(0.0000n 0 432.9750n 0 433.0250n {vdd} 435.9750n {vdd} 436.0250n 0)
 Revt12 EVT12_in EVT12 1k
-Vevt13 EVT13_in 0 PWL(0.0000n 0 502.9750n 0 503.0250n {vdd} 505.9750n {vdd} 506.0250n 0)
+Vevt13 EVT13_in 0 PWL(0.0000n 0 442.9750n 0 443.0250n {vdd} 445.9750n {vdd} 446.0250n 0)
 Revt13 EVT13_in EVT13 1k
-Vevt14 EVT14_in 0 PWL(0.0000n 0 512.9750n 0 513.0250n {vdd} 515.9750n {vdd} 516.0250n 0)
+Vevt14 EVT14_in 0 PWL(0.0000n 0 452.9750n 0 453.0250n {vdd} 455.9750n {vdd} 456.0250n 0)
 Revt14 EVT14_in EVT14 1k
-Vevt15 EVT15_in 0 PWL(0.0000n 0 522.9750n 0 523.0250n {vdd} 525.9750n {vdd} 526.0250n 0)
+Vevt15 EVT15_in 0 PWL(0.0000n 0 462.9750n 0 463.0250n {vdd} 465.9750n {vdd} 466.0250n 0)
 Revt15 EVT15_in EVT15 1k
-Vg0 G0_in 0 PWL(0.0000n 0 369.9750n 0 370.0250n {vdd} 379.9750n {vdd} 380.0250n 0 459.9750n 0 460.0250n {vdd})
+Vg0 G0_in 0 PWL(0.0000n 0 309.9750n 0 310.0250n {vdd} 319.9750n {vdd} 320.0250n 0 399.9750n 0 400.0250n {vdd})
 Rg0 G0_in G0 1k
-Vg1 G1_in 0 PWL(0.0000n 0 379.9750n 0 380.0250n {vdd} 389.9750n {vdd} 390.0250n 0 449.9750n 0 450.0250n {vdd}
-+ 459.9750n {vdd} 460.0250n 0 469.9750n 0 470.0250n {vdd})
+Vg1 G1_in 0 PWL(0.0000n 0 319.9750n 0 320.0250n {vdd} 329.9750n {vdd} 330.0250n 0 389.9750n 0 390.0250n {vdd}
++ 399.9750n {vdd} 400.0250n 0 409.9750n 0 410.0250n {vdd})
 Rg1 G1_in G1 1k
-Vg2 G2_in 0 PWL(0.0000n 0 389.9750n 0 390.0250n {vdd} 399.9750n {vdd} 400.0250n 0 449.9750n 0 450.0250n {vdd}
-+ 469.9750n {vdd} 470.0250n 0 479.9750n 0 480.0250n {vdd})
+Vg2 G2_in 0 PWL(0.0000n 0 329.9750n 0 330.0250n {vdd} 339.9750n {vdd} 340.0250n 0 389.9750n 0 390.0250n {vdd}
++ 409.9750n {vdd} 410.0250n 0 419.9750n 0 420.0250n {vdd})
 Rg2 G2_in G2 1k
-Vg3 G3_in 0 PWL(0.0000n 0 399.9750n 0 400.0250n {vdd} 409.9750n {vdd} 410.0250n 0 449.9750n 0 450.0250n {vdd}
-+ 479.9750n {vdd} 480.0250n 0 489.9750n 0 490.0250n {vdd})
+Vg3 G3_in 0 PWL(0.0000n 0 339.9750n 0 340.0250n {vdd} 349.9750n {vdd} 350.0250n 0 389.9750n 0 390.0250n {vdd}
++ 419.9750n {vdd} 420.0250n 0 429.9750n 0 430.0250n {vdd})
 Rg3 G3_in G3 1k
-Vg4 G4_in 0 PWL(0.0000n 0 409.9750n 0 410.0250n {vdd} 419.9750n {vdd} 420.0250n 0 449.9750n 0 450.0250n {vdd}
-+ 489.9750n {vdd} 490.0250n 0 499.9750n 0 500.0250n {vdd})
+Vg4 G4_in 0 PWL(0.0000n 0 349.9750n 0 350.0250n {vdd} 359.9750n {vdd} 360.0250n 0 389.9750n 0 390.0250n {vdd}
++ 429.9750n {vdd} 430.0250n 0 439.9750n 0 440.0250n {vdd})
 Rg4 G4_in G4 1k
-Vg5 G5_in 0 PWL(0.0000n 0 419.9750n 0 420.0250n {vdd} 429.9750n {vdd} 430.0250n 0 449.9750n 0 450.0250n {vdd}
-+ 499.9750n {vdd} 500.0250n 0 509.9750n 0 510.0250n {vdd})
+Vg5 G5_in 0 PWL(0.0000n 0 359.9750n 0 360.0250n {vdd} 369.9750n {vdd} 370.0250n 0 389.9750n 0 390.0250n {vdd}
++ 439.9750n {vdd} 440.0250n 0 449.9750n 0 450.0250n {vdd})
 Rg5 G5_in G5 1k
-Vg6 G6_in 0 PWL(0.0000n 0 429.9750n 0 430.0250n {vdd} 439.9750n {vdd} 440.0250n 0 449.9750n 0 450.0250n {vdd}
-+ 509.9750n {vdd} 510.0250n 0 519.9750n 0 520.0250n {vdd})
+Vg6 G6_in 0 PWL(0.0000n 0 369.9750n 0 370.0250n {vdd} 379.9750n {vdd} 380.0250n 0 389.9750n 0 390.0250n {vdd}
++ 449.9750n {vdd} 450.0250n 0 459.9750n 0 460.0250n {vdd})
 Rg6 G6_in G6 1k
-Vg7 G7_in 0 PWL(0.0000n 0 439.9750n 0 440.0250n {vdd} 519.9750n {vdd} 520.0250n 0)
+Vg7 G7_in 0 PWL(0.0000n 0 379.9750n 0 380.0250n {vdd} 459.9750n {vdd} 460.0250n 0)
 Rg7 G7_in G7 1k
 
 * ==========================================================================
@@ -235,14 +235,14 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.xcell15.q)={vdd} v(xdut.xcore.xcol7.xcell15.qb)=0
 .ic v(xdut.vddp)=0
 
-.option method=gear
+.option method=gear klu
 
 .control
 save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
 + v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.vddp)
-tran 0.5n 701.0n 0 2.0n
+tran 0.5n 641.0n 0 2.0n
 let vddp = v(xdut.vddp)
 set wr_singlescale
 set wr_vecnames

@@ -214,7 +214,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.xcell15.q)=0 v(xdut.xcore.xcol7.xcell15.qb)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear
+.option method=gear klu
 
 .control
 save v(vdd) v(xdut.vddp) i(vdd) v(xdut.xcore.xcol0.xcell0.q) v(xdut.xcore.xcol0.xcell0.qb)

@@ -32,18 +32,18 @@ Ven EN_in 0 PWL(0.0000n 0 9.9750n 0 10.0250n {vdd})
 Ren EN_in EN 1k
 Vrclk RCLK_in 0 PULSE(0 {vdd} 19.9750n 0.05n 0.05n 9.9500n 20.0n)
 Rrclk RCLK_in RCLK 1k
-Va0 A0_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 362.9750n {vdd} 363.0250n 0 402.9750n 0 403.0250n {vdd}
-+ 422.9750n {vdd} 423.0250n 0 462.9750n 0 463.0250n {vdd} 482.9750n {vdd} 483.0250n 0 502.9750n 0
-+ 503.0250n {vdd})
+Va0 A0_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 302.9750n {vdd} 303.0250n 0 342.9750n 0 343.0250n {vdd}
++ 362.9750n {vdd} 363.0250n 0 402.9750n 0 403.0250n {vdd} 422.9750n {vdd} 423.0250n 0 442.9750n 0
++ 443.0250n {vdd})
 Ra0 A0_in A0 1k
-Va1 A1_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 342.9750n {vdd} 343.0250n 0 362.9750n 0 363.0250n {vdd}
-+ 382.9750n {vdd} 383.0250n 0 402.9750n 0 403.0250n {vdd} 422.9750n {vdd} 423.0250n 0 482.9750n 0
-+ 483.0250n {vdd})
+Va1 A1_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 282.9750n {vdd} 283.0250n 0 302.9750n 0 303.0250n {vdd}
++ 322.9750n {vdd} 323.0250n 0 342.9750n 0 343.0250n {vdd} 362.9750n {vdd} 363.0250n 0 422.9750n 0
++ 423.0250n {vdd})
 Ra1 A1_in A1 1k
-Va2 A2_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 342.9750n {vdd} 343.0250n 0 422.9750n 0 423.0250n {vdd}
-+ 442.9750n {vdd} 443.0250n 0 502.9750n 0 503.0250n {vdd})
+Va2 A2_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 282.9750n {vdd} 283.0250n 0 362.9750n 0 363.0250n {vdd}
++ 382.9750n {vdd} 383.0250n 0 442.9750n 0 443.0250n {vdd})
 Ra2 A2_in A2 1k
-Va3 A3_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 342.9750n {vdd} 343.0250n 0 502.9750n 0 503.0250n {vdd})
+Va3 A3_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 282.9750n {vdd} 283.0250n 0 442.9750n 0 443.0250n {vdd})
 Ra3 A3_in A3 1k
 Vevt0 EVT0_in 0 PWL(0.0000n 0)
 Revt0 EVT0_in EVT0 1k
@@ -228,14 +228,14 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.xcell15.q)={vdd} v(xdut.xcore.xcol7.xcell15.qb)=0
 .ic v(xdut.vddp)=0
 
-.option method=gear
+.option method=gear klu
 
 .control
 save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
 + v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.vddp)
-tran 0.5n 521.0n 0 2.0n
+tran 0.5n 461.0n 0 2.0n
 let vddp = v(xdut.vddp)
 set wr_singlescale
 set wr_vecnames

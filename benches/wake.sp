@@ -28,25 +28,17 @@ Cl_ready READY 0 10f
 *  Inputs, each through 1 kOhm with 50 ps edges
 * ==========================================================================
 
-Ven EN_in 0 PWL(0.0000n 0 9.9750n 0 10.0250n {vdd} 399.9750n {vdd} 400.0250n 0 419.9750n 0 420.0250n {vdd}
-+ 529.9750n {vdd} 530.0250n 0 579.9750n 0 580.0250n {vdd} 689.9750n {vdd} 690.0250n 0 839.9750n 0
-+ 840.0250n {vdd})
+Ven EN_in 0 PWL(0.0000n 0 9.9750n 0 10.0250n {vdd})
 Ren EN_in EN 1k
 Vrclk RCLK_in 0 PULSE(0 {vdd} 19.9750n 0.05n 0.05n 9.9500n 20.0n)
 Rrclk RCLK_in RCLK 1k
-Va0 A0_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 342.9750n {vdd} 343.0250n 0 382.9750n 0 383.0250n {vdd}
-+ 1182.9750n {vdd} 1183.0250n 0 1202.9750n 0 1203.0250n {vdd} 1262.9750n {vdd} 1263.0250n 0
-+ 1282.9750n 0 1283.0250n {vdd})
+Va0 A0_in 0 PWL(0.0000n 0)
 Ra0 A0_in A0 1k
-Va1 A1_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 342.9750n {vdd} 343.0250n 0 362.9750n 0 363.0250n {vdd}
-+ 1202.9750n {vdd} 1203.0250n 0 1222.9750n 0 1223.0250n {vdd} 1242.9750n {vdd} 1243.0250n 0
-+ 1262.9750n 0 1263.0250n {vdd})
+Va1 A1_in 0 PWL(0.0000n 0)
 Ra1 A1_in A1 1k
-Va2 A2_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 342.9750n {vdd} 343.0250n 0 362.9750n 0 363.0250n {vdd}
-+ 1242.9750n {vdd} 1243.0250n 0 1302.9750n 0 1303.0250n {vdd})
+Va2 A2_in 0 PWL(0.0000n 0)
 Ra2 A2_in A2 1k
-Va3 A3_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 342.9750n {vdd} 343.0250n 0 382.9750n 0 383.0250n {vdd}
-+ 1182.9750n {vdd} 1183.0250n 0 1302.9750n 0 1303.0250n {vdd})
+Va3 A3_in 0 PWL(0.0000n 0)
 Ra3 A3_in A3 1k
 Vevt0 EVT0_in 0 PWL(0.0000n 0)
 Revt0 EVT0_in EVT0 1k
@@ -58,11 +50,11 @@ Vevt3 EVT3_in 0 PWL(0.0000n 0)
 Revt3 EVT3_in EVT3 1k
 Vevt4 EVT4_in 0 PWL(0.0000n 0)
 Revt4 EVT4_in EVT4 1k
-Vevt5 EVT5_in 0 PWL(0.0000n 0 1043.9750n 0 1044.0250n {vdd} 1046.9750n {vdd} 1047.0250n 0)
+Vevt5 EVT5_in 0 PWL(0.0000n 0)
 Revt5 EVT5_in EVT5 1k
-Vevt6 EVT6_in 0 PWL(0.0000n 0 399.4750n 0 399.5250n {vdd} 402.4750n {vdd} 402.5250n 0)
+Vevt6 EVT6_in 0 PWL(0.0000n 0)
 Revt6 EVT6_in EVT6 1k
-Vevt7 EVT7_in 0 PWL(0.0000n 0 213.9750n 0 214.0250n {vdd} 216.9750n {vdd} 217.0250n 0)
+Vevt7 EVT7_in 0 PWL(0.0000n 0)
 Revt7 EVT7_in EVT7 1k
 Vevt8 EVT8_in 0 PWL(0.0000n 0)
 Revt8 EVT8_in EVT8 1k
@@ -80,18 +72,15 @@ Vevt14 EVT14_in 0 PWL(0.0000n 0)
 Revt14 EVT14_in EVT14 1k
 Vevt15 EVT15_in 0 PWL(0.0000n 0)
 Revt15 EVT15_in EVT15 1k
-Vg0 G0_in 0 PWL(0.0000n 0 190.7750n 0 190.8250n {vdd} 210.7750n {vdd} 210.8250n 0 230.7750n 0 230.8250n {vdd}
-+ 370.7750n {vdd} 370.8250n 0 390.7750n 0 390.8250n {vdd} 410.7750n {vdd} 410.8250n 0 1020.7750n 0
-+ 1020.8250n {vdd} 1040.7750n {vdd} 1040.8250n 0 1060.7750n 0 1060.8250n {vdd})
+Vg0 G0_in 0 PWL(0.0000n 0)
 Rg0 G0_in G0 1k
-Vg1 G1_in 0 PWL(0.0000n 0 200.7750n 0 200.8250n {vdd} 240.7750n {vdd} 240.8250n 0 400.7750n 0 400.8250n {vdd}
-+ 1030.7750n {vdd} 1030.8250n 0 1070.7750n 0 1070.8250n {vdd})
+Vg1 G1_in 0 PWL(0.0000n 0)
 Rg1 G1_in G1 1k
-Vg2 G2_in 0 PWL(0.0000n 0 220.7750n 0 220.8250n {vdd} 420.7750n {vdd} 420.8250n 0)
+Vg2 G2_in 0 PWL(0.0000n 0)
 Rg2 G2_in G2 1k
-Vg3 G3_in 0 PWL(0.0000n 0 380.7750n 0 380.8250n {vdd})
+Vg3 G3_in 0 PWL(0.0000n 0)
 Rg3 G3_in G3 1k
-Vg4 G4_in 0 PWL(0.0000n 0 1050.7750n 0 1050.8250n {vdd})
+Vg4 G4_in 0 PWL(0.0000n 0)
 Rg4 G4_in G4 1k
 Vg5 G5_in 0 PWL(0.0000n 0)
 Rg5 G5_in G5 1k
@@ -227,7 +216,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.xcell15.q)=0 v(xdut.xcore.xcol7.xcell15.qb)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear
+.option method=gear klu
 
 .control
 save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
@@ -238,7 +227,7 @@ save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt
 + v(xdut.c13) v(xdut.c14) v(xdut.c15) v(xdut.c16) v(xdut.c17) v(xdut.c18) v(xdut.c19) v(xdut.c20)
 + v(xdut.c21) v(xdut.c22) v(xdut.c23) v(xdut.c24) v(xdut.c25) v(xdut.c26) v(xdut.c27) v(xdut.c28)
 + v(xdut.c29) v(xdut.c30) v(xdut.c31)
-tran 0.5n 1321.0n 0 1.0n
+tran 0.5n 291.0n 0 1.0n
 let vddp = v(xdut.vddp)
 let iso = v(xdut.iso)
 let reset_n = v(xdut.reset_n)

@@ -25,7 +25,7 @@ The pins are listed in the following table.
 Pin            Dir    Function
 ============== ====== ================================================================================
 VDD, VSS       supply 1.08 to 1.32 V. The array and the sequencer are always on
-EN             in     High wakes the macro, low powers the periphery down
+EN             in     High wakes the macro, low powers the periphery down (section 3.4)
 RCLK           in     Read clock, at most 50 MHz. Every rising edge after READY reads RADDR. It also
                       clocks the wake-up search and must run during wake-up
 RADDR[3:0]     in     Read address (A0 to A3 in the netlist), set up 1 ns before RCLK rises and held
@@ -61,15 +61,25 @@ StrongARM latch compares its floating read bitline with one tap of the ladder, c
 column's trim code, and a NOR latch holds the Gray bit. A three-level XOR tree converts the eight
 bits to binary, and always-on output gates drive Q.
 
-A read of a word whose event rises from 2 ns before to 4 ns after the read clock edge returns
-undefined data for that word.
+Q keeps the previous read for a hold time after RCLK rises and is invalid from then until the
+access time, because bits of the XOR tree can swing to the other rail and back while the levels
+below them settle. The shortest hold is 1.09 ns, at ff (capture bench on schematics, signoff sim
+run of 2026-12-21); tt gives 1.47 ns, sf 1.97 ns, fs 1.86 ns and ss 2.44 ns.
+
+A read returns undefined data for a word whose event rises from 3 ns before to 2 ns after the RCLK
+edge. The window comes from the write pulse, which closes at most 1.94 ns after the event
+(blk_oneshot at fs), and the sensing interval, which ends at SAE at most 1.35 ns after RCLK
+(blk_rtime at ss), with about 1 ns of margin on the early side and 0.7 ns on the late side (both
+block benches on schematics, signoff sim runs of 2026-12-21). The capture bench leaves exactly
+these reads unchecked.
 
 3.3 Wake-up and trim
 --------------------
 
 When EN rises the header turns on and VDDP ramps up. A delay chain that is cleared while EN is low
 releases ISO and RESET_N once VDDP has settled, at every corner also after a short EN low pulse. The
-trim logic synchronises RESET_N to RCLK, waits four cycles for the ladder, and raises CAL. During
+trim logic synchronises RESET_N to RCLK and raises CAL on the next falling edge. The ladder runs
+from VDDP and has settled within the release delay, so no cycles are spent waiting for it. During
 the search every read pulse runs with its read wordline held off, and a CAL switch loads each read
 bitline to tap T8 until the pulse opens it, so the latch sees the same kickback and supply droop
 as in a read. The first strobe after CAL rises is not counted, because the CAL switches still pull
@@ -89,20 +99,34 @@ Step                                        Length         Ends when
 =========================================== ============== ==========================================
 VDDP ramp and release delay                 48 to 73 ns    ISO falls and RESET_N rises
 Reset synchronisation                       2 cycles       The search logic leaves reset
-Ladder wait                                 4 cycles       CAL rises
+CAL rise                                    half a cycle   CAL rises on the next falling edge
 Uncounted strobe                            1 cycle        T8 has settled
 Search                                      4 cycles       CAL falls
 Bitline restore                             1 cycle        READY rises
 =========================================== ============== ==========================================
 
+READY comes 200 to 241 ns after EN rises over the five corners (wake bench on schematics, signoff
+sim run of 2026-12-21), 60 ns sooner than with the four ladder cycles of the first cut.
+
 3.4 Power-down
 --------------
 
-When EN falls, ARM, READY and Q fall at once, so no new write starts. ISO rises later, after an
-RC delay of dg_power sized to outlast the longest write pulse, and clamps the write wordlines and
-resets the trim logic. The wake bench checks the order with an event 0.5 ns before EN falls
-(wake_event row, CI run of section 8).
-The header then opens and VDDP discharges to VSS. The array keeps its data from VDD.
+When EN falls, ARM, READY and Q fall at once, so no new write starts. ISO rises later, after the
+sleep delay of dg_power, which outlasts the longest write pulse, and clamps the write wordlines and
+resets the trim logic. The header then opens and VDDP discharges to VSS. The array keeps its data
+from VDD. The sequence bench checks the order with an event 0.5 ns before EN falls (wake_event
+row).
+
+The sleep delay, from EN falling to RESET_N falling, is 4.8 ns at ff and 8.5 ns at ss (sequence
+bench on schematics, signoff sim run of 2026-12-21). An EN low pulse shorter than 4.8 ns therefore
+does not power the periphery down. READY, ARM and Q are low while EN is low and return when EN
+rises, Q with the last read, and the trim codes, the stored words and a search in progress are
+kept. A longer pulse can restart the wake-up. RESET_N reaches the search only through its reset
+synchroniser, so every pulse either leaves the wake state as it was or restarts the whole wake-up.
+RCLK is not gated at EN. A read pulse still fires at an RCLK edge within the sleep delay after EN
+falls, which is harmless because the output gates hold Q low, and no strobe of the search is ever
+skipped. The sequence bench runs EN low pulses of 2 ns across a strobe of the search and of 4 ns
+across an RCLK edge after READY, and checks the codes, the stored words and Q around both.
 
 4. Timing
 =========
@@ -110,18 +134,19 @@ The header then opens and VDDP discharges to VSS. The array keeps its data from 
 The following table gives the timing that the macro is designed and checked to. Measured figures
 are in the results table of the README, each with the run that made it.
 
-============================================ ================ =================
-Parameter                                    Value            Checked by
-============================================ ================ =================
-RCLK frequency                               at most 50 MHz   every macro bench
-RCLK to valid Q (ss, 1.08 V, -20 and 85 C)   at most 4 ns     read bench
-RADDR setup to RCLK rising                   at least 1 ns    every macro bench
-RADDR hold after RCLK rising                 at least 3 ns    every macro bench
-EVT high, EVT low                            at least 2 ns    blk_oneshot
-Stored code against the count at the event   within 1 count   capture bench
-Read of a word near its own event            undefined from 2 ns before to 4 ns after
-EN rising to READY                           at most 1 us     wake bench
-============================================ ================ =================
+==================================================== ================ =================
+Parameter                                            Value            Checked by
+==================================================== ================ =================
+RCLK frequency                                       at most 50 MHz   every macro bench
+RCLK to valid Q (ss, 1.08 V, -20 and 85 C)           at most 4 ns     read bench
+Q hold after RCLK rising                             at least 1.09 ns capture bench
+RADDR setup to RCLK rising                           at least 1 ns    every macro bench
+RADDR hold after RCLK rising                         at least 3 ns    every macro bench
+EVT high, EVT low                                    at least 2 ns    blk_oneshot
+Stored code against the count at the event           within 1 count   capture bench
+Read of a word, event 3 ns before to 2 ns after RCLK undefined        capture bench
+EN rising to READY                                   at most 1 us     wake bench
+==================================================== ================ =================
 
 5. Area
 =======

@@ -184,3 +184,58 @@ gates, and a dummy PMOS on RBL gives the search the RWL coupling. The remaining 
 
 When CAL rises the eight CAL switches pull T8 up by 7 to 9 mV, which has not settled by the first
 strobe 10 ns later (blk_ladder). The trim logic now lets one strobe pass uncounted after CAL rises.
+
+6. Benches and run time
+=======================
+
+6.1 Looser step control on the VDDP ramp
+----------------------------------------
+
+A time-step tolerance of 4 in place of the 1 that d_cosim sets (set xtrtol=4) took 31 % off the
+read deck at tt (373 against 541 s, access time 0.15 % longer), but the capture run at ss stopped
+with "timestep too small" at 29 ns on the VDDP ramp, and the offset deck at 19.7 ns. The decks keep
+the tolerance of 1.
+
+6.2 KLU on the offset deck
+--------------------------
+
+With KLU the offset deck had not passed 100 ns of the VDDP ramp after 6 minutes, where the default
+solver took 146 s. The VPRE instrument of that deck is made of behavioural sources. The offset deck
+keeps the default solver, and every other macro deck runs KLU.
+
+6.3 A converter fault that voided its own bench
+-----------------------------------------------
+
+With the planted converter fault, the settling measure of blk_g2b found no crossing on the bit
+that never moved, and the failed measure voided the run in place of counting the wrong codes. The
+bench now measures settling only on bits that start and end right, and counts every wrong code.
+
+6.4 Q hold taken from the output enable
+---------------------------------------
+
+The first Q hold figure was 0.71 ns at tt, shorter than at ff. It came from the first read after
+READY, where Q leaves its forced low level through the output enable ahead of SAE (capture bench).
+That read is left out of the hold figure, which gives 1.47 ns at tt and 1.09 ns at ff.
+
+7. Layout
+=========
+
+7.1 TAP lighter than the drawn RBL
+----------------------------------
+
+The first TAP capacitor (2 by 0.55 um, sized for an estimated 17 fF) left TAP at 19.4 fF against
+24.8 fF on the extracted RBL (blk_colcap at 10 GHz, tt). Two fingers of 1.4 um give 24.9 fF.
+
+7.2 Substrate tie at the edge of a wide n-well
+----------------------------------------------
+
+The kit's DRC deck grows a buried layer out of wide n-wells, and the ntap1 of the tap selector
+overlapped its edge by 0.13 um (NBL.a). The tap-selector ties now sit inside the well, between the
+two branches.
+
+7.3 Dummies beside the input pair
+---------------------------------
+
+A dummy that shared diffusion with the latch input pair, gate on VSS, was kept by LVS as a device
+with no schematic match. Only devices with source, drain and gate on one net are dropped, so the
+dummies are separate PCells with every terminal on VSS.

@@ -3,10 +3,30 @@
 # ==========================================================================
 
 from measure.gray import signed_error, to_binary
-from measure.wave import MeasureError, bus, reads, ready_time, run, settle_time, supply
+from measure.wave import MeasureError, bus, first_change, reads, ready_time, run, settle_time, supply
 
 GRAY_BUS = tuple(f"g{bit}" for bit in range(8))
 DATA = tuple(f"q{bit}" for bit in range(8))
+BITLINES = tuple(f"wbl{column}" for column in range(8))
+
+
+def window_share(waves, every, period, half):
+    """Share of read cycles with a write-bitline edge in which one such edge lies between precharge-off and SAE."""
+    moved = inside = 0
+    for read in every:
+        edge = read["edge"]
+        opened = waves.crossings("pre_n", half, "rise", start=edge, stop=edge + period / 2)
+        strobed = waves.crossings("sae", half, "rise", start=edge, stop=edge + period / 2)
+        if len(opened) == 0 or len(strobed) == 0:
+            raise MeasureError(f"read at {edge * 1e9:.2f} ns has no precharge-off or no SAE")
+        times = [waves.crossings(name, half, "both", start=edge, stop=edge + period) for name in BITLINES]
+        if not any(len(each) for each in times):
+            continue
+        moved += 1
+        inside += any(((each >= opened[0]) & (each <= strobed[0])).any() for each in times)
+    if moved == 0:
+        raise MeasureError("no write bitline moved during any read")
+    return 100.0 * inside / moved
 
 
 def analyse(waves, case):
@@ -45,7 +65,7 @@ def analyse(waves, case):
         if read["edge"] >= back_start:
             continue
         word = read["word"]
-        if events[word] - before <= read["edge"] < events[word] + after:
+        if events[word] - after <= read["edge"] <= events[word] + before:
             skipped += 1
             continue
         if read["edge"] < events[word]:
@@ -62,8 +82,17 @@ def analyse(waves, case):
     own = settle_time(waves, DATA, last["edge"], last["sample"], half) - last["edge"]
     span = last["edge"] + (own if own > 0 else max(settles)) - min(events.values())
 
+    # Q holds its old value this long after RCLK, at the earliest. The first read after READY is left
+    # out, because Q leaves its forced low level there through the output enable, not the read path.
+    held = every[1:]
+    changes = [first_change(waves, DATA, read["edge"], read["sample"], half) for read in held]
+    changes = [when - read["edge"] for when, read in zip(changes, held) if when is not None]
+    if not changes:
+        raise MeasureError("Q never moved after READY")
+
     figures = {"error_counts": worst, "span_ns": span * 1e9, "read_errors": wrong,
-               "reads_checked": checked, "reads_skipped": skipped}
+               "reads_checked": checked, "reads_skipped": skipped, "q_hold_ns": min(changes) * 1e9,
+               "window_share_pct": window_share(waves, every, period, half)}
     for word in range(16):
         figures[f"word{word}_error"] = errors[word]
     return figures

@@ -10,20 +10,40 @@ from measure.wave import MeasureError, bus, reads, run, supply
 GRAY_BUS = tuple(f"g{bit}" for bit in range(8))
 DATA = tuple(f"q{bit}" for bit in range(8))
 GATE_DELAY = 1e-9        # Q may follow EN falling this late, through its output gate
+RESET_LAG = 2e-9         # RESET_N may still fall this long after a short EN low pulse ends
 
 
-def wake_ups(waves, half):
-    """Each EN rise with the READY rise that follows it before EN falls again."""
+def low_pulses(waves, half):
+    """Each EN low interval as (fall, rise, down): down when RESET_N fell, so the macro powered down."""
     rises = waves.crossings("en", half, "rise")
-    falls = waves.crossings("en", half, "fall")
+    resets = waves.crossings("reset_n", half, "fall")
+    pulses = []
+    for fall in waves.crossings("en", half, "fall"):
+        later = rises[rises > fall]
+        rise = float(later[0]) if len(later) else float(waves.time[-1])
+        down = bool(np.any((resets >= fall) & (resets <= rise + RESET_LAG)))
+        pulses.append((float(fall), rise, down))
+    return pulses
+
+
+def wake_ups(waves, half, pulses):
+    """Each wake-up as (EN rise, READY rise or None, end): the first EN rise and every rise after a power-down.
+
+    A short EN low pulse that left RESET_N high belongs to the wake-up around it.
+    """
+    rises = waves.crossings("en", half, "rise")
+    if len(rises) == 0:
+        raise MeasureError("EN never rose")
+    starts = [float(rises[0])] + [rise for _, rise, down in pulses if down and rise < waves.time[-1]]
+    downs = [fall for fall, _, down in pulses if down]
     ready = waves.crossings("ready", half, "rise")
-    pairs = []
-    for rise in rises:
-        later_fall = falls[falls > rise]
-        end = later_fall[0] if len(later_fall) else waves.time[-1]
-        done = ready[(ready > rise) & (ready < end)]
-        pairs.append((float(rise), float(done[0]) if len(done) else None, float(end)))
-    return pairs
+    found = []
+    for start in starts:
+        later = [fall for fall in downs if fall > start]
+        end = later[0] if later else float(waves.time[-1])
+        done = ready[(ready > start) & (ready < end)]
+        found.append((start, float(done[0]) if len(done) else None, end))
+    return found
 
 
 def analyse(waves, case):
@@ -32,7 +52,8 @@ def analyse(waves, case):
     period = case["period_ns"] * 1e-9
 
     # wake-up times
-    pairs = wake_ups(waves, half)
+    pulses = low_pulses(waves, half)
+    pairs = wake_ups(waves, half, pulses)
     complete = [(rise, done) for rise, done, _ in pairs if done is not None]
     if len(complete) < case["full_wake_ups"]:
         raise MeasureError(f"{len(complete)} wake-ups reached READY, {case['full_wake_ups']} expected")
@@ -44,20 +65,25 @@ def analyse(waves, case):
         raise MeasureError(f"{len(releases)} releases seen, {2 * case['releases']} expected")
     release_pct = float(np.min(waves.at("vddp", releases) / waves.at("vdd", releases))) * 100
 
-    # Q held low from EN falling to the first read after READY
-    q_violations = 0
-    falls = waves.crossings("en", half, "fall")
+    # Q low while EN is low, and after a power-down until the first read after READY
     clocks = waves.crossings("rclk", half, "rise")
-    for start in [0.0] + [float(fall) + GATE_DELAY for fall in falls]:
+
+    def first_read_after(start):
         later = [done for rise, done in complete if rise >= start]
         if not later:
-            stop = waves.time[-1]
-        else:
-            after = clocks[clocks > later[0]]
-            stop = after[0] if len(after) else waves.time[-1]
+            return waves.time[-1]
+        after = clocks[clocks > later[0]]
+        return after[0] if len(after) else waves.time[-1]
+
+    windows = [(0.0, first_read_after(0.0))]
+    for fall, rise, down in pulses:
+        windows.append((fall + GATE_DELAY, first_read_after(rise) if down else rise))
+    q_violations = 0
+    for start, stop in windows:
         grid = np.arange(start, stop, 0.1e-9)
         if len(grid) and np.any(bus(waves, DATA, grid, half)):
             q_violations += 1
+    kept = [(fall, rise) for fall, rise, down in pulses if not down]
 
     # retention, and the events: one writes only if READY was high when it came
     events = {}
@@ -73,6 +99,8 @@ def analyse(waves, case):
         for read in reads(waves, period, done, half):
             if read["sample"] >= end:
                 break
+            if any(low <= read["sample"] <= high + GATE_DELAY for low, high in kept):
+                continue
             word = read["word"]
             expected = to_binary(case["preload_gray"][word])
             if word in events and events[word][1] and read["edge"] > events[word][0]:
@@ -91,7 +119,7 @@ def analyse(waves, case):
 
     figures = {"ready_ns": ready_ns, "release_vddp_pct": release_pct, "q_low_violations": q_violations,
                "pattern_errors": wrong, "event_error_counts": worst_capture, "reads_checked": checked,
-               "wake_ups": len(complete)}
+               "wake_ups": len(complete), "short_pulses": len(kept)}
     codes = bus(waves, [f"c{bit}" for bit in range(32)], waves.time[-1], half)[0]
     for column in range(8):
         figures[f"code{column}"] = int(codes >> (4 * column)) & 15

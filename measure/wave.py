@@ -169,6 +169,16 @@ def reads(waves, period, start, threshold, clock="rclk", address=("a0", "a1", "a
             for edge, when, word, value in zip(edges, sample, words, values)]
 
 
+def first_change(waves, data, edge, sample, threshold):
+    """Earliest 50 % crossing of any data bit between a read's edge and its sample time (None if none)."""
+    earliest = None
+    for name in data:
+        times = waves.crossings(name, threshold, "both", start=edge, stop=sample)
+        if len(times):
+            earliest = float(times[0]) if earliest is None else min(earliest, float(times[0]))
+    return earliest
+
+
 def settle_time(waves, data, edge, sample, threshold):
     """Latest 50 % crossing of any data bit between a read's edge and its sample time (the edge if none)."""
     latest = edge

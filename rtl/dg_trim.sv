@@ -35,16 +35,17 @@ module dg_trim (
 
   // The trial bit is set on one falling edge, the latch fires on the next
   // rising edge, and the following falling edge keeps the bit when d is low.
-  // The first strobe after cal rises is not counted, because the eight CAL
-  // switches still pull T8 up by several millivolts then. Once ready is high
-  // nothing below changes until the next reset.
-  logic [1:0] settle;
+  // cal rises on the first falling edge after the synchroniser lets go. The
+  // ladder runs from VDDP, which the release delay of dg_power has already
+  // waited for, so no further settling cycles are spent. The first strobe
+  // after cal rises is not counted, because the eight CAL switches still
+  // pull T8 up by several millivolts then. Once ready is high nothing below
+  // changes until the next reset.
   logic       primed;
   logic [3:0] trial;
 
   always_ff @(negedge rclk or negedge run_n)
     if (!run_n) begin
-      settle <= 2'd0;
       primed <= 1'b0;
       trial  <= MIDDLE;
       cal    <= 1'b0;
@@ -59,8 +60,7 @@ module dg_trim (
         trial <= trial >> 1;
         if (trial[0]) cal <= 1'b0;
       end else if (trial == MIDDLE) begin
-        settle <= settle + 2'd1;
-        if (settle == 2'd3) cal <= 1'b1;
+        cal <= 1'b1;
       end else begin
         ready <= 1'b1;
       end

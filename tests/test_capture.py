@@ -15,7 +15,7 @@ READY = 60e-9
 CROSS = 200.8e-9
 
 
-def scenario(stored_error=None, wrong_read=False, drop_word=None, settle=2e-9):
+def scenario(stored_error=None, wrong_read=False, drop_word=None, settle=2e-9, phase=0.3e-9, glitch=None):
     """READY at 60 ns, count 128 from 200.8 ns, events across that count, then a read-back of every word."""
     stored_error = stored_error or {}
     stop = 600e-9
@@ -51,8 +51,17 @@ def scenario(stored_error=None, wrong_read=False, drop_word=None, settle=2e-9):
     builder.logic("rclk", 0, sum(([edge, edge + PERIOD / 2] for edge in edges), []))
     builder.bus("a", 4, [(edge - 17e-9, word) for edge, word in zip(edges, words)], words[0])
     builder.bus("q", 8, [(edge + settle, value) for edge, value in zip(edges, values)])
-    case = {"period_ns": 20, "readback_start_ns": back_start * 1e9 - 0.5, "undefined_before_ns": 2,
-            "undefined_after_ns": 4, "preload_gray": preload}
+    if glitch is not None:
+        builder.logic("q7", 0, [glitch, glitch + 0.3e-9])
+
+    # precharge off 0.2 ns and SAE 0.8 ns after each edge; a write bitline moves each cycle
+    builder.logic("pre_n", 0, sum(([edge + 0.2e-9, edge + 1.5e-9] for edge in edges), []))
+    builder.logic("sae", 0, sum(([edge + 0.8e-9, edge + 1.4e-9] for edge in edges), []))
+    builder.logic("wbl0", 0, [edge + phase for edge in edges])
+    for column in range(1, 8):
+        builder.logic(f"wbl{column}", 1, [])
+    case = {"period_ns": 20, "readback_start_ns": back_start * 1e9 - 0.5, "undefined_before_ns": 3,
+            "undefined_after_ns": 2, "preload_gray": preload}
     return builder.waves(), case, events
 
 
@@ -90,6 +99,32 @@ def test_span_follows_the_data_not_the_clock():
     early, case, _ = scenario(settle=1e-9)
     late, _, _ = scenario(settle=3e-9)
     assert capture.analyse(late, case)["span_ns"] - capture.analyse(early, case)["span_ns"] == pytest.approx(2, abs=0.05)
+
+
+def test_undefined_window_skips_reads_near_their_own_event():
+    waves, case, events = scenario()
+    wide = dict(case, undefined_before_ns=12, undefined_after_ns=12)
+    assert capture.analyse(waves, wide)["reads_skipped"] > capture.analyse(waves, case)["reads_skipped"]
+
+
+def test_q_hold_is_the_earliest_q_movement():
+    assert capture.analyse(scenario(settle=2e-9)[0], scenario()[1])["q_hold_ns"] == pytest.approx(2.0, abs=0.02)
+    assert capture.analyse(scenario(settle=1.2e-9)[0], scenario()[1])["q_hold_ns"] == pytest.approx(1.2, abs=0.02)
+    waves, case, _ = scenario(settle=2e-9, glitch=240e-9 + 0.5e-9)
+    assert capture.analyse(waves, case)["q_hold_ns"] == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.parametrize("phase, share", [(0.3e-9, 100.0), (0.5e-9, 100.0), (1.0e-9, 0.0), (0.1e-9, 0.0)])
+def test_window_share_follows_the_bitline_phase(phase, share):
+    waves, case, _ = scenario(phase=phase)
+    assert capture.analyse(waves, case)["window_share_pct"] == pytest.approx(share)
+
+
+def test_missing_sense_enable_fails():
+    waves, case, _ = scenario()
+    del waves.columns["sae"]
+    with pytest.raises(MeasureError):
+        capture.analyse(waves, case)
 
 
 def pattern_scenario(flip=0):

@@ -86,7 +86,8 @@ while k < 36
     let w = 2^$i
     let want = floor(binary[k]/w) - 2*floor(binary[k]/(2*w))
     meas tran vb find v(b$i) at=$&tend
-    if (vb > half) ne (want > 0.5)
+    let right = (vb gt half) eq (want gt 0.5)
+    if right eq 0
       let g2b_errors = g2b_errors + 1
     end
     if k > 0
@@ -97,11 +98,16 @@ while k < 36
         meas tran tg when v(g$i)=half cross=1 from=$&tbeg to=$&tend
         let tin = min(tin, tg)
       end
+
+      * a bit that ends wrong, or started wrong, has no settling time to measure
       if want ne was
-        meas tran tb when v(b$i)=half cross=last from=$&tbeg to=$&tend
-        let tout = max(tout, tb)
+        if right * right$i
+          meas tran tb when v(b$i)=half cross=last from=$&tbeg to=$&tend
+          let tout = max(tout, tb)
+        end
       end
     end
+    let right$i = right
   end
   if k > 0
     let g2b_ns = max(g2b_ns, (tout - tin)*1e9)

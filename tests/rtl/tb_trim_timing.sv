@@ -81,7 +81,7 @@ module tb_trim_timing;
     qen_at = $realtime;
     check(rclk, "qen rises on a rising edge");
 
-    check_cycles(synced_at, cal_rise_at, 3.5, "synchronised release to cal rising");
+    check_cycles(synced_at, cal_rise_at, 0.5, "synchronised release to cal rising");
     check_cycles(cal_rise_at, cal_fall_at, 5.0, "cal high, one settling strobe and four steps");
     check_cycles(cal_fall_at, ready_at, 1.0, "cal falling to ready rising");
     check_cycles(ready_at, qen_at, 0.5, "ready rising to qen rising");

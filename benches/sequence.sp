@@ -1,0 +1,286 @@
+* wake sequence bench of the Dongram macro
+* Written by benches/gen_benches.py from its timing table; edit the generator, not this deck.
+
+.include $ROOT/blocks/dongram.spice
+
+* ==========================================================================
+*  Macro and supply
+* ==========================================================================
+
+Vdd VDD 0 {vdd}
+Xdut EN RCLK A0 A1 A2 A3 EVT0 EVT1 EVT2 EVT3 EVT4 EVT5 EVT6 EVT7 EVT8 EVT9 EVT10 EVT11 EVT12 EVT13 EVT14 EVT15
++ G0 G1 G2 G3 G4 G5 G6 G7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 dongram
+
+* ==========================================================================
+*  Output loads
+* ==========================================================================
+
+Cl_q0 Q0 0 10f
+Cl_q1 Q1 0 10f
+Cl_q2 Q2 0 10f
+Cl_q3 Q3 0 10f
+Cl_q4 Q4 0 10f
+Cl_q5 Q5 0 10f
+Cl_q6 Q6 0 10f
+Cl_q7 Q7 0 10f
+Cl_ready READY 0 10f
+* ==========================================================================
+*  Inputs, each through 1 kOhm with 50 ps edges
+* ==========================================================================
+
+Ven EN_in 0 PWL(0.0000n 0 9.9750n 0 10.0250n {vdd} 158.9750n {vdd} 159.0250n 0 160.9750n 0 161.0250n {vdd}
++ 277.9750n {vdd} 278.0250n 0 281.9750n 0 282.0250n {vdd} 339.9750n {vdd} 340.0250n 0 359.9750n 0
++ 360.0250n {vdd} 469.9750n {vdd} 470.0250n 0 519.9750n 0 520.0250n {vdd} 629.9750n {vdd} 630.0250n
++ 0 779.9750n 0 780.0250n {vdd})
+Ren EN_in EN 1k
+Vrclk RCLK_in 0 PULSE(0 {vdd} 19.9750n 0.05n 0.05n 9.9500n 20.0n)
+Rrclk RCLK_in RCLK 1k
+Va0 A0_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 282.9750n {vdd} 283.0250n 0 322.9750n 0 323.0250n {vdd}
++ 1042.9750n {vdd} 1043.0250n 0 1062.9750n 0 1063.0250n {vdd} 1122.9750n {vdd} 1123.0250n 0
++ 1142.9750n 0 1143.0250n {vdd})
+Ra0 A0_in A0 1k
+Va1 A1_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 282.9750n {vdd} 283.0250n 0 302.9750n 0 303.0250n {vdd}
++ 1062.9750n {vdd} 1063.0250n 0 1082.9750n 0 1083.0250n {vdd} 1102.9750n {vdd} 1103.0250n 0
++ 1122.9750n 0 1123.0250n {vdd})
+Ra1 A1_in A1 1k
+Va2 A2_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 282.9750n {vdd} 283.0250n 0 302.9750n 0 303.0250n {vdd}
++ 1102.9750n {vdd} 1103.0250n 0 1162.9750n 0 1163.0250n {vdd})
+Ra2 A2_in A2 1k
+Va3 A3_in 0 PWL(0.0000n 0 2.9750n 0 3.0250n {vdd} 282.9750n {vdd} 283.0250n 0 322.9750n 0 323.0250n {vdd}
++ 1042.9750n {vdd} 1043.0250n 0 1162.9750n 0 1163.0250n {vdd})
+Ra3 A3_in A3 1k
+Vevt0 EVT0_in 0 PWL(0.0000n 0)
+Revt0 EVT0_in EVT0 1k
+Vevt1 EVT1_in 0 PWL(0.0000n 0)
+Revt1 EVT1_in EVT1 1k
+Vevt2 EVT2_in 0 PWL(0.0000n 0)
+Revt2 EVT2_in EVT2 1k
+Vevt3 EVT3_in 0 PWL(0.0000n 0)
+Revt3 EVT3_in EVT3 1k
+Vevt4 EVT4_in 0 PWL(0.0000n 0)
+Revt4 EVT4_in EVT4 1k
+Vevt5 EVT5_in 0 PWL(0.0000n 0 941.9750n 0 942.0250n {vdd} 944.9750n {vdd} 945.0250n 0)
+Revt5 EVT5_in EVT5 1k
+Vevt6 EVT6_in 0 PWL(0.0000n 0 339.4750n 0 339.5250n {vdd} 342.4750n {vdd} 342.5250n 0)
+Revt6 EVT6_in EVT6 1k
+Vevt7 EVT7_in 0 PWL(0.0000n 0 171.9750n 0 172.0250n {vdd} 174.9750n {vdd} 175.0250n 0)
+Revt7 EVT7_in EVT7 1k
+Vevt8 EVT8_in 0 PWL(0.0000n 0)
+Revt8 EVT8_in EVT8 1k
+Vevt9 EVT9_in 0 PWL(0.0000n 0)
+Revt9 EVT9_in EVT9 1k
+Vevt10 EVT10_in 0 PWL(0.0000n 0)
+Revt10 EVT10_in EVT10 1k
+Vevt11 EVT11_in 0 PWL(0.0000n 0)
+Revt11 EVT11_in EVT11 1k
+Vevt12 EVT12_in 0 PWL(0.0000n 0)
+Revt12 EVT12_in EVT12 1k
+Vevt13 EVT13_in 0 PWL(0.0000n 0)
+Revt13 EVT13_in EVT13 1k
+Vevt14 EVT14_in 0 PWL(0.0000n 0)
+Revt14 EVT14_in EVT14 1k
+Vevt15 EVT15_in 0 PWL(0.0000n 0)
+Revt15 EVT15_in EVT15 1k
+Vg0 G0_in 0 PWL(0.0000n 0 150.2750n 0 150.3250n {vdd} 170.2750n {vdd} 170.3250n 0 190.2750n 0 190.3250n {vdd}
++ 310.2750n {vdd} 310.3250n 0 330.2750n 0 330.3250n {vdd} 350.2750n {vdd} 350.3250n 0 920.2750n 0
++ 920.3250n {vdd} 940.2750n {vdd} 940.3250n 0 960.2750n 0 960.3250n {vdd})
+Rg0 G0_in G0 1k
+Vg1 G1_in 0 PWL(0.0000n 0 160.2750n 0 160.3250n {vdd} 200.2750n {vdd} 200.3250n 0 340.2750n 0 340.3250n {vdd}
++ 930.2750n {vdd} 930.3250n 0 970.2750n 0 970.3250n {vdd})
+Rg1 G1_in G1 1k
+Vg2 G2_in 0 PWL(0.0000n 0 180.2750n 0 180.3250n {vdd} 360.2750n {vdd} 360.3250n 0)
+Rg2 G2_in G2 1k
+Vg3 G3_in 0 PWL(0.0000n 0 320.2750n 0 320.3250n {vdd})
+Rg3 G3_in G3 1k
+Vg4 G4_in 0 PWL(0.0000n 0 950.2750n 0 950.3250n {vdd})
+Rg4 G4_in G4 1k
+Vg5 G5_in 0 PWL(0.0000n 0)
+Rg5 G5_in G5 1k
+Vg6 G6_in 0 PWL(0.0000n 0)
+Rg6 G6_in G6 1k
+Vg7 G7_in 0 PWL(0.0000n 0)
+Rg7 G7_in G7 1k
+
+* ==========================================================================
+*  Stored pattern, asleep at the start
+* ==========================================================================
+
+.ic v(xdut.xcore.xcol0.xcell0.q)=0 v(xdut.xcore.xcol0.xcell0.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell0.q)={vdd} v(xdut.xcore.xcol1.xcell0.qb)=0
++ v(xdut.xcore.xcol2.xcell0.q)={vdd} v(xdut.xcore.xcol2.xcell0.qb)=0
++ v(xdut.xcore.xcol3.xcell0.q)={vdd} v(xdut.xcore.xcol3.xcell0.qb)=0 v(xdut.xcore.xcol4.xcell0.q)=0
++ v(xdut.xcore.xcol4.xcell0.qb)={vdd} v(xdut.xcore.xcol5.xcell0.q)=0
++ v(xdut.xcore.xcol5.xcell0.qb)={vdd} v(xdut.xcore.xcol6.xcell0.q)=0
++ v(xdut.xcore.xcol6.xcell0.qb)={vdd} v(xdut.xcore.xcol7.xcell0.q)=0
++ v(xdut.xcore.xcol7.xcell0.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell1.q)=0 v(xdut.xcore.xcol0.xcell1.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell1.q)=0 v(xdut.xcore.xcol1.xcell1.qb)={vdd} v(xdut.xcore.xcol2.xcell1.q)=0
++ v(xdut.xcore.xcol2.xcell1.qb)={vdd} v(xdut.xcore.xcol3.xcell1.q)={vdd}
++ v(xdut.xcore.xcol3.xcell1.qb)=0 v(xdut.xcore.xcol4.xcell1.q)=0 v(xdut.xcore.xcol4.xcell1.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell1.q)={vdd} v(xdut.xcore.xcol5.xcell1.qb)=0 v(xdut.xcore.xcol6.xcell1.q)=0
++ v(xdut.xcore.xcol6.xcell1.qb)={vdd} v(xdut.xcore.xcol7.xcell1.q)=0
++ v(xdut.xcore.xcol7.xcell1.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell2.q)={vdd} v(xdut.xcore.xcol0.xcell2.qb)=0
++ v(xdut.xcore.xcol1.xcell2.q)={vdd} v(xdut.xcore.xcol1.xcell2.qb)=0
++ v(xdut.xcore.xcol2.xcell2.q)={vdd} v(xdut.xcore.xcol2.xcell2.qb)=0
++ v(xdut.xcore.xcol3.xcell2.q)={vdd} v(xdut.xcore.xcol3.xcell2.qb)=0
++ v(xdut.xcore.xcol4.xcell2.q)={vdd} v(xdut.xcore.xcol4.xcell2.qb)=0
++ v(xdut.xcore.xcol5.xcell2.q)={vdd} v(xdut.xcore.xcol5.xcell2.qb)=0
++ v(xdut.xcore.xcol6.xcell2.q)={vdd} v(xdut.xcore.xcol6.xcell2.qb)=0 v(xdut.xcore.xcol7.xcell2.q)=0
++ v(xdut.xcore.xcol7.xcell2.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell3.q)={vdd} v(xdut.xcore.xcol0.xcell3.qb)=0
++ v(xdut.xcore.xcol1.xcell3.q)={vdd} v(xdut.xcore.xcol1.xcell3.qb)=0
++ v(xdut.xcore.xcol2.xcell3.q)={vdd} v(xdut.xcore.xcol2.xcell3.qb)=0 v(xdut.xcore.xcol3.xcell3.q)=0
++ v(xdut.xcore.xcol3.xcell3.qb)={vdd} v(xdut.xcore.xcol4.xcell3.q)=0
++ v(xdut.xcore.xcol4.xcell3.qb)={vdd} v(xdut.xcore.xcol5.xcell3.q)=0
++ v(xdut.xcore.xcol5.xcell3.qb)={vdd} v(xdut.xcore.xcol6.xcell3.q)={vdd}
++ v(xdut.xcore.xcol6.xcell3.qb)=0 v(xdut.xcore.xcol7.xcell3.q)=0 v(xdut.xcore.xcol7.xcell3.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell4.q)=0 v(xdut.xcore.xcol0.xcell4.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell4.q)=0 v(xdut.xcore.xcol1.xcell4.qb)={vdd} v(xdut.xcore.xcol2.xcell4.q)=0
++ v(xdut.xcore.xcol2.xcell4.qb)={vdd} v(xdut.xcore.xcol3.xcell4.q)=0
++ v(xdut.xcore.xcol3.xcell4.qb)={vdd} v(xdut.xcore.xcol4.xcell4.q)={vdd}
++ v(xdut.xcore.xcol4.xcell4.qb)=0 v(xdut.xcore.xcol5.xcell4.q)=0 v(xdut.xcore.xcol5.xcell4.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell4.q)={vdd} v(xdut.xcore.xcol6.xcell4.qb)=0
++ v(xdut.xcore.xcol7.xcell4.q)={vdd} v(xdut.xcore.xcol7.xcell4.qb)=0
+.ic v(xdut.xcore.xcol0.xcell5.q)=0 v(xdut.xcore.xcol0.xcell5.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell5.q)={vdd} v(xdut.xcore.xcol1.xcell5.qb)=0
++ v(xdut.xcore.xcol2.xcell5.q)={vdd} v(xdut.xcore.xcol2.xcell5.qb)=0 v(xdut.xcore.xcol3.xcell5.q)=0
++ v(xdut.xcore.xcol3.xcell5.qb)={vdd} v(xdut.xcore.xcol4.xcell5.q)=0
++ v(xdut.xcore.xcol4.xcell5.qb)={vdd} v(xdut.xcore.xcol5.xcell5.q)={vdd}
++ v(xdut.xcore.xcol5.xcell5.qb)=0 v(xdut.xcore.xcol6.xcell5.q)=0 v(xdut.xcore.xcol6.xcell5.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell5.q)={vdd} v(xdut.xcore.xcol7.xcell5.qb)=0
+.ic v(xdut.xcore.xcol0.xcell6.q)={vdd} v(xdut.xcore.xcol0.xcell6.qb)=0
++ v(xdut.xcore.xcol1.xcell6.q)=0 v(xdut.xcore.xcol1.xcell6.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell6.q)={vdd} v(xdut.xcore.xcol2.xcell6.qb)=0
++ v(xdut.xcore.xcol3.xcell6.q)={vdd} v(xdut.xcore.xcol3.xcell6.qb)=0
++ v(xdut.xcore.xcol4.xcell6.q)={vdd} v(xdut.xcore.xcol4.xcell6.qb)=0 v(xdut.xcore.xcol5.xcell6.q)=0
++ v(xdut.xcore.xcol5.xcell6.qb)={vdd} v(xdut.xcore.xcol6.xcell6.q)=0
++ v(xdut.xcore.xcol6.xcell6.qb)={vdd} v(xdut.xcore.xcol7.xcell6.q)={vdd}
++ v(xdut.xcore.xcol7.xcell6.qb)=0
+.ic v(xdut.xcore.xcol0.xcell7.q)={vdd} v(xdut.xcore.xcol0.xcell7.qb)=0
++ v(xdut.xcore.xcol1.xcell7.q)=0 v(xdut.xcore.xcol1.xcell7.qb)={vdd} v(xdut.xcore.xcol2.xcell7.q)=0
++ v(xdut.xcore.xcol2.xcell7.qb)={vdd} v(xdut.xcore.xcol3.xcell7.q)={vdd}
++ v(xdut.xcore.xcol3.xcell7.qb)=0 v(xdut.xcore.xcol4.xcell7.q)=0 v(xdut.xcore.xcol4.xcell7.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell7.q)=0 v(xdut.xcore.xcol5.xcell7.qb)={vdd} v(xdut.xcore.xcol6.xcell7.q)=0
++ v(xdut.xcore.xcol6.xcell7.qb)={vdd} v(xdut.xcore.xcol7.xcell7.q)=0
++ v(xdut.xcore.xcol7.xcell7.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell8.q)=0 v(xdut.xcore.xcol0.xcell8.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell8.q)={vdd} v(xdut.xcore.xcol1.xcell8.qb)=0 v(xdut.xcore.xcol2.xcell8.q)=0
++ v(xdut.xcore.xcol2.xcell8.qb)={vdd} v(xdut.xcore.xcol3.xcell8.q)={vdd}
++ v(xdut.xcore.xcol3.xcell8.qb)=0 v(xdut.xcore.xcol4.xcell8.q)=0 v(xdut.xcore.xcol4.xcell8.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell8.q)={vdd} v(xdut.xcore.xcol5.xcell8.qb)=0 v(xdut.xcore.xcol6.xcell8.q)=0
++ v(xdut.xcore.xcol6.xcell8.qb)={vdd} v(xdut.xcore.xcol7.xcell8.q)=0
++ v(xdut.xcore.xcol7.xcell8.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell9.q)=0 v(xdut.xcore.xcol0.xcell9.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell9.q)=0 v(xdut.xcore.xcol1.xcell9.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell9.q)={vdd} v(xdut.xcore.xcol2.xcell9.qb)=0 v(xdut.xcore.xcol3.xcell9.q)=0
++ v(xdut.xcore.xcol3.xcell9.qb)={vdd} v(xdut.xcore.xcol4.xcell9.q)={vdd}
++ v(xdut.xcore.xcol4.xcell9.qb)=0 v(xdut.xcore.xcol5.xcell9.q)={vdd} v(xdut.xcore.xcol5.xcell9.qb)=0
++ v(xdut.xcore.xcol6.xcell9.q)={vdd} v(xdut.xcore.xcol6.xcell9.qb)=0 v(xdut.xcore.xcol7.xcell9.q)=0
++ v(xdut.xcore.xcol7.xcell9.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell10.q)={vdd} v(xdut.xcore.xcol0.xcell10.qb)=0
++ v(xdut.xcore.xcol1.xcell10.q)={vdd} v(xdut.xcore.xcol1.xcell10.qb)=0
++ v(xdut.xcore.xcol2.xcell10.q)=0 v(xdut.xcore.xcol2.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol3.xcell10.q)=0 v(xdut.xcore.xcol3.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol4.xcell10.q)=0 v(xdut.xcore.xcol4.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell10.q)=0 v(xdut.xcore.xcol5.xcell10.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell10.q)={vdd} v(xdut.xcore.xcol6.xcell10.qb)=0
++ v(xdut.xcore.xcol7.xcell10.q)=0 v(xdut.xcore.xcol7.xcell10.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell11.q)={vdd} v(xdut.xcore.xcol0.xcell11.qb)=0
++ v(xdut.xcore.xcol1.xcell11.q)={vdd} v(xdut.xcore.xcol1.xcell11.qb)=0
++ v(xdut.xcore.xcol2.xcell11.q)=0 v(xdut.xcore.xcol2.xcell11.qb)={vdd}
++ v(xdut.xcore.xcol3.xcell11.q)=0 v(xdut.xcore.xcol3.xcell11.qb)={vdd}
++ v(xdut.xcore.xcol4.xcell11.q)={vdd} v(xdut.xcore.xcol4.xcell11.qb)=0
++ v(xdut.xcore.xcol5.xcell11.q)={vdd} v(xdut.xcore.xcol5.xcell11.qb)=0
++ v(xdut.xcore.xcol6.xcell11.q)={vdd} v(xdut.xcore.xcol6.xcell11.qb)=0
++ v(xdut.xcore.xcol7.xcell11.q)={vdd} v(xdut.xcore.xcol7.xcell11.qb)=0
+.ic v(xdut.xcore.xcol0.xcell12.q)=0 v(xdut.xcore.xcol0.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell12.q)=0 v(xdut.xcore.xcol1.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell12.q)={vdd} v(xdut.xcore.xcol2.xcell12.qb)=0
++ v(xdut.xcore.xcol3.xcell12.q)=0 v(xdut.xcore.xcol3.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol4.xcell12.q)=0 v(xdut.xcore.xcol4.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell12.q)={vdd} v(xdut.xcore.xcol5.xcell12.qb)=0
++ v(xdut.xcore.xcol6.xcell12.q)=0 v(xdut.xcore.xcol6.xcell12.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell12.q)={vdd} v(xdut.xcore.xcol7.xcell12.qb)=0
+.ic v(xdut.xcore.xcol0.xcell13.q)=0 v(xdut.xcore.xcol0.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol1.xcell13.q)={vdd} v(xdut.xcore.xcol1.xcell13.qb)=0
++ v(xdut.xcore.xcol2.xcell13.q)=0 v(xdut.xcore.xcol2.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol3.xcell13.q)={vdd} v(xdut.xcore.xcol3.xcell13.qb)=0
++ v(xdut.xcore.xcol4.xcell13.q)={vdd} v(xdut.xcore.xcol4.xcell13.qb)=0
++ v(xdut.xcore.xcol5.xcell13.q)=0 v(xdut.xcore.xcol5.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell13.q)=0 v(xdut.xcore.xcol6.xcell13.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell13.q)={vdd} v(xdut.xcore.xcol7.xcell13.qb)=0
+.ic v(xdut.xcore.xcol0.xcell14.q)={vdd} v(xdut.xcore.xcol0.xcell14.qb)=0
++ v(xdut.xcore.xcol1.xcell14.q)=0 v(xdut.xcore.xcol1.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell14.q)=0 v(xdut.xcore.xcol2.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol3.xcell14.q)={vdd} v(xdut.xcore.xcol3.xcell14.qb)=0
++ v(xdut.xcore.xcol4.xcell14.q)={vdd} v(xdut.xcore.xcol4.xcell14.qb)=0
++ v(xdut.xcore.xcol5.xcell14.q)=0 v(xdut.xcore.xcol5.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol6.xcell14.q)=0 v(xdut.xcore.xcol6.xcell14.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell14.q)=0 v(xdut.xcore.xcol7.xcell14.qb)={vdd}
+.ic v(xdut.xcore.xcol0.xcell15.q)={vdd} v(xdut.xcore.xcol0.xcell15.qb)=0
++ v(xdut.xcore.xcol1.xcell15.q)=0 v(xdut.xcore.xcol1.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol2.xcell15.q)={vdd} v(xdut.xcore.xcol2.xcell15.qb)=0
++ v(xdut.xcore.xcol3.xcell15.q)={vdd} v(xdut.xcore.xcol3.xcell15.qb)=0
++ v(xdut.xcore.xcol4.xcell15.q)=0 v(xdut.xcore.xcol4.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol5.xcell15.q)={vdd} v(xdut.xcore.xcol5.xcell15.qb)=0
++ v(xdut.xcore.xcol6.xcell15.q)=0 v(xdut.xcore.xcol6.xcell15.qb)={vdd}
++ v(xdut.xcore.xcol7.xcell15.q)=0 v(xdut.xcore.xcol7.xcell15.qb)={vdd}
+.ic v(xdut.vddp)=0
+
+.option method=gear klu
+
+.control
+save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
++ v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15)
++ v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(xdut.vddp) v(xdut.iso) v(xdut.reset_n) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4)
++ v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.c8) v(xdut.c9) v(xdut.c10) v(xdut.c11) v(xdut.c12)
++ v(xdut.c13) v(xdut.c14) v(xdut.c15) v(xdut.c16) v(xdut.c17) v(xdut.c18) v(xdut.c19) v(xdut.c20)
++ v(xdut.c21) v(xdut.c22) v(xdut.c23) v(xdut.c24) v(xdut.c25) v(xdut.c26) v(xdut.c27) v(xdut.c28)
++ v(xdut.c29) v(xdut.c30) v(xdut.c31)
+tran 0.5n 1181.0n 0 1.0n
+let vddp = v(xdut.vddp)
+let iso = v(xdut.iso)
+let reset_n = v(xdut.reset_n)
+let c0 = v(xdut.c0)
+let c1 = v(xdut.c1)
+let c2 = v(xdut.c2)
+let c3 = v(xdut.c3)
+let c4 = v(xdut.c4)
+let c5 = v(xdut.c5)
+let c6 = v(xdut.c6)
+let c7 = v(xdut.c7)
+let c8 = v(xdut.c8)
+let c9 = v(xdut.c9)
+let c10 = v(xdut.c10)
+let c11 = v(xdut.c11)
+let c12 = v(xdut.c12)
+let c13 = v(xdut.c13)
+let c14 = v(xdut.c14)
+let c15 = v(xdut.c15)
+let c16 = v(xdut.c16)
+let c17 = v(xdut.c17)
+let c18 = v(xdut.c18)
+let c19 = v(xdut.c19)
+let c20 = v(xdut.c20)
+let c21 = v(xdut.c21)
+let c22 = v(xdut.c22)
+let c23 = v(xdut.c23)
+let c24 = v(xdut.c24)
+let c25 = v(xdut.c25)
+let c26 = v(xdut.c26)
+let c27 = v(xdut.c27)
+let c28 = v(xdut.c28)
+let c29 = v(xdut.c29)
+let c30 = v(xdut.c30)
+let c31 = v(xdut.c31)
+set wr_singlescale
+set wr_vecnames
+wrdata sequence.dat v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2)
++ v(evt3) v(evt4) v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13)
++ v(evt14) v(evt15) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4)
++ v(q5) v(q6) v(q7) vddp iso reset_n c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17
++ c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
+.endc
+.end

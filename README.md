@@ -77,13 +77,16 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 Two commands do all the set-up on a fresh machine:
 
-- `make typical` builds the trim logic and runs the capture bench at the typical corner.
-- `make test` runs the pytest tests and `signoff run` on each configuration in `signoff/`.
+- `make typical` installs the pinned Python packages of `requirements.txt`, builds the trim logic
+  and runs the capture bench at the typical corner.
+- `make test` does the same set-up, then runs the pytest tests and `signoff run` on each
+  configuration in `signoff/`.
 
 `make wake`, `make corners` and `make mismatch` run the wake bench at every corner, every macro
-bench at its corners, and the offset bench on eight mismatch samples. `make benches` rewrites the
-generated macro decks from `benches/gen_benches.py`. `.ci/run` installs the Python packages and
-calls `make test`.
+bench at its corners, and the offset bench on eight mismatch samples. `make crossings` runs each
+block bench where the supply, temperature and passive ranges cross (outside CI). `make benches`
+rewrites the generated macro decks from `benches/gen_benches.py`. `.ci/run` installs what is
+missing, then calls `make deps` and `make test`.
 
 ## Contents
 
