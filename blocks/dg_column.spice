@@ -36,12 +36,4 @@ Xpre    RBL PRE_N VPRE VDDP dg_pre
 Xtapsel T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 C0 C1 C2 C3 CN0 CN1 CN2 CN3 TAP VDDP VSS dg_tapsel
 Xsa     RBL TAP T8 CALSW_N SAE D VDDP VSS dg_sa
 
-* wire estimates
-* RBL runs between supply shields, so only a small residue couples to the write bitlines
-Cw_rbl      RBL  VSS   10f  $ wire estimate: about 50 um of M2 over sixteen cells between VSS and VDD shields
-Cw_rbl_wbl  RBL  WBL   0.15f $ wire estimate: coupling left past the shield, design review R4
-Cw_rbl_wblb RBL  WBLB  0.15f $ wire estimate: as Cw_rbl_wbl
-Cw_wbl      WBL  VSS   12f  $ wire estimate: about 60 um of M2 over sixteen cells to the driver
-Cw_wblb     WBLB VSS   12f  $ wire estimate: as Cw_wbl
-
 .ends dg_column

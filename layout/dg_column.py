@@ -42,6 +42,13 @@ SIZES = {
     "sa.MDP":    (2.00, 0.13, 1),
     "sa.MC":     (0.15, 0.13, 1),
     "sa.MCT":    (2.00, 0.55, 2),
+    # dg_wdrv
+    "wdrv.MP1":  (3.00, 0.13, 2),
+    "wdrv.MP2":  (3.00, 0.13, 2),
+    "wdrv.MN1":  (1.50, 0.13, 1),
+    "wdrv.MN2":  (0.30, 0.13, 1),
+    "wdrv.MP":   (8.00, 0.13, 4),
+    "wdrv.MN":   (10.0, 0.13, 5),
 }
 
 # --------------------------------------------------------------------------
@@ -646,26 +653,139 @@ def sense_latch(yb, y_tap, y_t8):
 
 
 # --------------------------------------------------------------------------
+#  Write driver
+# --------------------------------------------------------------------------
+
+X_G = 4.90
+
+
+def write_driver(yw):
+    """NMOS row over the array, PMOS row above it; all gates meet on poly bars
+    in the channel between the rows."""
+    y_vss = yw + 0.30
+    w1t = yw + 2.70
+    y_bar = w1t + 0.45
+    w2 = y_bar + 2.20
+    y_rail = w2 + 2.35
+
+    hwire("m1", 0, WIDTH, y_vss, 0.30)
+    for x in (RAIL / 2, WIDTH - RAIL / 2):
+        via("m1", x, y_vss, "x", "y")
+
+    def nrow(size, x):
+        return mos("nmos", size, x, w1t - SIZES[size][0] / max(1, SIZES[size][2]))
+
+    mn3, mn1, mn2, mn4 = nrow("wdrv.MN", 1.00), nrow("wdrv.MN1", 4.30), nrow("wdrv.MN2", 5.60), nrow("wdrv.MN", 7.50)
+    mp3, mp1, mp2, mp4 = (mos("pmos", size, x, w2) for size, x in
+                          (("wdrv.MP", 1.00), ("wdrv.MP1", 3.90), ("wdrv.MP2", 5.45), ("wdrv.MP", 7.86)))
+
+    # sources to the rails, drains of the output stages on Metal2 straps
+    for device in (mn3, mn4):
+        for strip in device.sd[0::2]:
+            vwire("m1", strip.center().x, y_vss, strip.bottom + 0.05)
+    for strip in (mn1.sd[1], mn2.sd[1]):
+        vwire("m1", strip.center().x, y_vss, strip.bottom + 0.05)
+    for device in (mp3, mp4, mp1):
+        for strip in device.sd[0::2]:
+            vwire("m1", strip.center().x, strip.top - 0.05, y_rail)
+    for device, x_line, y in ((mn3, X_WBL, w1t - 1.0), (mn4, X_WBLB, w1t - 1.0), (mp3, X_WBL, w2 + 1.0), (mp4, X_WBLB, w2 + 1.0)):
+        drains = [strip.center().x for strip in device.sd[1::2]]
+        for x in drains:
+            via("m1", x, y, "y", "x")
+        hwire("m2", min(drains + [x_line]) - 0.10, max(drains + [x_line]) + 0.10, y, 0.20)
+    vwire("m2", X_WBL, yw - 0.5, w2 + 1.10, 0.20)
+    vwire("m2", X_WBLB, yw - 0.5, w2 + 1.10, 0.20)
+
+    # X between the two series pull-ups
+    xs = [mp1.sd[1].center().x, mp2.sd[0].center().x, mp2.sd[2].center().x]
+    for x in xs:
+        via("m1", x, w2 + 0.75, "y", "x")
+    hwire("m2", min(xs) - 0.10, max(xs) + 0.10, w2 + 0.75, 0.20)
+
+    # gate bars in the channel
+    bars = {"S": (mn3, mp3, 3.75), "G": (mn1, mp1, None), "CAL": (mn2, mp2, 6.70), "WBL": (mn4, mp4, 7.45)}
+    for net, (low, high, reach) in bars.items():
+        gates = low.gates + high.gates
+        for gate in low.gates:
+            rect("poly", gate.left, gate.top - 0.05, gate.right, y_bar + 0.065)
+        for gate in high.gates:
+            rect("poly", gate.left, y_bar - 0.065, gate.right, gate.bottom + 0.05)
+        left = min([gate.left for gate in gates] + ([reach - 0.15] if reach else []))
+        right = max([gate.right for gate in gates] + ([reach + 0.15] if reach else []))
+        rect("poly", left, y_bar - 0.065, right, y_bar + 0.065)
+    x_s, x_cal, x_wbl = 3.60, 6.55, 7.50
+    for x in (x_s, X_G, x_cal, x_wbl):
+        poly_contact(x, y_bar)
+    rect("m1", X_G - 0.145, y_bar - 0.16, X_G + 0.145, y_bar + 0.16)
+
+    # S: bar, NMOS drains and the PMOS drain joined on Metal2
+    y_s = y_bar + 0.60
+    s_n1, s_n2, s_p2 = mn1.sd[0].center().x, mn2.sd[0].center().x, mp2.sd[1].center().x
+    vwire("m1", x_s, y_bar - 0.08, y_s + 0.105)
+    vwire("m1", s_n1, w1t - 0.05, y_s + 0.105)
+    vwire("m1", s_n2, w1t - 0.05, y_s + 0.08)
+    vwire("m1", s_p2, y_s - 0.08, w2 + 0.05)
+    hwire("m1", s_n2 - 0.08, s_p2 + 0.08, y_s)
+    for x in (x_s, s_n1, (s_n2 + s_p2) / 2):
+        via("m1", x, y_s, "y", "x")
+    hwire("m2", x_s - 0.10, s_p2 + 0.10, y_s, 0.20)
+
+    # WBL across to the WBLB stage on Metal3, CAL from its line, G from its pin
+    y_w, y_cal = y_bar + 1.20, y_bar + 1.80
+    vwire("m1", x_wbl, y_bar - 0.08, y_w + 0.105)
+    stack(x_wbl, y_w, "m3", below="y", above="x")
+    via("m2", X_WBL, y_w, "y", "x")
+    hwire("m3", X_WBL, x_wbl, y_w, 0.20)
+    vwire("m1", x_cal, y_bar - 0.08, y_cal + 0.105)
+    stack(x_cal, y_cal, "m3", below="y", above="x")
+    stack(X_G, y_bar, "m4", below="x", above="y")
+
+    # supply rail, tie and well
+    hwire("m1", 0.69, WIDTH - 0.69, y_rail, 0.30)
+    tap("ntap1", 5.45, y_rail - 0.39, 1.0, 0.78)
+    rect("psd", 0.82, w2 - 0.30, WIDTH - 0.52, w2 + 1.80)
+    rect("psd", 0.82, w2 + 1.80, 3.52, w2 + 2.30)
+    rect("psd", 7.68, w2 + 1.80, WIDTH - 0.52, w2 + 2.30)
+    stack(XC, y_rail, "m3", below="x", above="x")
+    rect("nwell", 0.69, w2 - 0.31, WIDTH - 0.69, y_rail + 0.63)
+    top_y = y_rail + 0.90
+    for net, y in (("CAL", y_cal), ("VDDP", y_rail)):
+        rect("m3", 0, y - 0.10, WIDTH, y + 0.10)
+        label("m3", net, 0.2, y)
+    via("m3", X_VDDP, y_rail, "x", "y")
+    vwire("m4", X_G, y_bar - 0.145, top_y, 0.20)
+    label("m4", "G", X_G, top_y - 0.1)
+    return top_y
+
+
+# --------------------------------------------------------------------------
 #  Build
 # --------------------------------------------------------------------------
 
 selector = tap_selector(0.0)
-label("m3", "VDDP", 0.2, 0.5)
 latch = sense_latch(selector["top"], selector["tap"], selector["rows"][0] + 0.63)
 y_array = latch["nwell_top"] + 2.1
-y_top = array(y_array)
+y_array_top = array(y_array)
+y_top = write_driver(y_array_top)
+
+# Metal2 along the slice: edge rails, then the array tracks
+for x1, x2 in ((0, RAIL), (WIDTH - RAIL, WIDTH)):
+    rect("m2", x1, 0, x2, y_top)
+for x1, x2 in ((X_VSS1 - 0.1, X_VSS1 + 0.1), (X_VSS2 - 0.1, X_VSS2 + 0.1), (X_WBL - 0.1, X_WBL + 0.1),
+               (X_WBLB - 0.1, X_WBLB + 0.1), (X_RBL - 0.1, X_RBL + 0.1), VDD_SHIELD):
+    rect("m2", x1, y_array, x2, y_array_top)
+
+# RBL from the array down to the latch
 vwire("m2", X_RBL_SA, latch["rbl"], latch["rbl_top"] + 0.10, 0.20)
 hwire("m2", X_RBL_SA - 0.10, X_RBL + 0.10, latch["rbl_top"], 0.20)
 vwire("m2", X_RBL, latch["rbl_top"] - 0.10, y_array, 0.20)
-vwire("m4", X_VDDP, 0.5, y_top, 0.20)
+
+# VDDP from the bottom rail to the write driver
+vwire("m4", X_VDDP, 0.4, y_top, 0.20)
 via("m3", X_VDDP, 0.5, "x", "y")
-for name, x in (("WBL", X_WBL), ("WBLB", X_WBLB), ("RBL", X_RBL), ("VSS", X_VSS1), ("VDD", 6.38)):
-    label("m2", name, x, y_array + 0.5)
-for x1, x2 in ((0, RAIL), (WIDTH - RAIL, WIDTH)):
-    rect("m2", x1, 0, x2, y_top)
-for x1, x2 in ((X_VSS1 - 0.1, X_VSS1 + 0.1), (X_VSS2 - 0.1, X_VSS2 + 0.1),
-               (X_WBL - 0.1, X_WBL + 0.1), (X_WBLB - 0.1, X_WBLB + 0.1), (X_RBL - 0.1, X_RBL + 0.1), VDD_SHIELD):
-    rect("m2", x1, y_array, x2, y_top)
+
+for name, metal, x, y in (("VSS", "m2", RAIL / 2, 0.2), ("VDD", "m2", 6.38, y_array + 0.5), ("VDDP", "m3", 0.2, 0.5)):
+    label(metal, name, x, y)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
