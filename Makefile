@@ -4,13 +4,14 @@
 
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 CONFIG   := signoff/dongram.toml
 VVP      := build/rtl/dg_trim.vvp
 RTL      := rtl/dg_trim.sv rtl/dg_trim_cosim.sv
 DECKS    := $(addprefix benches/,$(addsuffix .sp,capture pattern read wake offset pdown power))
 
-.PHONY: all rtl benches typical wake corners mismatch test pytest signoff clean
+.PHONY: all rtl benches layout extract typical wake corners mismatch test pytest signoff clean
 
 all: rtl
 
@@ -26,6 +27,12 @@ $(VVP): $(RTL)
 
 benches: benches/gen_benches.py measure/gray.py
 	$(PYTHON) benches/gen_benches.py
+
+layout:
+	mkdir -p build/tmp/layout && TMPDIR=$(abspath build/tmp/layout) $(PYTHON_EXE) layout/dg_column.py
+
+extract: layout
+	$(SIGNOFF) extract signoff/dg_column.toml
 
 # --------------------------------------------------------------------------
 #  Benches while designing
@@ -52,7 +59,7 @@ test: pytest signoff
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

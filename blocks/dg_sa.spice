@@ -6,12 +6,12 @@
 
 * clocked input pair
 XMT   TAIL SAE     VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ weak tail lowers pair overdrive, more gain, less kick
-XMIR  XR   RBL     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u    $ 0.6 um2 for offset, small enough to keep kickback moderate
-XMIT  XT   TAP     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u    $ separate instance, own mismatch draw
+XMIR  XR   RBL     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u  ng=2  $ 0.6 um2 for offset, small enough to keep kickback moderate
+XMIT  XT   TAP     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u  ng=2  $ separate instance, own mismatch draw
 
 * regenerative core
-XMNR  OR   OT      XR   VSS  sg13_lv_nmos w=2u   l=0.5u    $ long, second offset contributor
-XMNT  OT   OR      XT   VSS  sg13_lv_nmos w=2u   l=0.5u    $ matches XMNR
+XMNR  OR   OT      XR   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ long, second offset contributor
+XMNT  OT   OR      XT   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ matches XMNR
 XMPR  OR   OT      VDDP VDDP sg13_lv_pmos w=1u   l=0.2u    $ regeneration, referred offset small
 XMPT  OT   OR      VDDP VDDP sg13_lv_pmos w=1u   l=0.2u    $ matches XMPR
 
@@ -45,7 +45,7 @@ XMB4  PB   ST      VDDP VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
 * the CALSW_N edge that opens the switch, the charge that a rising RWL
 * couples into RBL in a read, so the trim search sees the read level.
 XMC   RBL  CALSW_N T8   VDDP sg13_lv_pmos w=0.15u l=0.13u  $ same as the precharge device, equal turn-off charge
-XMCT  VSS  TAP     VSS  VSS  sg13_lv_nmos w=2u   l=0.55u   $ about 17 fF, the RBL wire and cell load
+XMCT  VSS  TAP     VSS  VSS  sg13_lv_nmos w=2.8u l=0.55u ng=2  $ TAP 24.9 fF against 24.8 fF on the extracted RBL, tt
 XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.13u  $ dummy, channel charge equals one RWL coupling
 
 .ends dg_sa

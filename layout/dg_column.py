@@ -17,38 +17,39 @@ OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "l
 #  Device sizes (w, l in um, fingers)
 # --------------------------------------------------------------------------
 
+# Each entry is (w, l, ng) of the schematic device, w summed over fingers.
 SIZES = {
     # dg_cell
-    "cell.MN":   (0.20, 0.13, 1),
-    "cell.MP":   (0.15, 0.50, 1),
-    "cell.MA":   (0.20, 0.13, 1),
-    "cell.MR1":  (0.30, 0.13, 1),
-    "cell.MR2":  (0.20, 0.13, 1),
+    "cell.MN":   (0.20, 0.13, 1),    # XMN1 XMN2
+    "cell.MP":   (0.15, 0.50, 1),    # XMP1 XMP2
+    "cell.MA":   (0.20, 0.13, 1),    # XMA1 XMA2
+    "cell.MR1":  (0.30, 0.13, 1),    # XMR1
+    "cell.MR2":  (0.20, 0.13, 1),    # XMR2
     # dg_tapsel
-    "tapsel.M":  (0.50, 0.13, 1),
+    "tapsel.M":  (0.50, 0.13, 1),    # all thirty switches
     # dg_pre
-    "pre.MP":    (0.15, 0.13, 1),
-    # dg_sa, the input pair drawn as one finger per PCell
-    "sa.MT":     (0.50, 0.13, 1),
-    "sa.MI":     (2.00, 0.30, 2),
-    "sa.MDUM":   (1.00, 0.30, 1),
-    "sa.MN":     (2.00, 0.50, 2),
-    "sa.MP":     (1.00, 0.20, 1),
-    "sa.MR":     (0.50, 0.13, 1),
-    "sa.MS":     (0.50, 0.13, 1),
-    "sa.MIN":    (0.40, 0.13, 1),
-    "sa.MIP":    (0.80, 0.13, 1),
-    "sa.MDN":    (0.50, 0.13, 1),
-    "sa.MDP":    (2.00, 0.13, 1),
-    "sa.MC":     (0.15, 0.13, 1),
-    "sa.MCT":    (2.00, 0.55, 2),
+    "pre.MP":    (0.15, 0.13, 1),    # XMP
+    # dg_sa
+    "sa.MT":     (0.50, 0.13, 1),    # XMT
+    "sa.MI":     (2.00, 0.30, 2),    # XMIR XMIT, one PCell a finger
+    "sa.MDUM":   (1.00, 0.30, 1),    # dummies beside the input pair, not in the schematic
+    "sa.MN":     (2.00, 0.50, 2),    # XMNR XMNT
+    "sa.MP":     (1.00, 0.20, 1),    # XMPR XMPT
+    "sa.MR":     (0.50, 0.13, 1),    # XMRR XMRT
+    "sa.MS":     (0.50, 0.13, 1),    # XMSR XMST
+    "sa.MIN":    (0.40, 0.13, 1),    # XMIN1 XMIN2
+    "sa.MIP":    (0.80, 0.13, 1),    # XMIP1 XMIP2
+    "sa.MDN":    (0.50, 0.13, 1),    # XMD1 XMD2 XMB1 XMB2
+    "sa.MDP":    (2.00, 0.13, 1),    # XMD3 XMD4 XMB3 XMB4
+    "sa.MC":     (0.15, 0.13, 1),    # XMC XMCD
+    "sa.MCT":    (2.80, 0.55, 2),    # XMCT
     # dg_wdrv
-    "wdrv.MP1":  (3.00, 0.13, 2),
-    "wdrv.MP2":  (3.00, 0.13, 2),
-    "wdrv.MN1":  (1.50, 0.13, 1),
-    "wdrv.MN2":  (0.30, 0.13, 1),
-    "wdrv.MP":   (8.00, 0.13, 4),
-    "wdrv.MN":   (10.0, 0.13, 5),
+    "wdrv.MP1":  (3.00, 0.13, 2),    # XMP1
+    "wdrv.MP2":  (3.00, 0.13, 2),    # XMP2
+    "wdrv.MN1":  (1.50, 0.13, 1),    # XMN1
+    "wdrv.MN2":  (0.30, 0.13, 1),    # XMN2
+    "wdrv.MP":   (8.00, 0.13, 4),    # XMP3 XMP4
+    "wdrv.MN":   (10.0, 0.13, 5),    # XMN3 XMN4
 }
 
 # --------------------------------------------------------------------------
@@ -100,11 +101,11 @@ def pad(metal, x, y, w=0.38, h=0.38):
     rect(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def poly_contact(x, y, along="x", pad=False):
+def poly_contact(x, y, pad=False):
     """Poly to Metal1; pad=True gives Metal1 enough area for a lone via."""
     rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    ex, ey = (0.23, 0.105) if pad else (0.13, 0.08) if along == "x" else (0.08, 0.13)
+    ex, ey = (0.23, 0.105) if pad else (0.13, 0.08)
     rect("m1", x - ex, y - ey, x + ex, y + ey)
 
 
@@ -132,42 +133,40 @@ def vwire(metal, x, y1, y2, w=0.16):
 
 class Device:
     """A kit PCell placed with its Activ box's lower left corner at (x, y).
-    sd lists the source and drain Metal1 strips from left to right (or bottom
-    to top when turned), gates the poly fingers in the same order."""
+    sd lists the source and drain Metal1 strips from left to right, gates the
+    poly fingers in the same order."""
 
-    def __init__(self, kind, params, x, y, turn=0, flip=False):
+    def __init__(self, kind, params, x, y):
         cell = layout.create_cell(kind, "SG13_dev", params)
-        rotate = db.DCplxTrans(1, turn, flip, 0, 0)
-        activ = rotate * db.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu)
-        self.trans = db.DCplxTrans(1, 0, False, x - activ.left, y - activ.bottom) * rotate
+        activ = db.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu)
+        self.trans = db.DCplxTrans(1, 0, False, x - activ.left, y - activ.bottom)
         top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
-        self.box = self.trans * db.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu)
-        axis = (lambda b: b.center().y) if turn % 180 else (lambda b: b.center().x)
-        self.sd = sorted(self._boxes(cell, "m1"), key=axis)
-        self.gates = sorted(self._boxes(cell, "poly"), key=axis)
+        self.sd = sorted(self._boxes(cell, "m1"), key=lambda box: box.center().x)
+        self.gates = sorted(self._boxes(cell, "poly"), key=lambda box: box.center().x)
 
     def near(self, x):
         """The source or drain strip nearest to x."""
         return min(self.sd, key=lambda box: abs(box.center().x - x))
-
-    def gate(self, x):
-        return min(self.gates, key=lambda box: abs(box.center().x - x))
 
     def _boxes(self, cell, name):
         region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
         return [self.trans * polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
 
-def mos(kind, size, x, y, split=1, **placement):
+def params(size, split=1):
+    w, l, fingers = SIZES[size]
+    return {"w": f"{w / split:.3f}u", "l": f"{l}u", "ng": fingers // split}
+
+
+def mos(kind, size, x, y, split=1):
     """One PCell of a device from the size table, or one of split equal parts."""
-    w, l, fingers = SIZES[size]
-    return Device(kind, {"w": f"{w / split:.3f}u", "l": f"{l}u", "ng": fingers // split}, x, y, **placement)
+    return Device(kind, params(size, split), x, y)
 
 
-def width_of(kind, size, split=1):
-    """Activ width of a PCell, from a throwaway copy."""
-    w, l, fingers = SIZES[size]
-    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w / split:.3f}u", "l": f"{l}u", "ng": fingers // split})
+def width_of(kind, size):
+    """Activ width of a PCell. The variant is the one placed later, so no
+    stray cell is left in the file."""
+    cell = layout.create_cell(kind, "SG13_dev", params(size))
     return db.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu).width()
 
 
@@ -185,10 +184,6 @@ def gate_to(device, y, index=0, pad=False):
         rect("poly", gate.left, y - (0.15 if gate.width() > 0.3 else 0), gate.right, gate.bottom)
     poly_contact(x, y, pad=pad)
     return x
-
-
-def centre(box):
-    return box.center().x, box.center().y
 
 
 # --------------------------------------------------------------------------
@@ -248,7 +243,7 @@ def storage_cell(word, base):
         via("m1", x, r + 0.15, "y", "y")
 
     # word lines
-    for device, x_via, y, net in ((ma1, X_WWL1, wwl_y, "WWL"), (ma2, X_WWL2, wwl_y, "WWL"), (mr1, X_RWL, rwl_y, "RWL")):
+    for device, x_via, y in ((ma1, X_WWL1, wwl_y), (ma2, X_WWL2, wwl_y), (mr1, X_RWL, rwl_y)):
         x_gate = gate_to(device, y)
         rect("m1", min(x_gate, x_via) - 0.15, y - 0.105, max(x_gate, x_via) + 0.15, y + 0.105)
         stack(x_via, y, "m3", pads=(0.30, 0.48))
@@ -256,12 +251,11 @@ def storage_cell(word, base):
     rect("m3", 0, rwl_y - 0.1, WIDTH, rwl_y + 0.1)
     label("m3", f"WWL{word}", 0.2, wwl_y)
     label("m3", f"RWL{word}", 0.2, rwl_y)
-    return {"q": q_y, "qb": qb_y}
 
 
 def array_ties(y):
     """Substrate and n-well ties in a row whose Activ spans y to y + 0.78."""
-    nwell_tie = tap("ntap1", 5.88, y, 1.0, 0.78)
+    tap("ntap1", 5.88, y, 1.0, 0.78)
     rect("m1", 5.88 + 0.08, y + 0.09, 5.88 + 0.92, y + 0.69)
     via("m1", 6.38, y + 0.39, "x", "y")
     for x in (X_VSS1, X_VSS2):
@@ -270,7 +264,6 @@ def array_ties(y):
     rect("m3", 0, y + 0.29, WIDTH, y + 0.49)
     for x in (RAIL / 2, X_VSS1, X_VSS2, WIDTH - RAIL / 2):
         via("m2", x, y + 0.39, "y", "x")
-    return nwell_tie
 
 
 def array(base):
@@ -366,7 +359,7 @@ def tap_selector(yb):
         vwire("m1", mirror(3.355, side), y_l3 - 0.08, y_l34 + 0.01)
         vwire("m1", mirror(4.375, side), y_l3 - 0.08, y_l34 + 0.01)
         hwire("m1", min(mirror(3.355, side), mirror(4.375, side)) - 0.08, max(mirror(3.355, side), mirror(4.375, side)) + 0.08, y_l3)
-        column("C2" if side == 0 else "C2", mirror(1.87, side), y_l34 + 0.68)
+        column("C2", mirror(1.87, side), y_l34 + 0.68)
         column("CN2", mirror(3.61, side), y_l34 + 0.68)
         column("C3" if side == 0 else "CN3", mirror(4.63, side), y_l34 + 0.68)
 
@@ -418,7 +411,7 @@ def sense_latch(yb, y_tap, y_t8):
     # rows
     y_sae0, y_vss0 = yb + 0.35, yb + 0.80
     nc = yb + 1.15
-    nb = nc + 1.95
+    nb = nc + max(1.95, SIZES["sa.MCT"][0] / SIZES["sa.MCT"][2] + 0.95)
     t = nb + 1.0
     na = t + 1.2
     u = na + 1.0

@@ -84,12 +84,14 @@ Two commands do all the set-up on a fresh machine:
 bench at its corners, and the offset bench on eight mismatch samples. `make benches` rewrites the
 generated macro decks from `benches/gen_benches.py`. `.ci/run` installs the Python packages and
 calls `make test`.
+`make layout` draws the column slice into `build/layout/dg_column.gds`, and `make extract` extracts it.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | blocks/ | One subcircuit a block, and the levels dg_column, dg_core and dongram |
+| layout/ | KLayout script of the drawn column slice, and the script of its picture |
 | rtl/ | dg_trim and its co-simulation wrapper |
 | benches/ | Macro decks, their case files and generator; block benches in benches/blk |
 | measure/ | Waveform measurements run after each macro deck |
