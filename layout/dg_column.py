@@ -31,8 +31,7 @@ SIZES = {
     "pre.MP":    (0.15, 0.13, 1),    # XMP
     # dg_sa
     "sa.MT":     (0.50, 0.13, 1),    # XMT
-    "sa.MI":     (2.00, 0.30, 2),    # XMIR XMIT, one PCell a finger
-    "sa.MDUM":   (1.00, 0.30, 1),    # dummies beside the input pair, not in the schematic
+    "sa.MI":     (2.00, 0.30, 2),    # XMIR XMIT, one PCell a finger, and the two dummies
     "sa.MN":     (2.00, 0.50, 2),    # XMNR XMNT
     "sa.MP":     (1.00, 0.20, 1),    # XMPR XMPT
     "sa.MR":     (0.50, 0.13, 1),    # XMRR XMRT
@@ -410,14 +409,15 @@ def sense_latch(yb, y_tap, y_t8):
 
     # rows
     y_sae0, y_vss0 = yb + 0.35, yb + 0.80
+    finger = {name: SIZES[name][0] / SIZES[name][2] for name in ("sa.MT", "sa.MCT", "sa.MI", "sa.MN", "sa.MP", "sa.MS", "sa.MDP")}
     nc = yb + 1.15
-    nb = nc + max(1.95, SIZES["sa.MCT"][0] / SIZES["sa.MCT"][2] + 0.95)
-    t = nb + 1.0
+    nb = nc + max(1.95, finger["sa.MCT"] + 0.95, finger["sa.MT"] + 1.45)
+    t = nb + finger["sa.MI"]
     na = t + 1.2
-    u = na + 1.0
+    u = na + finger["sa.MN"]
     pb = u + 0.95
-    y_rail = pb + 1.26
-    ps_top = pb + 1.52 + 2.0
+    y_rail = pb + max(finger["sa.MP"], finger["sa.MS"]) + 0.26
+    ps_top = y_rail + 0.26 + finger["sa.MDP"]
     t_a, t_b, t_c = ps_top + 0.26, ps_top + 0.66, ps_top + 1.06
     ns = ps_top + 1.36
     y_vss1 = ns + 0.83
@@ -449,9 +449,9 @@ def sense_latch(yb, y_tap, y_t8):
     pair = {}
     for name, x in (("dl", XC - 3.465), ("A1", XC - 2.275), ("B1", XC - 1.085), ("B2", XC + 0.105),
                     ("A2", XC + 1.295), ("dr", XC + 2.485)):
-        pair[name] = mos("nmos", "sa.MDUM" if name[0] == "d" else "sa.MI", x, nb, split=1 if name[0] == "d" else 2)
+        pair[name] = mos("nmos", "sa.MI", x, nb, split=SIZES["sa.MI"][2])
     for a, b in (("A1", "B1"), ("B1", "B2"), ("B2", "A2")):
-        rect("m1", pair[a].sd[1].left, nb + 0.35, pair[b].sd[0].right, nb + (1.0 if a == "B1" else 0.65))
+        rect("m1", pair[a].sd[1].left, t - 0.65, pair[b].sd[0].right, t if a == "B1" else t - 0.35)
 
     # TAIL below the pair, TAP gates bridged under it
     y_tail = nb - 0.26
@@ -492,7 +492,7 @@ def sense_latch(yb, y_tap, y_t8):
     y_x = t + 0.93
     vwire("m1", XC - 2.125, t - 0.05, y_x)
     vwire("m1", XC + 2.125, t - 0.05, t + 0.62)
-    vwire("m1", XC, nb + 0.95, y_x)
+    vwire("m1", XC, t - 0.05, y_x)
     for x in (XC - 2.125, XC + 2.125):
         stack(x, t + 0.515, "m3", below="x", above="x")
     hwire("m3", XC - 2.125, XC + 2.125, t + 0.515, 0.20)
@@ -515,8 +515,8 @@ def sense_latch(yb, y_tap, y_t8):
     rect("poly", XC - 1.14, u + 0.37, XC - 0.60, pb - 0.10)
     poly_contact(XC - 0.75, u + 0.65)
     hwire("m1", XC - 0.75 - 0.13, XC + 1.33 + 0.08, u + 0.65)
-    vwire("m1", XC - 1.33, na + 0.95, pb + 0.05)
-    vwire("m1", XC + 1.33, na + 0.95, pb + 0.05)
+    vwire("m1", XC - 1.33, u - 0.05, pb + 0.05)
+    vwire("m1", XC + 1.33, u - 0.05, pb + 0.05)
 
     # PMOS row: set/reset switches, cross-coupled loads
     row = {}
@@ -535,16 +535,16 @@ def sense_latch(yb, y_tap, y_t8):
         stack(x, u + 0.64, "m3", below="x", above="x")
         # XR and XT up to the set switches
         outer, source = XC + side * 3.37, XC + side * 2.21
-        vwire("m1", source, na + 0.95, u + 0.34)
+        vwire("m1", source, u - 0.05, u + 0.34)
         hwire("m1", min(outer, source) - 0.08, max(outer, source) + 0.08, u + 0.26)
         vwire("m1", outer, u + 0.18, pb + 0.05)
         # supply bridge between the switches
-        rect("m1", XC + side * 2.86 - 0.08, pb + 0.10, XC + side * 2.35 + 0.08, pb + 0.50)
-        vwire("m1", XC + side * 2.605, pb + 0.45, y_rail)
+        rect("m1", XC + side * 2.86 - 0.08, pb + 0.10, XC + side * 2.35 + 0.08, pb + finger["sa.MS"])
+        vwire("m1", XC + side * 2.605, pb + finger["sa.MS"] - 0.05, y_rail)
     for a, b in (("MRR", "MPR"), ("MPT", "MRT")):
         rect("m1", row[a].sd[1].left, pb + 0.10, row[b].sd[0].right, pb + 0.40)
     for x in (XC - 0.75, XC + 0.75):
-        vwire("m1", x, pb + 0.5, y_rail)
+        vwire("m1", x, pb + finger["sa.MP"] - 0.05, y_rail)
     hwire("m1", 1.10, XC + 3.52, y_rail)
     rect("m1", 1.18, y_rail - 0.30, 2.02, y_rail + 0.30)
     tap("ntap1", 1.10, y_rail - 0.39, 1.0, 0.78)
@@ -553,8 +553,8 @@ def sense_latch(yb, y_tap, y_t8):
     # OR and OT to the SR latch on Metal2, jogging over the supply rail
     x1 = XC - 3.53
     for x_from, x_to in ((XC - 1.33, x1 + 0.405), (XC + 1.33, x1 + 6.655)):
-        via("m1", x_from, pb + 0.80, "y", "y")
-        vwire("m2", x_from, pb + 0.80, y_rail + 0.10, 0.20)
+        via("m1", x_from, pb + finger["sa.MP"] - 0.20, "y", "y")
+        vwire("m2", x_from, pb + finger["sa.MP"] - 0.20, y_rail + 0.10, 0.20)
         hwire("m2", min(x_from, x_to) - 0.10, max(x_from, x_to) + 0.10, y_rail, 0.20)
         vwire("m2", x_to, y_rail - 0.10, ps_top - 1.20, 0.20)
         via("m1", x_to, ps_top - 1.20, "x", "y")
