@@ -194,7 +194,7 @@ PITCH = 2.10
 RAIL = 0.30
 
 # vertical Metal2 tracks of the array (centre x)
-X_WBL, X_VSS1, X_RBL, X_VSS2, X_WBLB = 0.65, 2.555, 4.40, 8.63, 10.28
+X_WBL, X_VSS1, X_RBL, X_VSS2, X_WBLB = 0.65, 2.555, 4.40, 8.63, 10.25
 VDD_SHIELD = (4.75, 8.00)
 
 # activ left edges of the cell devices, left to right
@@ -261,8 +261,8 @@ def array_ties(y):
         tap("ptap1", x - 0.39 if x < NWELL_ARRAY[0] else max(x - 0.39, NWELL_ARRAY[1] + 0.24), y, 0.78, 0.78)
         via("m1", x, y + 0.39, "x", "y")
     rect("m3", 0, y + 0.29, WIDTH, y + 0.49)
-    for x in (RAIL / 2, X_VSS1, X_VSS2, WIDTH - RAIL / 2):
-        via("m2", x, y + 0.39, "y", "x")
+    for x in (RAIL / 2, X_VSS1, X_VSS2):
+        via("m2", x, y + 0.39, "y", "pad")
 
 
 def array(base):
@@ -426,8 +426,7 @@ def sense_latch(yb, y_tap, y_t8):
     # supplies of the lower rows
     for y in (y_vss0, y_vss1):
         hwire("m1", 0, WIDTH, y, 0.30)
-        for x in (RAIL / 2, WIDTH - RAIL / 2):
-            via("m1", x, y, "x", "y")
+        via("m1", RAIL / 2, y, "x", "y")
     for x, y in ((0.80, nc), (WIDTH - 1.58, nc), (1.00, ns - 0.20)):
         tap("ptap1", x, y, 0.78, 0.78)
         rail = y_vss0 if y == nc else y_vss1
@@ -662,8 +661,11 @@ def write_driver(yw):
     y_rail = w2 + 2.35
 
     hwire("m1", 0, WIDTH, y_vss, 0.30)
-    for x in (RAIL / 2, WIDTH - RAIL / 2):
-        via("m1", x, y_vss, "x", "y")
+    # The right rail gets its one via off the rows of the left rail's vias,
+    # which an abutted slice brings next to it.
+    via("m1", RAIL / 2, y_vss, "x", "y")
+    vwire("m1", WIDTH - RAIL / 2, y_vss, y_vss + 0.60, 0.29)
+    via("m1", WIDTH - RAIL / 2, y_vss + 0.50, "x", "y")
 
     def nrow(size, x):
         return mos("nmos", size, x, w1t - SIZES[size][0] / max(1, SIZES[size][2]))
