@@ -122,134 +122,102 @@ Rg7 G7_in G7 1k
 *  Stored pattern, asleep at the start
 * ==========================================================================
 
-.ic v(xdut.xcore.xcol0.xcell0.q)={vdd} v(xdut.xcore.xcol0.xcell0.qb)=0
-+ v(xdut.xcore.xcol1.xcell0.q)={vdd} v(xdut.xcore.xcol1.xcell0.qb)=0
-+ v(xdut.xcore.xcol2.xcell0.q)={vdd} v(xdut.xcore.xcol2.xcell0.qb)=0
-+ v(xdut.xcore.xcol3.xcell0.q)={vdd} v(xdut.xcore.xcol3.xcell0.qb)=0
-+ v(xdut.xcore.xcol4.xcell0.q)={vdd} v(xdut.xcore.xcol4.xcell0.qb)=0
-+ v(xdut.xcore.xcol5.xcell0.q)={vdd} v(xdut.xcore.xcol5.xcell0.qb)=0 v(xdut.xcore.xcol6.xcell0.q)=0
-+ v(xdut.xcore.xcol6.xcell0.qb)={vdd} v(xdut.xcore.xcol7.xcell0.q)=0
-+ v(xdut.xcore.xcol7.xcell0.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell1.q)={vdd} v(xdut.xcore.xcol0.xcell1.qb)=0
-+ v(xdut.xcore.xcol1.xcell1.q)={vdd} v(xdut.xcore.xcol1.xcell1.qb)=0
-+ v(xdut.xcore.xcol2.xcell1.q)={vdd} v(xdut.xcore.xcol2.xcell1.qb)=0
-+ v(xdut.xcore.xcol3.xcell1.q)={vdd} v(xdut.xcore.xcol3.xcell1.qb)=0
-+ v(xdut.xcore.xcol4.xcell1.q)={vdd} v(xdut.xcore.xcol4.xcell1.qb)=0
-+ v(xdut.xcore.xcol5.xcell1.q)={vdd} v(xdut.xcore.xcol5.xcell1.qb)=0
-+ v(xdut.xcore.xcol6.xcell1.q)={vdd} v(xdut.xcore.xcol6.xcell1.qb)=0
-+ v(xdut.xcore.xcol7.xcell1.q)={vdd} v(xdut.xcore.xcol7.xcell1.qb)=0
-.ic v(xdut.xcore.xcol0.xcell2.q)={vdd} v(xdut.xcore.xcol0.xcell2.qb)=0
-+ v(xdut.xcore.xcol1.xcell2.q)={vdd} v(xdut.xcore.xcol1.xcell2.qb)=0
-+ v(xdut.xcore.xcol2.xcell2.q)={vdd} v(xdut.xcore.xcol2.xcell2.qb)=0
-+ v(xdut.xcore.xcol3.xcell2.q)={vdd} v(xdut.xcore.xcol3.xcell2.qb)=0
-+ v(xdut.xcore.xcol4.xcell2.q)={vdd} v(xdut.xcore.xcol4.xcell2.qb)=0
-+ v(xdut.xcore.xcol5.xcell2.q)={vdd} v(xdut.xcore.xcol5.xcell2.qb)=0 v(xdut.xcore.xcol6.xcell2.q)=0
-+ v(xdut.xcore.xcol6.xcell2.qb)={vdd} v(xdut.xcore.xcol7.xcell2.q)=0
-+ v(xdut.xcore.xcol7.xcell2.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell3.q)={vdd} v(xdut.xcore.xcol0.xcell3.qb)=0
-+ v(xdut.xcore.xcol1.xcell3.q)={vdd} v(xdut.xcore.xcol1.xcell3.qb)=0
-+ v(xdut.xcore.xcol2.xcell3.q)={vdd} v(xdut.xcore.xcol2.xcell3.qb)=0
-+ v(xdut.xcore.xcol3.xcell3.q)={vdd} v(xdut.xcore.xcol3.xcell3.qb)=0
-+ v(xdut.xcore.xcol4.xcell3.q)={vdd} v(xdut.xcore.xcol4.xcell3.qb)=0
-+ v(xdut.xcore.xcol5.xcell3.q)={vdd} v(xdut.xcore.xcol5.xcell3.qb)=0
-+ v(xdut.xcore.xcol6.xcell3.q)={vdd} v(xdut.xcore.xcol6.xcell3.qb)=0
-+ v(xdut.xcore.xcol7.xcell3.q)={vdd} v(xdut.xcore.xcol7.xcell3.qb)=0
-.ic v(xdut.xcore.xcol0.xcell4.q)={vdd} v(xdut.xcore.xcol0.xcell4.qb)=0
-+ v(xdut.xcore.xcol1.xcell4.q)={vdd} v(xdut.xcore.xcol1.xcell4.qb)=0
-+ v(xdut.xcore.xcol2.xcell4.q)={vdd} v(xdut.xcore.xcol2.xcell4.qb)=0
-+ v(xdut.xcore.xcol3.xcell4.q)={vdd} v(xdut.xcore.xcol3.xcell4.qb)=0
-+ v(xdut.xcore.xcol4.xcell4.q)={vdd} v(xdut.xcore.xcol4.xcell4.qb)=0
-+ v(xdut.xcore.xcol5.xcell4.q)={vdd} v(xdut.xcore.xcol5.xcell4.qb)=0 v(xdut.xcore.xcol6.xcell4.q)=0
-+ v(xdut.xcore.xcol6.xcell4.qb)={vdd} v(xdut.xcore.xcol7.xcell4.q)=0
-+ v(xdut.xcore.xcol7.xcell4.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell5.q)={vdd} v(xdut.xcore.xcol0.xcell5.qb)=0
-+ v(xdut.xcore.xcol1.xcell5.q)={vdd} v(xdut.xcore.xcol1.xcell5.qb)=0
-+ v(xdut.xcore.xcol2.xcell5.q)={vdd} v(xdut.xcore.xcol2.xcell5.qb)=0
-+ v(xdut.xcore.xcol3.xcell5.q)={vdd} v(xdut.xcore.xcol3.xcell5.qb)=0
-+ v(xdut.xcore.xcol4.xcell5.q)={vdd} v(xdut.xcore.xcol4.xcell5.qb)=0
-+ v(xdut.xcore.xcol5.xcell5.q)={vdd} v(xdut.xcore.xcol5.xcell5.qb)=0
-+ v(xdut.xcore.xcol6.xcell5.q)={vdd} v(xdut.xcore.xcol6.xcell5.qb)=0
-+ v(xdut.xcore.xcol7.xcell5.q)={vdd} v(xdut.xcore.xcol7.xcell5.qb)=0
-.ic v(xdut.xcore.xcol0.xcell6.q)={vdd} v(xdut.xcore.xcol0.xcell6.qb)=0
-+ v(xdut.xcore.xcol1.xcell6.q)={vdd} v(xdut.xcore.xcol1.xcell6.qb)=0
-+ v(xdut.xcore.xcol2.xcell6.q)={vdd} v(xdut.xcore.xcol2.xcell6.qb)=0
-+ v(xdut.xcore.xcol3.xcell6.q)={vdd} v(xdut.xcore.xcol3.xcell6.qb)=0
-+ v(xdut.xcore.xcol4.xcell6.q)={vdd} v(xdut.xcore.xcol4.xcell6.qb)=0
-+ v(xdut.xcore.xcol5.xcell6.q)={vdd} v(xdut.xcore.xcol5.xcell6.qb)=0 v(xdut.xcore.xcol6.xcell6.q)=0
-+ v(xdut.xcore.xcol6.xcell6.qb)={vdd} v(xdut.xcore.xcol7.xcell6.q)=0
-+ v(xdut.xcore.xcol7.xcell6.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell7.q)={vdd} v(xdut.xcore.xcol0.xcell7.qb)=0
-+ v(xdut.xcore.xcol1.xcell7.q)={vdd} v(xdut.xcore.xcol1.xcell7.qb)=0
-+ v(xdut.xcore.xcol2.xcell7.q)={vdd} v(xdut.xcore.xcol2.xcell7.qb)=0
-+ v(xdut.xcore.xcol3.xcell7.q)={vdd} v(xdut.xcore.xcol3.xcell7.qb)=0
-+ v(xdut.xcore.xcol4.xcell7.q)={vdd} v(xdut.xcore.xcol4.xcell7.qb)=0
-+ v(xdut.xcore.xcol5.xcell7.q)={vdd} v(xdut.xcore.xcol5.xcell7.qb)=0
-+ v(xdut.xcore.xcol6.xcell7.q)={vdd} v(xdut.xcore.xcol6.xcell7.qb)=0
-+ v(xdut.xcore.xcol7.xcell7.q)={vdd} v(xdut.xcore.xcol7.xcell7.qb)=0
-.ic v(xdut.xcore.xcol0.xcell8.q)={vdd} v(xdut.xcore.xcol0.xcell8.qb)=0
-+ v(xdut.xcore.xcol1.xcell8.q)={vdd} v(xdut.xcore.xcol1.xcell8.qb)=0
-+ v(xdut.xcore.xcol2.xcell8.q)={vdd} v(xdut.xcore.xcol2.xcell8.qb)=0
-+ v(xdut.xcore.xcol3.xcell8.q)={vdd} v(xdut.xcore.xcol3.xcell8.qb)=0
-+ v(xdut.xcore.xcol4.xcell8.q)={vdd} v(xdut.xcore.xcol4.xcell8.qb)=0
-+ v(xdut.xcore.xcol5.xcell8.q)={vdd} v(xdut.xcore.xcol5.xcell8.qb)=0 v(xdut.xcore.xcol6.xcell8.q)=0
-+ v(xdut.xcore.xcol6.xcell8.qb)={vdd} v(xdut.xcore.xcol7.xcell8.q)=0
-+ v(xdut.xcore.xcol7.xcell8.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell9.q)={vdd} v(xdut.xcore.xcol0.xcell9.qb)=0
-+ v(xdut.xcore.xcol1.xcell9.q)={vdd} v(xdut.xcore.xcol1.xcell9.qb)=0
-+ v(xdut.xcore.xcol2.xcell9.q)={vdd} v(xdut.xcore.xcol2.xcell9.qb)=0
-+ v(xdut.xcore.xcol3.xcell9.q)={vdd} v(xdut.xcore.xcol3.xcell9.qb)=0
-+ v(xdut.xcore.xcol4.xcell9.q)={vdd} v(xdut.xcore.xcol4.xcell9.qb)=0
-+ v(xdut.xcore.xcol5.xcell9.q)={vdd} v(xdut.xcore.xcol5.xcell9.qb)=0
-+ v(xdut.xcore.xcol6.xcell9.q)={vdd} v(xdut.xcore.xcol6.xcell9.qb)=0
-+ v(xdut.xcore.xcol7.xcell9.q)={vdd} v(xdut.xcore.xcol7.xcell9.qb)=0
-.ic v(xdut.xcore.xcol0.xcell10.q)={vdd} v(xdut.xcore.xcol0.xcell10.qb)=0
-+ v(xdut.xcore.xcol1.xcell10.q)={vdd} v(xdut.xcore.xcol1.xcell10.qb)=0
-+ v(xdut.xcore.xcol2.xcell10.q)={vdd} v(xdut.xcore.xcol2.xcell10.qb)=0
-+ v(xdut.xcore.xcol3.xcell10.q)={vdd} v(xdut.xcore.xcol3.xcell10.qb)=0
-+ v(xdut.xcore.xcol4.xcell10.q)={vdd} v(xdut.xcore.xcol4.xcell10.qb)=0
-+ v(xdut.xcore.xcol5.xcell10.q)={vdd} v(xdut.xcore.xcol5.xcell10.qb)=0
-+ v(xdut.xcore.xcol6.xcell10.q)=0 v(xdut.xcore.xcol6.xcell10.qb)={vdd}
-+ v(xdut.xcore.xcol7.xcell10.q)=0 v(xdut.xcore.xcol7.xcell10.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell11.q)={vdd} v(xdut.xcore.xcol0.xcell11.qb)=0
-+ v(xdut.xcore.xcol1.xcell11.q)={vdd} v(xdut.xcore.xcol1.xcell11.qb)=0
-+ v(xdut.xcore.xcol2.xcell11.q)={vdd} v(xdut.xcore.xcol2.xcell11.qb)=0
-+ v(xdut.xcore.xcol3.xcell11.q)={vdd} v(xdut.xcore.xcol3.xcell11.qb)=0
-+ v(xdut.xcore.xcol4.xcell11.q)={vdd} v(xdut.xcore.xcol4.xcell11.qb)=0
-+ v(xdut.xcore.xcol5.xcell11.q)={vdd} v(xdut.xcore.xcol5.xcell11.qb)=0
-+ v(xdut.xcore.xcol6.xcell11.q)={vdd} v(xdut.xcore.xcol6.xcell11.qb)=0
-+ v(xdut.xcore.xcol7.xcell11.q)={vdd} v(xdut.xcore.xcol7.xcell11.qb)=0
-.ic v(xdut.xcore.xcol0.xcell12.q)={vdd} v(xdut.xcore.xcol0.xcell12.qb)=0
-+ v(xdut.xcore.xcol1.xcell12.q)={vdd} v(xdut.xcore.xcol1.xcell12.qb)=0
-+ v(xdut.xcore.xcol2.xcell12.q)={vdd} v(xdut.xcore.xcol2.xcell12.qb)=0
-+ v(xdut.xcore.xcol3.xcell12.q)={vdd} v(xdut.xcore.xcol3.xcell12.qb)=0
-+ v(xdut.xcore.xcol4.xcell12.q)={vdd} v(xdut.xcore.xcol4.xcell12.qb)=0
-+ v(xdut.xcore.xcol5.xcell12.q)={vdd} v(xdut.xcore.xcol5.xcell12.qb)=0
-+ v(xdut.xcore.xcol6.xcell12.q)=0 v(xdut.xcore.xcol6.xcell12.qb)={vdd}
-+ v(xdut.xcore.xcol7.xcell12.q)=0 v(xdut.xcore.xcol7.xcell12.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell13.q)={vdd} v(xdut.xcore.xcol0.xcell13.qb)=0
-+ v(xdut.xcore.xcol1.xcell13.q)={vdd} v(xdut.xcore.xcol1.xcell13.qb)=0
-+ v(xdut.xcore.xcol2.xcell13.q)={vdd} v(xdut.xcore.xcol2.xcell13.qb)=0
-+ v(xdut.xcore.xcol3.xcell13.q)={vdd} v(xdut.xcore.xcol3.xcell13.qb)=0
-+ v(xdut.xcore.xcol4.xcell13.q)={vdd} v(xdut.xcore.xcol4.xcell13.qb)=0
-+ v(xdut.xcore.xcol5.xcell13.q)={vdd} v(xdut.xcore.xcol5.xcell13.qb)=0
-+ v(xdut.xcore.xcol6.xcell13.q)={vdd} v(xdut.xcore.xcol6.xcell13.qb)=0
-+ v(xdut.xcore.xcol7.xcell13.q)={vdd} v(xdut.xcore.xcol7.xcell13.qb)=0
-.ic v(xdut.xcore.xcol0.xcell14.q)={vdd} v(xdut.xcore.xcol0.xcell14.qb)=0
-+ v(xdut.xcore.xcol1.xcell14.q)={vdd} v(xdut.xcore.xcol1.xcell14.qb)=0
-+ v(xdut.xcore.xcol2.xcell14.q)={vdd} v(xdut.xcore.xcol2.xcell14.qb)=0
-+ v(xdut.xcore.xcol3.xcell14.q)={vdd} v(xdut.xcore.xcol3.xcell14.qb)=0
-+ v(xdut.xcore.xcol4.xcell14.q)={vdd} v(xdut.xcore.xcol4.xcell14.qb)=0
-+ v(xdut.xcore.xcol5.xcell14.q)={vdd} v(xdut.xcore.xcol5.xcell14.qb)=0
-+ v(xdut.xcore.xcol6.xcell14.q)=0 v(xdut.xcore.xcol6.xcell14.qb)={vdd}
-+ v(xdut.xcore.xcol7.xcell14.q)=0 v(xdut.xcore.xcol7.xcell14.qb)={vdd}
-.ic v(xdut.xcore.xcol0.xcell15.q)={vdd} v(xdut.xcore.xcol0.xcell15.qb)=0
-+ v(xdut.xcore.xcol1.xcell15.q)={vdd} v(xdut.xcore.xcol1.xcell15.qb)=0
-+ v(xdut.xcore.xcol2.xcell15.q)={vdd} v(xdut.xcore.xcol2.xcell15.qb)=0
-+ v(xdut.xcore.xcol3.xcell15.q)={vdd} v(xdut.xcore.xcol3.xcell15.qb)=0
-+ v(xdut.xcore.xcol4.xcell15.q)={vdd} v(xdut.xcore.xcol4.xcell15.qb)=0
-+ v(xdut.xcore.xcol5.xcell15.q)={vdd} v(xdut.xcore.xcol5.xcell15.qb)=0
-+ v(xdut.xcore.xcol6.xcell15.q)={vdd} v(xdut.xcore.xcol6.xcell15.qb)=0
-+ v(xdut.xcore.xcol7.xcell15.q)={vdd} v(xdut.xcore.xcol7.xcell15.qb)=0
+.ic v(xdut.xcore.xcol0.s0)={vdd} v(xdut.xcore.xcol0.sb0)=0 v(xdut.xcore.xcol1.s0)={vdd}
++ v(xdut.xcore.xcol1.sb0)=0 v(xdut.xcore.xcol2.s0)={vdd} v(xdut.xcore.xcol2.sb0)=0
++ v(xdut.xcore.xcol3.s0)={vdd} v(xdut.xcore.xcol3.sb0)=0 v(xdut.xcore.xcol4.s0)={vdd}
++ v(xdut.xcore.xcol4.sb0)=0 v(xdut.xcore.xcol5.s0)={vdd} v(xdut.xcore.xcol5.sb0)=0
++ v(xdut.xcore.xcol6.s0)=0 v(xdut.xcore.xcol6.sb0)={vdd} v(xdut.xcore.xcol7.s0)=0
++ v(xdut.xcore.xcol7.sb0)={vdd}
+.ic v(xdut.xcore.xcol0.s1)={vdd} v(xdut.xcore.xcol0.sb1)=0 v(xdut.xcore.xcol1.s1)={vdd}
++ v(xdut.xcore.xcol1.sb1)=0 v(xdut.xcore.xcol2.s1)={vdd} v(xdut.xcore.xcol2.sb1)=0
++ v(xdut.xcore.xcol3.s1)={vdd} v(xdut.xcore.xcol3.sb1)=0 v(xdut.xcore.xcol4.s1)={vdd}
++ v(xdut.xcore.xcol4.sb1)=0 v(xdut.xcore.xcol5.s1)={vdd} v(xdut.xcore.xcol5.sb1)=0
++ v(xdut.xcore.xcol6.s1)={vdd} v(xdut.xcore.xcol6.sb1)=0 v(xdut.xcore.xcol7.s1)={vdd}
++ v(xdut.xcore.xcol7.sb1)=0
+.ic v(xdut.xcore.xcol0.s2)={vdd} v(xdut.xcore.xcol0.sb2)=0 v(xdut.xcore.xcol1.s2)={vdd}
++ v(xdut.xcore.xcol1.sb2)=0 v(xdut.xcore.xcol2.s2)={vdd} v(xdut.xcore.xcol2.sb2)=0
++ v(xdut.xcore.xcol3.s2)={vdd} v(xdut.xcore.xcol3.sb2)=0 v(xdut.xcore.xcol4.s2)={vdd}
++ v(xdut.xcore.xcol4.sb2)=0 v(xdut.xcore.xcol5.s2)={vdd} v(xdut.xcore.xcol5.sb2)=0
++ v(xdut.xcore.xcol6.s2)=0 v(xdut.xcore.xcol6.sb2)={vdd} v(xdut.xcore.xcol7.s2)=0
++ v(xdut.xcore.xcol7.sb2)={vdd}
+.ic v(xdut.xcore.xcol0.s3)={vdd} v(xdut.xcore.xcol0.sb3)=0 v(xdut.xcore.xcol1.s3)={vdd}
++ v(xdut.xcore.xcol1.sb3)=0 v(xdut.xcore.xcol2.s3)={vdd} v(xdut.xcore.xcol2.sb3)=0
++ v(xdut.xcore.xcol3.s3)={vdd} v(xdut.xcore.xcol3.sb3)=0 v(xdut.xcore.xcol4.s3)={vdd}
++ v(xdut.xcore.xcol4.sb3)=0 v(xdut.xcore.xcol5.s3)={vdd} v(xdut.xcore.xcol5.sb3)=0
++ v(xdut.xcore.xcol6.s3)={vdd} v(xdut.xcore.xcol6.sb3)=0 v(xdut.xcore.xcol7.s3)={vdd}
++ v(xdut.xcore.xcol7.sb3)=0
+.ic v(xdut.xcore.xcol0.s4)={vdd} v(xdut.xcore.xcol0.sb4)=0 v(xdut.xcore.xcol1.s4)={vdd}
++ v(xdut.xcore.xcol1.sb4)=0 v(xdut.xcore.xcol2.s4)={vdd} v(xdut.xcore.xcol2.sb4)=0
++ v(xdut.xcore.xcol3.s4)={vdd} v(xdut.xcore.xcol3.sb4)=0 v(xdut.xcore.xcol4.s4)={vdd}
++ v(xdut.xcore.xcol4.sb4)=0 v(xdut.xcore.xcol5.s4)={vdd} v(xdut.xcore.xcol5.sb4)=0
++ v(xdut.xcore.xcol6.s4)=0 v(xdut.xcore.xcol6.sb4)={vdd} v(xdut.xcore.xcol7.s4)=0
++ v(xdut.xcore.xcol7.sb4)={vdd}
+.ic v(xdut.xcore.xcol0.s5)={vdd} v(xdut.xcore.xcol0.sb5)=0 v(xdut.xcore.xcol1.s5)={vdd}
++ v(xdut.xcore.xcol1.sb5)=0 v(xdut.xcore.xcol2.s5)={vdd} v(xdut.xcore.xcol2.sb5)=0
++ v(xdut.xcore.xcol3.s5)={vdd} v(xdut.xcore.xcol3.sb5)=0 v(xdut.xcore.xcol4.s5)={vdd}
++ v(xdut.xcore.xcol4.sb5)=0 v(xdut.xcore.xcol5.s5)={vdd} v(xdut.xcore.xcol5.sb5)=0
++ v(xdut.xcore.xcol6.s5)={vdd} v(xdut.xcore.xcol6.sb5)=0 v(xdut.xcore.xcol7.s5)={vdd}
++ v(xdut.xcore.xcol7.sb5)=0
+.ic v(xdut.xcore.xcol0.s6)={vdd} v(xdut.xcore.xcol0.sb6)=0 v(xdut.xcore.xcol1.s6)={vdd}
++ v(xdut.xcore.xcol1.sb6)=0 v(xdut.xcore.xcol2.s6)={vdd} v(xdut.xcore.xcol2.sb6)=0
++ v(xdut.xcore.xcol3.s6)={vdd} v(xdut.xcore.xcol3.sb6)=0 v(xdut.xcore.xcol4.s6)={vdd}
++ v(xdut.xcore.xcol4.sb6)=0 v(xdut.xcore.xcol5.s6)={vdd} v(xdut.xcore.xcol5.sb6)=0
++ v(xdut.xcore.xcol6.s6)=0 v(xdut.xcore.xcol6.sb6)={vdd} v(xdut.xcore.xcol7.s6)=0
++ v(xdut.xcore.xcol7.sb6)={vdd}
+.ic v(xdut.xcore.xcol0.s7)={vdd} v(xdut.xcore.xcol0.sb7)=0 v(xdut.xcore.xcol1.s7)={vdd}
++ v(xdut.xcore.xcol1.sb7)=0 v(xdut.xcore.xcol2.s7)={vdd} v(xdut.xcore.xcol2.sb7)=0
++ v(xdut.xcore.xcol3.s7)={vdd} v(xdut.xcore.xcol3.sb7)=0 v(xdut.xcore.xcol4.s7)={vdd}
++ v(xdut.xcore.xcol4.sb7)=0 v(xdut.xcore.xcol5.s7)={vdd} v(xdut.xcore.xcol5.sb7)=0
++ v(xdut.xcore.xcol6.s7)={vdd} v(xdut.xcore.xcol6.sb7)=0 v(xdut.xcore.xcol7.s7)={vdd}
++ v(xdut.xcore.xcol7.sb7)=0
+.ic v(xdut.xcore.xcol0.s8)={vdd} v(xdut.xcore.xcol0.sb8)=0 v(xdut.xcore.xcol1.s8)={vdd}
++ v(xdut.xcore.xcol1.sb8)=0 v(xdut.xcore.xcol2.s8)={vdd} v(xdut.xcore.xcol2.sb8)=0
++ v(xdut.xcore.xcol3.s8)={vdd} v(xdut.xcore.xcol3.sb8)=0 v(xdut.xcore.xcol4.s8)={vdd}
++ v(xdut.xcore.xcol4.sb8)=0 v(xdut.xcore.xcol5.s8)={vdd} v(xdut.xcore.xcol5.sb8)=0
++ v(xdut.xcore.xcol6.s8)=0 v(xdut.xcore.xcol6.sb8)={vdd} v(xdut.xcore.xcol7.s8)=0
++ v(xdut.xcore.xcol7.sb8)={vdd}
+.ic v(xdut.xcore.xcol0.s9)={vdd} v(xdut.xcore.xcol0.sb9)=0 v(xdut.xcore.xcol1.s9)={vdd}
++ v(xdut.xcore.xcol1.sb9)=0 v(xdut.xcore.xcol2.s9)={vdd} v(xdut.xcore.xcol2.sb9)=0
++ v(xdut.xcore.xcol3.s9)={vdd} v(xdut.xcore.xcol3.sb9)=0 v(xdut.xcore.xcol4.s9)={vdd}
++ v(xdut.xcore.xcol4.sb9)=0 v(xdut.xcore.xcol5.s9)={vdd} v(xdut.xcore.xcol5.sb9)=0
++ v(xdut.xcore.xcol6.s9)={vdd} v(xdut.xcore.xcol6.sb9)=0 v(xdut.xcore.xcol7.s9)={vdd}
++ v(xdut.xcore.xcol7.sb9)=0
+.ic v(xdut.xcore.xcol0.s10)={vdd} v(xdut.xcore.xcol0.sb10)=0 v(xdut.xcore.xcol1.s10)={vdd}
++ v(xdut.xcore.xcol1.sb10)=0 v(xdut.xcore.xcol2.s10)={vdd} v(xdut.xcore.xcol2.sb10)=0
++ v(xdut.xcore.xcol3.s10)={vdd} v(xdut.xcore.xcol3.sb10)=0 v(xdut.xcore.xcol4.s10)={vdd}
++ v(xdut.xcore.xcol4.sb10)=0 v(xdut.xcore.xcol5.s10)={vdd} v(xdut.xcore.xcol5.sb10)=0
++ v(xdut.xcore.xcol6.s10)=0 v(xdut.xcore.xcol6.sb10)={vdd} v(xdut.xcore.xcol7.s10)=0
++ v(xdut.xcore.xcol7.sb10)={vdd}
+.ic v(xdut.xcore.xcol0.s11)={vdd} v(xdut.xcore.xcol0.sb11)=0 v(xdut.xcore.xcol1.s11)={vdd}
++ v(xdut.xcore.xcol1.sb11)=0 v(xdut.xcore.xcol2.s11)={vdd} v(xdut.xcore.xcol2.sb11)=0
++ v(xdut.xcore.xcol3.s11)={vdd} v(xdut.xcore.xcol3.sb11)=0 v(xdut.xcore.xcol4.s11)={vdd}
++ v(xdut.xcore.xcol4.sb11)=0 v(xdut.xcore.xcol5.s11)={vdd} v(xdut.xcore.xcol5.sb11)=0
++ v(xdut.xcore.xcol6.s11)={vdd} v(xdut.xcore.xcol6.sb11)=0 v(xdut.xcore.xcol7.s11)={vdd}
++ v(xdut.xcore.xcol7.sb11)=0
+.ic v(xdut.xcore.xcol0.s12)={vdd} v(xdut.xcore.xcol0.sb12)=0 v(xdut.xcore.xcol1.s12)={vdd}
++ v(xdut.xcore.xcol1.sb12)=0 v(xdut.xcore.xcol2.s12)={vdd} v(xdut.xcore.xcol2.sb12)=0
++ v(xdut.xcore.xcol3.s12)={vdd} v(xdut.xcore.xcol3.sb12)=0 v(xdut.xcore.xcol4.s12)={vdd}
++ v(xdut.xcore.xcol4.sb12)=0 v(xdut.xcore.xcol5.s12)={vdd} v(xdut.xcore.xcol5.sb12)=0
++ v(xdut.xcore.xcol6.s12)=0 v(xdut.xcore.xcol6.sb12)={vdd} v(xdut.xcore.xcol7.s12)=0
++ v(xdut.xcore.xcol7.sb12)={vdd}
+.ic v(xdut.xcore.xcol0.s13)={vdd} v(xdut.xcore.xcol0.sb13)=0 v(xdut.xcore.xcol1.s13)={vdd}
++ v(xdut.xcore.xcol1.sb13)=0 v(xdut.xcore.xcol2.s13)={vdd} v(xdut.xcore.xcol2.sb13)=0
++ v(xdut.xcore.xcol3.s13)={vdd} v(xdut.xcore.xcol3.sb13)=0 v(xdut.xcore.xcol4.s13)={vdd}
++ v(xdut.xcore.xcol4.sb13)=0 v(xdut.xcore.xcol5.s13)={vdd} v(xdut.xcore.xcol5.sb13)=0
++ v(xdut.xcore.xcol6.s13)={vdd} v(xdut.xcore.xcol6.sb13)=0 v(xdut.xcore.xcol7.s13)={vdd}
++ v(xdut.xcore.xcol7.sb13)=0
+.ic v(xdut.xcore.xcol0.s14)={vdd} v(xdut.xcore.xcol0.sb14)=0 v(xdut.xcore.xcol1.s14)={vdd}
++ v(xdut.xcore.xcol1.sb14)=0 v(xdut.xcore.xcol2.s14)={vdd} v(xdut.xcore.xcol2.sb14)=0
++ v(xdut.xcore.xcol3.s14)={vdd} v(xdut.xcore.xcol3.sb14)=0 v(xdut.xcore.xcol4.s14)={vdd}
++ v(xdut.xcore.xcol4.sb14)=0 v(xdut.xcore.xcol5.s14)={vdd} v(xdut.xcore.xcol5.sb14)=0
++ v(xdut.xcore.xcol6.s14)=0 v(xdut.xcore.xcol6.sb14)={vdd} v(xdut.xcore.xcol7.s14)=0
++ v(xdut.xcore.xcol7.sb14)={vdd}
+.ic v(xdut.xcore.xcol0.s15)={vdd} v(xdut.xcore.xcol0.sb15)=0 v(xdut.xcore.xcol1.s15)={vdd}
++ v(xdut.xcore.xcol1.sb15)=0 v(xdut.xcore.xcol2.s15)={vdd} v(xdut.xcore.xcol2.sb15)=0
++ v(xdut.xcore.xcol3.s15)={vdd} v(xdut.xcore.xcol3.sb15)=0 v(xdut.xcore.xcol4.s15)={vdd}
++ v(xdut.xcore.xcol4.sb15)=0 v(xdut.xcore.xcol5.s15)={vdd} v(xdut.xcore.xcol5.sb15)=0
++ v(xdut.xcore.xcol6.s15)={vdd} v(xdut.xcore.xcol6.sb15)=0 v(xdut.xcore.xcol7.s15)={vdd}
++ v(xdut.xcore.xcol7.sb15)=0
 .ic v(xdut.vddp)=0
 
 .option method=gear klu

@@ -143,15 +143,19 @@ def address_changes(edges, words):
     return changes
 
 
+def storage(column, word, complement=False):
+    """A storage node by its column-level name, which the extracted slice keeps."""
+    return f"xdut.xcore.xcol{column}.{'sb' if complement else 's'}{word}"
+
+
 def preload(words_gray):
     lines = []
     for word, gray in enumerate(words_gray):
         nodes = []
         for column in range(8):
             bit = gray >> column & 1
-            cell = f"xdut.xcore.xcol{column}.xcell{word}"
-            nodes.append(f"v({cell}.q)={'{vdd}' if bit else '0'}")
-            nodes.append(f"v({cell}.qb)={'0' if bit else '{vdd}'}")
+            nodes.append(f"v({storage(column, word)})={'{vdd}' if bit else '0'}")
+            nodes.append(f"v({storage(column, word, True)})={'0' if bit else '{vdd}'}")
         lines.append(wrap(".ic " + " ".join(nodes)))
     return "\n".join(lines) + "\n"
 
@@ -432,8 +436,8 @@ def pdown():
     preload_gray = [to_gray((53 * word + 29) % 256) for word in range(16)]
     stop = 260.0
     sources = {pin: held(0) for pin in PINS}
-    cells = [(f"xdut.xcore.xcol{column}.xcell{word}.{node}")
-             for word in range(16) for column in range(8) for node in ("q", "qb")]
+    cells = [storage(column, word, complement) for word in range(16) for column in range(8)
+             for complement in (False, True)]
     saves = ["v(vdd)", "v(xdut.vddp)", "i(vdd)"] + [f"v({cell})" for cell in cells]
     control_text = (".control\n"
                     f"{wrap('save ' + ' '.join(saves))}\n"

@@ -2,7 +2,10 @@
 *  dg_cell.spice   8T storage cell with decoupled read port
 * ==========================================================================
 
-.subckt dg_cell WWL WBL WBLB RWL RBL VDD VSS
+.subckt dg_cell WWL WBL WBLB RWL RBL VDD VSS Q QB
+
+* Q and QB are ports only so that benches can name every storage node from
+* the column level, where the extracted slice keeps the same names.
 
 * storage core
 XMN1  Q     QB   VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u   $ 0.20 um is the lowest-leakage NMOS width in this kit

@@ -30,8 +30,8 @@ def analyse(waves, case):
     for word, gray in enumerate(case["preload_gray"]):
         for column in range(8):
             bit = gray >> column & 1
-            q = waves[f"xdut.xcore.xcol{column}.xcell{word}.q"][-1]
-            qb = waves[f"xdut.xcore.xcol{column}.xcell{word}.qb"][-1]
+            q = waves[f"xdut.xcore.xcol{column}.s{word}"][-1]
+            qb = waves[f"xdut.xcore.xcol{column}.sb{word}"][-1]
             high, low_node = (q, qb) if bit else (qb, q)
             off_rail += high < 0.9 * vdd or low_node > 0.1 * vdd
     return {"idd_na": idd * 1e9, "retention_errors": int(off_rail)}

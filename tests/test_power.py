@@ -21,9 +21,8 @@ def asleep(current, vddp_start=0.0, flip=None):
             bit = gray >> column & 1
             if flip == (word, column):
                 bit ^= 1
-            cell = f"xdut.xcore.xcol{column}.xcell{word}"
-            builder.analog(f"{cell}.q", bit * VDD)
-            builder.analog(f"{cell}.qb", (1 - bit) * VDD)
+            builder.analog(f"xdut.xcore.xcol{column}.s{word}", bit * VDD)
+            builder.analog(f"xdut.xcore.xcol{column}.sb{word}", (1 - bit) * VDD)
     return builder.waves(), {"window_ns": 200, "preload_gray": preload}
 
 

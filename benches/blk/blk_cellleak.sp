@@ -9,17 +9,16 @@
 VONE   VDD1  0  {vdd}
 VZERO  VDD0  0  {vdd}
 
-XONE   0 0 0 0 0  VDD1  0  dg_cell
-XZERO  0 0 0 0 0  VDD0  0  dg_cell
-
-.ic v(xone.q)={vdd}  v(xone.qb)=0  v(xzero.q)=0  v(xzero.qb)={vdd}
+XONE   0 0 0 0 0  VDD1  0  SONE  SBONE   dg_cell
+XZERO  0 0 0 0 0  VDD0  0  SZERO SBZERO  dg_cell
+.ic v(sone)={vdd}  v(sbone)=0  v(szero)=0  v(sbzero)={vdd}
 
 .control
 tran 0.2n 40n
 meas tran ione  avg i(vone)  from=20n to=40n
 meas tran izero avg i(vzero) from=20n to=40n
-meas tran qone  min v(xone.q)   from=20n to=40n
-meas tran qbzero min v(xzero.qb) from=20n to=40n
+meas tran qone  min v(sone)   from=20n to=40n
+meas tran qbzero min v(sbzero) from=20n to=40n
 meas tran vsup   avg v(vdd1)     from=20n to=40n
 let leak_one  = -ione*1e9
 let leak_zero = -izero*1e9

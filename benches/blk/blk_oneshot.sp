@@ -30,15 +30,14 @@ XOS    EVT  ARM  ISO  WWL  VDDP  0  dg_oneshot
 
 * wordline of eight cells
 CWWL   WWL   0     6f
-XC0  WWL  0  VDDP  0  0  VDD  0  dg_cell
-XC1  WWL  0  VDDP  0  0  VDD  0  dg_cell
-XC2  WWL  0  VDDP  0  0  VDD  0  dg_cell
-XC3  WWL  0  VDDP  0  0  VDD  0  dg_cell
-XC4  WWL  0  VDDP  0  0  VDD  0  dg_cell
-XC5  WWL  0  VDDP  0  0  VDD  0  dg_cell
-XC6  WWL  0  VDDP  0  0  VDD  0  dg_cell
-XC7  WWL  0  VDDP  0  0  VDD  0  dg_cell
-
+XC0  WWL  0  VDDP  0  0  VDD  0 S0 SB0 dg_cell
+XC1  WWL  0  VDDP  0  0  VDD  0 S1 SB1 dg_cell
+XC2  WWL  0  VDDP  0  0  VDD  0 S2 SB2 dg_cell
+XC3  WWL  0  VDDP  0  0  VDD  0 S3 SB3 dg_cell
+XC4  WWL  0  VDDP  0  0  VDD  0 S4 SB4 dg_cell
+XC5  WWL  0  VDDP  0  0  VDD  0 S5 SB5 dg_cell
+XC6  WWL  0  VDDP  0  0  VDD  0 S6 SB6 dg_cell
+XC7  WWL  0  VDDP  0  0  VDD  0 S7 SB7 dg_cell
 .control
 tran 20p 42n
 meas tran vsup avg v(vddp) from=0.5n to=1n

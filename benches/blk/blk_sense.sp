@@ -73,28 +73,28 @@ RWBLB  WBLBS WBLB 1k
 
 * Word 0 stores 1 and word 1 stores 0. The other fourteen store 1, the
 * state that leaks most from RBL while word 1 is read.
-Xc0    0 WBL WBLB RWL0 RBL VDD 0 dg_cell
-Xc1    0 WBL WBLB RWL1 RBL VDD 0 dg_cell
-Xc2    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc3    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc4    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc5    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc6    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc7    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc8    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc9    0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc10   0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc11   0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc12   0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc13   0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc14   0 WBL WBLB 0    RBL VDD 0 dg_cell
-Xc15   0 WBL WBLB 0    RBL VDD 0 dg_cell
-.ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xc1.q)=0 v(xc1.qb)={vdd}
-.ic v(xc2.q)={vdd}  v(xc2.qb)=0  v(xc3.q)={vdd}  v(xc3.qb)=0  v(xc4.q)={vdd}  v(xc4.qb)=0
-.ic v(xc5.q)={vdd}  v(xc5.qb)=0  v(xc6.q)={vdd}  v(xc6.qb)=0  v(xc7.q)={vdd}  v(xc7.qb)=0
-.ic v(xc8.q)={vdd}  v(xc8.qb)=0  v(xc9.q)={vdd}  v(xc9.qb)=0  v(xc10.q)={vdd} v(xc10.qb)=0
-.ic v(xc11.q)={vdd} v(xc11.qb)=0 v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0
-.ic v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)={vdd} v(xc15.qb)=0
+Xc0    0 WBL WBLB RWL0 RBL VDD 0 S0 SB0 dg_cell
+Xc1    0 WBL WBLB RWL1 RBL VDD 0 S1 SB1 dg_cell
+Xc2    0 WBL WBLB 0    RBL VDD 0 S2 SB2 dg_cell
+Xc3    0 WBL WBLB 0    RBL VDD 0 S3 SB3 dg_cell
+Xc4    0 WBL WBLB 0    RBL VDD 0 S4 SB4 dg_cell
+Xc5    0 WBL WBLB 0    RBL VDD 0 S5 SB5 dg_cell
+Xc6    0 WBL WBLB 0    RBL VDD 0 S6 SB6 dg_cell
+Xc7    0 WBL WBLB 0    RBL VDD 0 S7 SB7 dg_cell
+Xc8    0 WBL WBLB 0    RBL VDD 0 S8 SB8 dg_cell
+Xc9    0 WBL WBLB 0    RBL VDD 0 S9 SB9 dg_cell
+Xc10   0 WBL WBLB 0    RBL VDD 0 S10 SB10 dg_cell
+Xc11   0 WBL WBLB 0    RBL VDD 0 S11 SB11 dg_cell
+Xc12   0 WBL WBLB 0    RBL VDD 0 S12 SB12 dg_cell
+Xc13   0 WBL WBLB 0    RBL VDD 0 S13 SB13 dg_cell
+Xc14   0 WBL WBLB 0    RBL VDD 0 S14 SB14 dg_cell
+Xc15   0 WBL WBLB 0    RBL VDD 0 S15 SB15 dg_cell
+.ic v(s0)={vdd} v(sb0)=0 v(s1)=0 v(sb1)={vdd}
+.ic v(s2)={vdd}  v(sb2)=0  v(s3)={vdd}  v(sb3)=0  v(s4)={vdd}  v(sb4)=0
+.ic v(s5)={vdd}  v(sb5)=0  v(s6)={vdd}  v(sb6)=0  v(s7)={vdd}  v(sb7)=0
+.ic v(s8)={vdd}  v(sb8)=0  v(s9)={vdd}  v(sb9)=0  v(s10)={vdd} v(sb10)=0
+.ic v(s11)={vdd} v(sb11)=0 v(s12)={vdd} v(sb12)=0 v(s13)={vdd} v(sb13)=0
+.ic v(s14)={vdd} v(sb14)=0 v(s15)={vdd} v(sb15)=0
 
 Xpre   RBL PRE_N VPRE VDDP dg_pre
 Xsel   T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 C0 C1 C2 C3 CN0 CN1 CN2 CN3 TAP VDDP 0 dg_tapsel

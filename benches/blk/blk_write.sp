@@ -81,43 +81,41 @@ CRWL   RWL0  0     6f
 VRWLX  RWLX  0  0
 
 * column
-XC0   WWL0   WBL  WBLB  RWL0  RBL  VDD  0  dg_cell
-XC1   WWL1   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC2   WWL2   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC3   WWL3   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC4   WWL4   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC5   WWL5   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC6   WWL6   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC7   WWL7   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC8   WWL8   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC9   WWL9   WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC10  WWL10  WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC11  WWL11  WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC12  WWL12  WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC13  WWL13  WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC14  WWL14  WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-XC15  WWL15  WBL  WBLB  RWLX  RBL  VDD  0  dg_cell
-
-.ic v(xc0.q)=0  v(xc0.qb)={vdd}
-.ic v(xc1.q)=0  v(xc1.qb)={vdd}
-.ic v(xc2.q)=0  v(xc2.qb)={vdd}
-.ic v(xc3.q)=0  v(xc3.qb)={vdd}
-.ic v(xc4.q)=0  v(xc4.qb)={vdd}
-.ic v(xc5.q)=0  v(xc5.qb)={vdd}
-.ic v(xc6.q)=0  v(xc6.qb)={vdd}
-.ic v(xc7.q)=0  v(xc7.qb)={vdd}
-.ic v(xc8.q)=0  v(xc8.qb)={vdd}
-.ic v(xc9.q)=0  v(xc9.qb)={vdd}
-.ic v(xc10.q)=0  v(xc10.qb)={vdd}
-.ic v(xc11.q)=0  v(xc11.qb)={vdd}
-.ic v(xc12.q)=0  v(xc12.qb)={vdd}
-.ic v(xc13.q)=0  v(xc13.qb)={vdd}
-.ic v(xc14.q)=0  v(xc14.qb)={vdd}
-.ic v(xc15.q)=0  v(xc15.qb)={vdd}
+XC0   WWL0   WBL  WBLB  RWL0  RBL  VDD  0 S0 SB0  dg_cell
+XC1   WWL1   WBL  WBLB  RWLX  RBL  VDD  0 S1 SB1  dg_cell
+XC2   WWL2   WBL  WBLB  RWLX  RBL  VDD  0 S2 SB2  dg_cell
+XC3   WWL3   WBL  WBLB  RWLX  RBL  VDD  0 S3 SB3  dg_cell
+XC4   WWL4   WBL  WBLB  RWLX  RBL  VDD  0 S4 SB4  dg_cell
+XC5   WWL5   WBL  WBLB  RWLX  RBL  VDD  0 S5 SB5  dg_cell
+XC6   WWL6   WBL  WBLB  RWLX  RBL  VDD  0 S6 SB6  dg_cell
+XC7   WWL7   WBL  WBLB  RWLX  RBL  VDD  0 S7 SB7  dg_cell
+XC8   WWL8   WBL  WBLB  RWLX  RBL  VDD  0 S8 SB8  dg_cell
+XC9   WWL9   WBL  WBLB  RWLX  RBL  VDD  0 S9 SB9  dg_cell
+XC10  WWL10  WBL  WBLB  RWLX  RBL  VDD  0 S10 SB10  dg_cell
+XC11  WWL11  WBL  WBLB  RWLX  RBL  VDD  0 S11 SB11  dg_cell
+XC12  WWL12  WBL  WBLB  RWLX  RBL  VDD  0 S12 SB12  dg_cell
+XC13  WWL13  WBL  WBLB  RWLX  RBL  VDD  0 S13 SB13  dg_cell
+XC14  WWL14  WBL  WBLB  RWLX  RBL  VDD  0 S14 SB14  dg_cell
+XC15  WWL15  WBL  WBLB  RWLX  RBL  VDD  0 S15 SB15  dg_cell
+.ic v(s0)=0  v(sb0)={vdd}
+.ic v(s1)=0  v(sb1)={vdd}
+.ic v(s2)=0  v(sb2)={vdd}
+.ic v(s3)=0  v(sb3)={vdd}
+.ic v(s4)=0  v(sb4)={vdd}
+.ic v(s5)=0  v(sb5)={vdd}
+.ic v(s6)=0  v(sb6)={vdd}
+.ic v(s7)=0  v(sb7)={vdd}
+.ic v(s8)=0  v(sb8)={vdd}
+.ic v(s9)=0  v(sb9)={vdd}
+.ic v(s10)=0  v(sb10)={vdd}
+.ic v(s11)=0  v(sb11)={vdd}
+.ic v(s12)=0  v(sb12)={vdd}
+.ic v(s13)=0  v(sb13)={vdd}
+.ic v(s14)=0  v(sb14)={vdd}
+.ic v(s15)=0  v(sb15)={vdd}
 
 .control
 set words = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-set dq = ".q"
 tran 20p 12n
 meas tran vsup avg v(vdd) from=0.5n to=1n
 let half = vsup/2
@@ -129,12 +127,12 @@ let last1 = 0
 let last0 = 0
 let write_errors = 0
 foreach k $words
-  meas tran tq1 when v(xc$k$dq)=half rise=1
-  meas tran tq0 when v(xc$k$dq)=half fall=1
+  meas tran tq1 when v(s$k)=half rise=1
+  meas tran tq0 when v(s$k)=half fall=1
   let last1 = max(last1, tq1 - tw1)
   let last0 = max(last0, tq0 - tw0)
-  meas tran qa find v(xc$k$dq) at=3.9n
-  meas tran qb find v(xc$k$dq) at=8.4n
+  meas tran qa find v(s$k) at=3.9n
+  meas tran qb find v(s$k) at=8.4n
   if qa < 0.9*vsup
     let write_errors = write_errors + 1
   end

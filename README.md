@@ -83,7 +83,8 @@ Two commands do all the set-up on a fresh machine:
   configuration in `signoff/`.
 
 `make wake`, `make corners` and `make mismatch` run the wake bench at every corner, every macro
-bench at its corners, and the offset bench on eight mismatch samples. `make crossings` runs each
+bench at its corners, and the offset bench on eight mismatch samples. `make layout` draws the column
+slice into `build/layout/dg_column.gds`, and `make extract` extracts it. `make crossings` runs each
 block bench where the supply, temperature and passive ranges cross (outside CI). `make benches`
 rewrites the generated macro decks from `benches/gen_benches.py`. `.ci/run` installs what is
 missing, then calls `make deps` and `make test`.
@@ -93,6 +94,7 @@ missing, then calls `make deps` and `make test`.
 | Folder | Contents |
 |---|---|
 | blocks/ | One subcircuit a block, and the levels dg_column, dg_core and dongram |
+| layout/ | KLayout script of the drawn column slice, and the script of its picture |
 | rtl/ | dg_trim and its co-simulation wrapper |
 | benches/ | Macro decks, their case files and generator; block benches in benches/blk |
 | measure/ | Waveform measurements run after each macro deck |
