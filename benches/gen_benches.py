@@ -559,10 +559,133 @@ def offset():
 
 
 # --------------------------------------------------------------------------
+#  arm: events stepped across READY, then sixteen at once
+# --------------------------------------------------------------------------
+
+ARM_HEADER = """* arm bench of the Dongram macro
+* Written by benches/gen_benches.py from its timing table; edit the generator, not this deck.
+
+.include $ROOT/blocks/dg_core.spice
+.include $ROOT/blocks/dg_power.spice
+
+* ==========================================================================
+*  Core and sequencer, the trim logic replaced by held levels
+* ==========================================================================
+
+Vdd VDD 0 {{vdd}}
+Xcore VDD VDDP 0 A0 A1 A2 A3 RCLK RDYI {events}
++ {gray} ARM ISO CAL
++ {codes}
++ {complements}
++ {vpre} {latched} {binary} dg_core
+Xpower EN RDYI QEN {binary} {data} READY ARM ISO RESET_N VDDP VDD 0 dg_power
+
+{loads}
+
+* ==========================================================================
+*  Trim outputs, from kit inverters on VDDP as in dg_trim_io
+* ==========================================================================
+
+Vrdyi RDYI_B 0 {rdyi}
+XRDYI RDYI RDYI_B VDDP 0 sg13g2_inv_1
+XCAL  CAL  VDD    VDDP 0 sg13g2_inv_2
+XQEN  QEN  VDD    VDDP 0 sg13g2_inv_1
+
+* every column at code 8, the reset state, through 1 kOhm
+{ties}
+
+"""
+
+# Storage nodes of the cells, the only place this bench and measure/arm.py name them.
+ARM_STORAGE = "xcore.xcol{column}.xcell{word}.{side}"
+
+ARM_RDYI = EN_RISE + 110.0   # RDYI rises after the latest release of ISO and RESET_N
+ARM_STEP = 0.5               # spacing of the stepped events, ns
+ARM_STEPS = range(-6, 10)    # stepped events at RDYI + k * ARM_STEP, enough for a READY delay up to 3.5 ns
+ARM_COUNT_EDGE = 0.25        # a count boundary this long after RDYI, between two stepped events
+ARM_COUNTS_TO_WAVE = 5       # the wavefront's count lies this many counts on, past anything a stepped word stores
+ARM_WAVE_AFTER_EDGE = 0.25   # sixteen events this long after a G edge, so WBL moves while the wordlines open
+ARM_PRELOAD = [0x3F, 0x38, 0x1C, 0x3B]
+
+# The other macro decks run at trtol=1 because d_cosim sets it. Without the logic this deck
+# sets it itself and keeps the wake deck's 1 ns longest step; with either missing, its steps
+# collapsed on the VDDP ramp at ss.
+ARM_SOLVER = ".option trtol=1\n"
+ARM_MAX_STEP = 1.0
+
+
+def arm():
+    first_count = 124
+    boundary = ARM_RDYI + ARM_COUNT_EDGE
+    start = boundary - (127 - first_count + 1) * COUNT
+    steps = {word: ARM_RDYI + k * ARM_STEP for word, k in enumerate(ARM_STEPS)}
+    wave = boundary + ARM_COUNTS_TO_WAVE * COUNT + ARM_WAVE_AFTER_EDGE
+    before_wave = wave - 2.0
+    stop = wave + 6.0
+    assert max(steps.values()) + 5.0 < before_wave
+
+    # preload at least four bits from every code the counter shows within a count of an event
+    preload_gray = [ARM_PRELOAD[word % len(ARM_PRELOAD)] for word in range(16)]
+    shown = range(127 - 1 + int((min(steps.values()) - boundary) // COUNT),
+                  128 + 1 + int((wave - boundary) // COUNT) + 1)
+    for gray in preload_gray:
+        assert all(bin(gray ^ to_gray(count % 256)).count("1") >= 4 for count in shown)
+
+    sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": held(0)}
+    for bit in range(4):
+        sources[f"A{bit}"] = held(0)
+    for word in range(16):
+        toggles = ([steps[word], steps[word] + 3.0] if word in steps else []) + [wave, wave + 3.0]
+        sources[f"EVT{word}"] = logic_pwl(0, toggles)
+    for bit, (initial, toggles) in gray_counter(first_count, start, stop).items():
+        sources[f"G{bit}"] = logic_pwl(initial, toggles)
+
+    ties = []
+    for bit in range(32):
+        high = bit % 4 == 3
+        ties.append(f"Rc{bit} C{bit} {'VDDP' if high else '0'} 1k")
+        ties.append(f"Rcn{bit} CN{bit} {'0' if high else 'VDDP'} 1k")
+    text = ARM_HEADER.format(
+        events=" ".join(f"EVT{word}" for word in range(16)), gray=" ".join(f"G{bit}" for bit in range(8)),
+        codes=" ".join(f"C{bit}" for bit in range(32)), complements=" ".join(f"CN{bit}" for bit in range(32)),
+        vpre=" ".join(["VDDP"] * 8), latched=" ".join(f"D{column}" for column in range(8)),
+        binary=" ".join(f"B{column}" for column in range(8)), data=" ".join(f"Q{bit}" for bit in range(8)),
+        loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS),
+        rdyi=logic_pwl(1, [ARM_RDYI]), ties="\n".join(ties))
+    text += inputs(sources)
+
+    # stored pattern on the storage nodes
+    for word, gray in enumerate(preload_gray):
+        nodes = []
+        for column in range(8):
+            bit = gray >> column & 1
+            nodes.append(f"v({ARM_STORAGE.format(column=column, word=word, side='q')})={'{vdd}' if bit else '0'}")
+            nodes.append(f"v({ARM_STORAGE.format(column=column, word=word, side='qb')})={'0' if bit else '{vdd}'}")
+        text += wrap(".ic " + " ".join(nodes)) + "\n"
+    text += ".ic v(VDDP)=0\n\n" + SOLVER + ARM_SOLVER + "\n"
+
+    storage = [ARM_STORAGE.format(column=column, word=word, side=side)
+               for word in range(16) for column in range(8) for side in ("q", "qb")]
+    written = (["v(vdd)", "v(rdyi)", "v(arm)", "v(ready)"] + [f"v(evt{word})" for word in range(16)]
+               + [f"v(g{bit})" for bit in range(8)] + [f"v(xcore.wwl{word})" for word in range(16)]
+               + [f"v({node})" for node in storage])
+    text += "\n".join([".control", wrap("save " + " ".join(written)),
+                       f"tran 0.5n {stop:.1f}n 0 {ARM_MAX_STEP}n",
+                       "set wr_singlescale", "set wr_vecnames",
+                       wrap("wrdata arm.dat " + " ".join(written)), ".endc"]) + "\n.end\n"
+
+    case = {"data": "arm.dat", "storage": ARM_STORAGE, "preload_gray": preload_gray,
+            "steps": [{"word": word, "at_ns": steps[word]} for word in sorted(steps)],
+            "wave_ns": wave, "before_wave_ns": before_wave, "cover_ns": [-3.0, 1.0], "step_ns": ARM_STEP,
+            "rail": 0.1, "stop_ns": stop}
+    write("arm", text, case)
+
+
+# --------------------------------------------------------------------------
 #  entry
 # --------------------------------------------------------------------------
 
-BENCH_NAMES = ["capture", "pattern", "read", "wake", "pdown", "power", "offset"]
+BENCH_NAMES = ["capture", "pattern", "read", "wake", "pdown", "power", "offset", "arm"]
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]

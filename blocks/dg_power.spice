@@ -18,7 +18,9 @@ XDISCHARGE VDDP header_gate VSS VSS              sg13_hv_nmos  w=30u   l=0.45u n
 * --------------------------------------------------------------------------
 
 * sleep_ramp charges through a resistor after EN falls, so ISO rises only
-* after the longest WWL pulse (5.3 ns at ff). EN rising clears it at once.
+* after the last write pulse has closed. ISO follows EN by 5.5 to 8.9 ns, and
+* the wordline of an event 0.2 ns before EN falls closes 4.2 ns or more
+* ahead of it (blk_power, ff). EN rising clears it at once.
 XSLEEPP    sleep_charge EN VDD VDD               sg13_lv_pmos  w=0.5u l=0.13u         $ on while asleep, resistor sets the rate
 XSLEEPR    sleep_charge sleep_ramp VSS           rppd          w=0.5u l=40u           $ 20 kohm, poly for a stable delay
 XSLEEPC    VDD sleep_ramp VDD VDD                sg13_lv_pmos  w=4u   l=4u            $ 0.2 pF, inverted over the ramp, unbiased asleep
@@ -65,22 +67,33 @@ XDRIVEN2   header_gate RESET_N VSS VSS           sg13_hv_nmos  w=1u   l=0.45u   
 XENBP      enable_bar EN VDD VDD                 sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep
 XENBN      enable_bar EN VSS VSS                 sg13_lv_nmos  w=0.3u l=0.13u         $ narrow, off asleep
 
-* READY and Q drop straight from EN, so they are low from EN falling, ahead of ISO.
 XREADYP1   ready_bar RDYI VDD VDD                sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep
 XREADYP2   ready_bar RESET_N VDD VDD             sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep
 XREADYP3   ready_bar EN VDD VDD                  sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep
 XREADYN1   ready_bar RDYI ready_mid VSS          sg13_lv_nmos  w=0.5u l=0.13u         $ stacked, off asleep
 XREADYN2   ready_mid RESET_N ready_low VSS       sg13_lv_nmos  w=0.5u l=0.13u         $ stacked, off asleep
 XREADYN3   ready_low EN VSS VSS                  sg13_lv_nmos  w=0.5u l=0.13u         $ stacked, off asleep
-XREADYOP   READY ready_bar VDD VDD               sg13_lv_pmos  w=1u   l=0.5u          $ long, off asleep, READY is not timed
-XREADYON   READY ready_bar VSS VSS               sg13_lv_nmos  w=0.5u l=0.13u         $ 10 fF pin
 
 * ARM falls straight from EN, ahead of ISO.
-XARMP1     arm_mid enable_bar VDD VDD            sg13_lv_pmos  w=1u   l=0.3u          $ stacked, off asleep
-XARMP2     ARM ready_bar arm_mid VDD             sg13_lv_pmos  w=1u   l=0.3u          $ stacked, off asleep
-XARMN1     ARM enable_bar VSS VSS                sg13_lv_nmos  w=1u   l=0.13u         $ sixteen one-shot latches in 0.2 ns
+XARMP1     arm_mid enable_bar VDD VDD            sg13_lv_pmos  w=3u   l=0.3u          $ sixteen arm latches, 50 to 90 % in 1.3 ns at ss, stacked, off asleep
+XARMP2     ARM ready_bar arm_mid VDD             sg13_lv_pmos  w=3u   l=0.3u          $ as XARMP1
+XARMN1     ARM enable_bar VSS VSS                sg13_lv_nmos  w=1u   l=0.13u         $ sixteen one-shot latches in 0.3 ns
 XARMN2     ARM ready_bar VSS VSS                 sg13_lv_nmos  w=1u   l=0.13u         $ sixteen one-shot latches
 
+* READY follows ARM through a Schmitt trigger whose upper threshold lies
+* well above the trip of the one-shot arm latches, so READY rises only once
+* every latch sees ARM restored, and an event after READY is always armed.
+* READY falls after ARM, still ahead of ISO.
+XSCHMP1    schmitt_high ARM VDD VDD              sg13_lv_pmos  w=0.5u l=0.13u         $ on asleep
+XSCHMP2    arm_low ARM schmitt_high VDD          sg13_lv_pmos  w=0.5u l=0.13u         $ on asleep
+XSCHMP3    schmitt_high arm_low VSS VDD          sg13_lv_pmos  w=0.3u l=0.5u          $ lowers the falling threshold, long, off asleep
+XSCHMN1    schmitt_low ARM VSS VSS               sg13_lv_nmos  w=0.3u l=0.13u         $ narrow against XSCHMN3, off asleep
+XSCHMN2    arm_low ARM schmitt_low VSS           sg13_lv_nmos  w=0.3u l=0.13u         $ stacked, off asleep
+XSCHMN3    schmitt_low arm_low VDD VSS           sg13_lv_nmos  w=1u   l=0.13u         $ strong against XSCHMN1, raises the rising threshold
+XREADYOP   READY arm_low VDD VDD                 sg13_lv_pmos  w=1u   l=0.5u          $ long, off asleep, READY is not timed
+XREADYON   READY arm_low VSS VSS                 sg13_lv_nmos  w=0.5u l=0.13u         $ 10 fF pin
+
+* Q drops straight from EN, so it is low from EN falling, ahead of ISO.
 XQENP1     q_enable_bar QEN VDD VDD              sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep
 XQENP2     q_enable_bar RESET_N VDD VDD          sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep
 XQENP3     q_enable_bar EN VDD VDD               sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep

@@ -1,6 +1,6 @@
 * blk_oneshot: dg_oneshot on a real write wordline, arm and isolation cases
 * ==========================================================================
-*  blk_oneshot.sp   write pulse width, latency and arming
+*  blk_oneshot.sp   write pulse width, latency, arming and a mid-swing ARM
 * ==========================================================================
 
 .include $ROOT/blocks/dg_cell.spice
@@ -8,6 +8,10 @@
 
 VVDD   VDD   0  {vdd}
 VVDDP  VDDP  0  {vdd}
+
+* --------------------------------------------------------------------------
+*  Edge cases, on fast ARM edges
+* --------------------------------------------------------------------------
 
 * stimulus, 1 kOhm and 50 ps edges
 *   1 ns   armed edge
@@ -38,6 +42,35 @@ XC4  WWL  0  VDDP  0  0  VDD  0  dg_cell
 XC5  WWL  0  VDDP  0  0  VDD  0  dg_cell
 XC6  WWL  0  VDDP  0  0  VDD  0  dg_cell
 XC7  WWL  0  VDDP  0  0  VDD  0  dg_cell
+
+* --------------------------------------------------------------------------
+*  Mid-swing case, an edge against a slow ARM
+* --------------------------------------------------------------------------
+
+* ARM rises at 1 ns through 1 kOhm into 1 pF, 1.6 ns from 50 to 90 %, slower
+* than in the macro. The control loop moves the edge across it.
+VSLOW  SLOWS 0  pwl(0 0 1n 0 1.05n {vdd})
+RSLOW  SLOWS SLOW  1k
+XSLOWC SLOW  0     cap_cmim  w=26u  l=26u
+VEDGE  EDGES 0  pulse(0 {vdd} 2n 50p 50p 10n 20n)
+REDGE  EDGES EDGE  1k
+RISOM  ISOM  0     1k
+
+XOSM   EDGE  SLOW  ISOM  WWLM  VDDP  0  dg_oneshot
+
+* eight cells that a pulse writes from 1 to 0
+CWWLM  WWLM  0     6f
+XM0  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+XM1  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+XM2  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+XM3  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+XM4  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+XM5  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+XM6  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+XM7  WWLM  0  VDDP  0  0  VDD  0  dg_cell
+.ic v(xm0.q)={vdd} v(xm0.qb)=0 v(xm1.q)={vdd} v(xm1.qb)=0 v(xm2.q)={vdd} v(xm2.qb)=0
++   v(xm3.q)={vdd} v(xm3.qb)=0 v(xm4.q)={vdd} v(xm4.qb)=0 v(xm5.q)={vdd} v(xm5.qb)=0
++   v(xm6.q)={vdd} v(xm6.qb)=0 v(xm7.q)={vdd} v(xm7.qb)=0
 
 .control
 tran 20p 42n
@@ -89,6 +122,147 @@ echo "armfall_pulse_ns = $&armfall_pulse_ns"
 echo "armfall_top_pct = $&armfall_top_pct"
 echo "short_high_pulse_ns = $&short_high_pulse_ns"
 echo "short_low_pulse_ns = $&short_low_pulse_ns"
+
+* --------------------------------------------------------------------------
+*  Mid-swing sweep
+* --------------------------------------------------------------------------
+
+* Each run moves the edge and reads WWLM and two cells. A clean outcome is
+* no pulse (under 10 %) with both cells still at 1, or a pulse over 90 %,
+* at least 90 % of pulse_ns wide and closed within 6 ns, with both cells
+* at 0. Anything else is partial. Loop state lives in shell variables, because each run makes a
+* new plot and vectors of the last one are out of reach.
+let full_width = 0.9*pulse_ns*1e-9
+let low_rail = 0.1*vsup
+let high_rail = 0.9*vsup
+set full_width = "$&full_width"
+set low_rail = "$&low_rail"
+set high_rail = "$&high_rail"
+set half = "$&half"
+set vsup = "$&vsup"
+
+* coarse sweep, 50 ps steps from ARM at 5 % to ARM at 95 %
+set edge = 1.1e-9
+set armed = 0
+set disarmed = 0
+set partial = 0
+set shortest = 1
+set latest = 0
+set highest_runt = 0
+set below = 0
+set above = 0
+set found = 0
+repeat 61
+  alter @vedge[pulse] = [ 0 $vsup $edge 50p 50p 10n 20n ]
+  let stop_at = $edge + 6e-9
+  tran 10p $&stop_at 0 50p
+  let peak = vecmax(v(wwlm))
+  let cells_high = (v(xm0.q)[length(time) - 1] gt $high_rail) & (v(xm7.q)[length(time) - 1] gt $high_rail)
+  let cells_low = (v(xm0.q)[length(time) - 1] lt $low_rail) & (v(xm7.q)[length(time) - 1] lt $low_rail)
+  let width = 0
+  let closed = v(wwlm)[length(time) - 1] lt $low_rail
+  if (peak gt $high_rail) & closed
+    meas tran sweep_edge when v(edge)=$half rise=1
+    meas tran sweep_rise when v(wwlm)=$half rise=1
+    meas tran sweep_fall when v(wwlm)=$half fall=1
+    let width = sweep_fall - sweep_rise
+    let slowest = max(sweep_fall - sweep_edge, $latest)
+    set latest = "$&slowest"
+  end
+  let off = (peak lt $low_rail) & cells_high
+  let on = (peak gt $high_rail) & (width ge $full_width) & cells_low
+  if off
+    let count = $disarmed + 1
+    set disarmed = "$&count"
+    let runt = max(peak, $highest_runt)
+    set highest_runt = "$&runt"
+  end
+  if on
+    let count = $armed + 1
+    set armed = "$&count"
+    let narrow = min(width, $shortest)
+    set shortest = "$&narrow"
+  end
+  if (off | on) eq 0
+    let count = $partial + 1
+    set partial = "$&count"
+  end
+  if (peak gt $half) & ($found eq 0)
+    set above = $edge
+    set found = 1
+  end
+  if $found eq 0
+    set below = $edge
+  end
+  let next_edge = $edge + 50e-12
+  set edge = "$&next_edge"
+end
+
+* bisection of the edge time where the latch changes its decision
+repeat 14
+  let middle = ($below + $above)/2
+  set middle = "$&middle"
+  alter @vedge[pulse] = [ 0 $vsup $middle 50p 50p 10n 20n ]
+  let stop_at = $middle + 6e-9
+  tran 10p $&stop_at 0 50p
+  if vecmax(v(wwlm)) gt $half
+    set above = $middle
+  else
+    set below = $middle
+  end
+end
+let boundary = ($below + $above)/2
+set boundary = "$&boundary"
+meas tran arm_at_edge find v(slow) when v(edge)=$half rise=1
+let arm_trip_pct = 100*arm_at_edge/$vsup
+set arm_trip_pct = "$&arm_trip_pct"
+
+* outcomes 0.1, 1 and 10 ps either side of the decision
+set near_partial = 0
+set far_partial = 0
+foreach distance -10e-12 -1e-12 -0.1e-12 0.1e-12 1e-12 10e-12
+  let probe = $boundary + $distance
+  alter @vedge[pulse] = [ 0 $vsup $&probe 50p 50p 10n 20n ]
+  let stop_at = probe + 6e-9
+  tran 10p $&stop_at 0 50p
+  let peak = vecmax(v(wwlm))
+  let cells_high = (v(xm0.q)[length(time) - 1] gt $high_rail) & (v(xm7.q)[length(time) - 1] gt $high_rail)
+  let cells_low = (v(xm0.q)[length(time) - 1] lt $low_rail) & (v(xm7.q)[length(time) - 1] lt $low_rail)
+  let width = 0
+  let closed = v(wwlm)[length(time) - 1] lt $low_rail
+  if (peak gt $high_rail) & closed
+    meas tran probe_edge when v(edge)=$half rise=1
+    meas tran probe_rise when v(wwlm)=$half rise=1
+    meas tran probe_fall when v(wwlm)=$half fall=1
+    let width = probe_fall - probe_rise
+    let slowest = max(probe_fall - probe_edge, $latest)
+    set latest = "$&slowest"
+  end
+  let clean = ((peak lt $low_rail) & cells_high) | ((peak gt $high_rail) & (width ge $full_width) & cells_low)
+  if clean eq 0
+    let far = abs($distance) gt 5e-12
+    if far
+      let count = $far_partial + 1
+      set far_partial = "$&count"
+    else
+      let count = $near_partial + 1
+      set near_partial = "$&count"
+    end
+  end
+end
+
+let mid_shortest_pulse_ns = $shortest*1e9
+let mid_latency_ns = $latest*1e9
+let mid_highest_runt_pct = 100*$highest_runt/$vsup
+echo "mid_armed = $armed"
+echo "mid_disarmed = $disarmed"
+echo "mid_partial = $partial"
+echo "mid_shortest_pulse_ns = $&mid_shortest_pulse_ns"
+echo "mid_highest_runt_pct = $&mid_highest_runt_pct"
+echo "mid_latency_ns = $&mid_latency_ns"
+echo "arm_trip_pct = $arm_trip_pct"
+echo "partial_within_1ps = $near_partial"
+echo "partial_within_10ps = $far_partial"
 .endc
 
 .end

@@ -5,6 +5,8 @@ blk_power: dg_power wake-up, sleep order, droop and leakage
 * ==========================================================================
 
 .include $ROOT/blocks/dg_power.spice
+.include $ROOT/blocks/dg_oneshot.spice
+.include $ROOT/blocks/dg_cell.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * --------------------------------------------------------------------------
@@ -49,6 +51,60 @@ XIB6  B6   VDD    VDDP VSS sg13g2_inv_1
 XIB7  B7   VDD    VDDP VSS sg13g2_inv_1
 
 * --------------------------------------------------------------------------
+*  Sixteen one-shots on ARM and ISO
+* --------------------------------------------------------------------------
+
+* Word 0 sees an event 0.2 ns before EN falls at 320 ns, and its pulse must
+* end before ISO rises. The other words keep EVT low.
+VEVT0 evt0_in 0 PWL(0 0 319.775n 0 319.825n {vdd} 323n {vdd} 323.05n 0)
+REVT0 evt0_in EVT0 1k
+REVT  EVT_LOW VSS 1k
+XSHOT0  EVT0    ARM ISO WWL0  VDDP VSS dg_oneshot
+XSHOT1  EVT_LOW ARM ISO WWL1  VDDP VSS dg_oneshot
+XSHOT2  EVT_LOW ARM ISO WWL2  VDDP VSS dg_oneshot
+XSHOT3  EVT_LOW ARM ISO WWL3  VDDP VSS dg_oneshot
+XSHOT4  EVT_LOW ARM ISO WWL4  VDDP VSS dg_oneshot
+XSHOT5  EVT_LOW ARM ISO WWL5  VDDP VSS dg_oneshot
+XSHOT6  EVT_LOW ARM ISO WWL6  VDDP VSS dg_oneshot
+XSHOT7  EVT_LOW ARM ISO WWL7  VDDP VSS dg_oneshot
+XSHOT8  EVT_LOW ARM ISO WWL8  VDDP VSS dg_oneshot
+XSHOT9  EVT_LOW ARM ISO WWL9  VDDP VSS dg_oneshot
+XSHOT10 EVT_LOW ARM ISO WWL10 VDDP VSS dg_oneshot
+XSHOT11 EVT_LOW ARM ISO WWL11 VDDP VSS dg_oneshot
+XSHOT12 EVT_LOW ARM ISO WWL12 VDDP VSS dg_oneshot
+XSHOT13 EVT_LOW ARM ISO WWL13 VDDP VSS dg_oneshot
+XSHOT14 EVT_LOW ARM ISO WWL14 VDDP VSS dg_oneshot
+XSHOT15 EVT_LOW ARM ISO WWL15 VDDP VSS dg_oneshot
+
+* word 0 with its eight cells, on their own supply so that i(vvdd) stays the
+* sequencer's, and the other words as their wire
+VCELL  VCELL VSS {vdd}
+CWWL0  WWL0  VSS 6f
+XCELL0 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL1 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL2 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL3 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL4 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL5 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL6 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL7 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+CWWL1  WWL1  VSS 6f
+CWWL2  WWL2  VSS 6f
+CWWL3  WWL3  VSS 6f
+CWWL4  WWL4  VSS 6f
+CWWL5  WWL5  VSS 6f
+CWWL6  WWL6  VSS 6f
+CWWL7  WWL7  VSS 6f
+CWWL8  WWL8  VSS 6f
+CWWL9  WWL9  VSS 6f
+CWWL10 WWL10 VSS 6f
+CWWL11 WWL11 VSS 6f
+CWWL12 WWL12 VSS 6f
+CWWL13 WWL13 VSS 6f
+CWWL14 WWL14 VSS 6f
+CWWL15 WWL15 VSS 6f
+
+* --------------------------------------------------------------------------
 *  Device under test and pin loads
 * --------------------------------------------------------------------------
 
@@ -56,7 +112,6 @@ XDUT EN RDYI QEN B0 B1 B2 B3 B4 B5 B6 B7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 + READY ARM ISO RESET_N VDDP VDD VSS dg_power
 
 CREADY READY VSS 10f
-CARM   ARM   VSS 10f
 CISO   ISO   VSS 10f
 CRESET RESET_N VSS 10f
 CQ0    Q0    VSS 10f
@@ -75,8 +130,10 @@ set num_threads=1
 op
 let half_supply = 0.5*v(vdd)
 let top_supply = 0.95*v(vdd)
+let arm_top_level = 0.9*v(vdd)
 set half = $&half_supply
 set top = $&top_supply
+set top90 = $&arm_top_level
 
 * header channel current, the rest of the supply current is the control's
 let header_leak = @n.xdut.xheader.nsg13_hv_pmos[ids]
@@ -85,7 +142,7 @@ let control_leak_na = 1e9*abs(i(vvdd)) - header_leak_na
 echo "header_leak_na = $&header_leak_na"
 echo "control_leak_na = $&control_leak_na"
 
-save v(en) v(vddp) v(iso) v(reset_n) v(arm) v(ready) v(b0) v(q0) v(xdut.header_gate) i(vvdd)
+save v(en) v(vddp) v(iso) v(reset_n) v(arm) v(ready) v(rdyi) v(b0) v(q0) v(wwl0) v(xdut.header_gate) i(vvdd)
 tran 50p 1060n
 
 * release after each EN rise
@@ -143,6 +200,19 @@ meas tran t_q0_fall when v(q0)=$half fall=1
 let q_gate_ns = 1e9*max(t_q0_rise - t_b0_rise, t_q0_fall - t_b0_fall)
 echo "q_gate_ns = $&q_gate_ns"
 
+* READY against ARM after RDYI rises at 150 ns
+meas tran t_rdyi_rise when v(rdyi)=$half rise=1
+meas tran t_ready_rise when v(ready)=$half rise=1
+meas tran t_arm_half when v(arm)=$half rise=1
+meas tran t_arm_top when v(arm)=$top90 rise=1
+meas tran arm_at_ready find v(arm) at=t_ready_rise
+let ready_delay_ns = 1e9*(t_ready_rise - t_rdyi_rise)
+let arm_rise_ns = 1e9*(t_arm_top - t_arm_half)
+let arm_at_ready_pct = 50*arm_at_ready/$half
+echo "ready_delay_ns = $&ready_delay_ns"
+echo "arm_rise_ns = $&arm_rise_ns"
+echo "arm_at_ready_pct = $&arm_at_ready_pct"
+
 * sleep order after EN falls at 320 ns
 meas tran t_en_fall when v(en)=$half fall=1
 meas tran t_arm_fall when v(arm)=$half fall=1
@@ -153,10 +223,13 @@ let arm_fall_ns = 1e9*(t_arm_fall - t_en_fall)
 let iso_delay_ns = 1e9*(t_iso_rise - t_en_fall)
 let ready_fall_ns = 1e9*(t_ready_fall - t_en_fall)
 let header_after_iso_ns = 1e9*(t_header_off - t_iso_rise)
+meas tran t_wwl0_fall when v(wwl0)=$half fall=1
+let iso_after_wwl_ns = 1e9*(t_iso_rise - t_wwl0_fall)
 echo "arm_fall_ns = $&arm_fall_ns"
 echo "iso_delay_ns = $&iso_delay_ns"
 echo "ready_fall_ns = $&ready_fall_ns"
 echo "header_after_iso_ns = $&header_after_iso_ns"
+echo "iso_after_wwl_ns = $&iso_after_wwl_ns"
 
 * VDDP below 0.1 V after the long sleep from 640 ns
 meas tran vddp_low when v(vddp)=0.1 fall=1 td=640n
