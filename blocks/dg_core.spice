@@ -140,6 +140,8 @@ Cw_sae    SAE     VSS 3f    $ wire estimate: about 15 um of M3 from the read tim
 Cw_calsw  CALSW_N VSS 3f    $ wire estimate: about 15 um of M3 from the read timing to the first slice
 Cw_cal    CAL     VSS 3f    $ wire estimate: about 15 um of M3 from the trim outputs to the first slice
 Cw_rwlen  RWLEN   VSS 15f   $ wire estimate: about 75 um along the sixteen wordline drivers, the array height
+Cw_arm    ARM     VSS 15f   $ wire estimate: about 75 um along the sixteen one-shots, the array height
+Cw_iso    ISO     VSS 15f   $ wire estimate: as Cw_arm, to the sixteen wordline clamps
 Cw_vddp   VDDP    VSS 150f  $ wire estimate: the VDDP grid over the periphery, decap excluded
 
 .ends dg_core
