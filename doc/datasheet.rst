@@ -151,8 +151,33 @@ EN rising to READY                                   at most 1 us     wake bench
 5. Area
 =======
 
-No layout is drawn yet, so no area is given. The first cell to be drawn is the column slice
-dg_column.
+The column slice dg_column is drawn by layout/dg_column.py from the kit's PCells and is 10.90 by
+74.97 um, 817.17 um2 (signoff run of signoff/dg_column.toml, DRC clean and LVS matched). From the
+bottom it holds the tap selector, the sense latch with its CAL switch and the precharge device, the
+sixteen cells and the write driver. Word lines, tap lines and the read controls cross the slice on
+Metal3, so eight slices abut side by side, which a DRC run of eight abutted slices showed clean.
+The latch input pair is drawn in ABBA order with a dummy at each end, and RBL runs on Metal2
+between VSS and VDD shields that separate it from WBL, WBLB and the next slice.
+
+.. image:: dg_column.png
+   :width: 100 %
+
+The rest of the macro is not drawn. The following table gives an estimate of its area from the
+device lists of the blocks at the drawn pitch, so the macro figure is an estimate, not a layout.
+
+=========================================== ============
+Part                                        Area, um2
+=========================================== ============
+Eight column slices, drawn (87.2 by 75 um)  6,540
+Sixteen one-shots                           about 720
+Read decoder                                about 400
+Read timing                                 about 250
+Ladder                                      about 650
+Gray-to-binary converter                    about 450
+Power switch, mostly the 30 pF decap        about 4,400
+Routing and the trim logic, about 20 %      about 2,600
+Macro, estimate (about 130 by 125 um)       about 16,000
+=========================================== ============
 
 6. Blocks
 =========

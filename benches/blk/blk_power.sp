@@ -80,14 +80,14 @@ XSHOT15 EVT_LOW ARM ISO WWL15 VDDP VSS dg_oneshot
 * sequencer's, and the other words as their wire
 VCELL  VCELL VSS {vdd}
 CWWL0  WWL0  VSS 6f
-XCELL0 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
-XCELL1 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
-XCELL2 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
-XCELL3 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
-XCELL4 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
-XCELL5 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
-XCELL6 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
-XCELL7 WWL0 VSS VDDP VSS VSS VCELL VSS dg_cell
+XCELL0 WWL0 VSS VDDP VSS VSS VCELL VSS S0 SB0 dg_cell
+XCELL1 WWL0 VSS VDDP VSS VSS VCELL VSS S1 SB1 dg_cell
+XCELL2 WWL0 VSS VDDP VSS VSS VCELL VSS S2 SB2 dg_cell
+XCELL3 WWL0 VSS VDDP VSS VSS VCELL VSS S3 SB3 dg_cell
+XCELL4 WWL0 VSS VDDP VSS VSS VCELL VSS S4 SB4 dg_cell
+XCELL5 WWL0 VSS VDDP VSS VSS VCELL VSS S5 SB5 dg_cell
+XCELL6 WWL0 VSS VDDP VSS VSS VCELL VSS S6 SB6 dg_cell
+XCELL7 WWL0 VSS VDDP VSS VSS VCELL VSS S7 SB7 dg_cell
 CWWL1  WWL1  VSS 6f
 CWWL2  WWL2  VSS 6f
 CWWL3  WWL3  VSS 6f
