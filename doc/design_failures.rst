@@ -239,3 +239,10 @@ two branches.
 A dummy that shared diffusion with the latch input pair, gate on VSS, was kept by LVS as a device
 with no schematic match. Only devices with source, drain and gate on one net are dropped, so the
 dummies are separate PCells with every terminal on VSS.
+
+6.5 A trim bench that kept the old search length
+------------------------------------------------
+
+blk_trim counted a failure wherever CAL stayed high for other than four cycles, but the search has
+held CAL for five since the uncounted strobe came in (5.5). Every run of it since then printed one
+failure, which no row read. The crossing runs showed it. The bench now expects five cycles.

@@ -214,8 +214,9 @@ repeat 32
   let k = k + 1
 end
 
-* a dead co-simulation link leaves CAL low and the codes at reset
-let failures = failures + (abs(cal_cycles - 4) gt 0.1) + (v(ready)[last] lt half) + (v(qen)[last] lt half)
+* CAL stays high for the uncounted strobe and four steps, and a dead co-simulation
+* link leaves CAL low and the codes at reset
+let failures = failures + (abs(cal_cycles - 5) gt 0.1) + (v(ready)[last] lt half) + (v(qen)[last] lt half)
 echo "failures = $&failures"
 .endc
 
