@@ -528,13 +528,21 @@ Xtrim RCLK RESET_N {latched} CAL RDYI QEN
 
 OFFSET_LSB = 0.5         # instrument step, mV
 OFFSET_READS = 8
+SUPPLY_STEP = 325.0      # supply step of the trim-then-read variants, after READY and between two reads, ns
+SUPPLY_RAMP = 1.0        # its ramp, ns
 
 
-def offset():
+def offset(supply=None, name="offset"):
+    """The offset bench; with supply = (trim, read) in volts, VDD moves from the first to the second after READY.
+
+    The trim level is the run's {vdd}, so a variant is run with --at vdd set to it, and the measurement
+    checks both levels against the case file.
+    """
     preload_gray = [0x00] + [0xFF] * 15
     first = CLOCK0 + PERIOD * round((READY_BY + PERIOD - CLOCK0) / PERIOD)
     reads_at = [first + PERIOD * index for index in range(OFFSET_READS)]
     stop = reads_at[-1] + PERIOD + 1.0
+    data_file = f"{name}.dat"
 
     # G runs with its edges in the sense window until the measuring reads, then holds still
     counter = gray_counter(0, GRAY_PHASE - COUNT + CLOCK0, first - PERIOD)
@@ -557,6 +565,14 @@ def offset():
         vpre=" ".join(f"VPRE{column}" for column in range(8)), latched=" ".join(f"D{column}" for column in range(8)),
         binary=" ".join(f"B{column}" for column in range(8)), data=" ".join(f"Q{bit}" for bit in range(8)),
         loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS), instrument=instrument)
+    if supply:
+        trim, read = supply
+        text = text.replace("* offset bench of the Dongram macro",
+                            f"* offset bench of the Dongram macro, trimmed at {trim:.2f} V and read at {read:.2f} V", 1)
+        text = text.replace("Vdd VDD 0 {vdd}\n",
+                            f"* Run with --at vdd={trim:.2f}. VDD alone moves to {read:.2f} V after READY; every input\n"
+                            "* keeps the trim level.\n"
+                            f"Vdd VDD 0 PWL(0 {{vdd}} {SUPPLY_STEP:.1f}n {{vdd}} {SUPPLY_STEP + SUPPLY_RAMP:.1f}n {read:.2f})\n", 1)
     text += inputs(sources) + preload(preload_gray).replace("xdut.xcore.", "xcore.")
     text += ".ic v(VDDP)=0\n\n" + OFFSET_SOLVER + "\n"
 
@@ -587,11 +603,21 @@ def offset():
     lines += [f"let {alias} = v({node})" for alias, node in aliases]
     written = (["v(VDD)", "v(VDDP)", "v(RCLK)", "v(READY)"] + [alias for alias, _ in aliases]
                + [f"v(VPRE{column})" for column in range(8)] + [f"v(D{column})" for column in range(8)])
-    lines += [wrap("wrdata offset.dat " + " ".join(written)), ".endc"]
+    lines += [wrap(f"wrdata {data_file} " + " ".join(written)), ".endc"]
     text += "\n".join(lines) + "\n.end\n"
-    case = {"data": "offset.dat", "period_ns": PERIOD, "measure_start_ns": first - 1.0, "reads": OFFSET_READS,
+    case = {"data": data_file, "period_ns": PERIOD, "measure_start_ns": first - 1.0, "reads": OFFSET_READS,
             "lsb_mv": OFFSET_LSB, "preload_gray": preload_gray, "stop_ns": stop}
-    write("offset", text, case)
+    if supply:
+        case.update({"supply_step_ns": SUPPLY_STEP, "supply_trim_v": supply[0], "supply_read_v": supply[1]})
+    write(name, text, case)
+
+
+def offset_supply_up():
+    offset((1.08, 1.32), "offset_supply_up")
+
+
+def offset_supply_down():
+    offset((1.32, 1.08), "offset_supply_down")
 
 
 # --------------------------------------------------------------------------
@@ -721,7 +747,8 @@ def arm():
 #  entry
 # --------------------------------------------------------------------------
 
-BENCH_NAMES = ["capture", "pattern", "read", "wake", "sequence", "pdown", "power", "offset", "arm"]
+BENCH_NAMES = ["capture", "pattern", "read", "wake", "sequence", "pdown", "power", "offset", "offset_supply_up",
+               "offset_supply_down", "arm"]
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]

@@ -31,7 +31,7 @@ XMS1P S       RB1  VDDP VDDP sg13_lv_pmos w=1u   l=0.13u  $ balanced with XMS1N
 XMR2P RB2     S    VDDP VDDP sg13_lv_pmos w=1u   l=0.13u  $ as XMR1P
 XMR2A RB2     S    RX2  VSS  sg13_lv_nmos w=0.3u l=0.13u  $ as XMR1A
 XMR2B RX2     VDDP VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  $ as XMR1B
-XMR2C VSS     RB2  VSS  VSS  sg13_lv_nmos w=2u   l=0.9u   $ about 27 fF, latch and SR latch time after SAE
+XMR2C VSS     RB2  VSS  VSS  sg13_lv_nmos w=2u   l=1.5u   $ about 45 fF, a 3 mV search input sets the SR latch before SAE falls
 
 * read pulse, active low
 XMQ1P PULN    CK   VDDP VDDP sg13_lv_pmos w=2u   l=0.13u  $ ends the pulse on the falling clock too

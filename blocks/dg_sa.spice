@@ -7,13 +7,22 @@
 * clocked input pair
 XMT   TAIL SAE     VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ weak tail lowers pair overdrive, more gain, less kick
 XMIR  XR   RBL     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u  ng=2  $ 0.6 um2 for offset, small enough to keep kickback moderate
-XMIT  XT   TAP     TAIL VSS  sg13_lv_nmos w=2u   l=0.3u  ng=2  $ separate instance, own mismatch draw
+XMIT  XT   TAPIN   TAIL VSS  sg13_lv_nmos w=2u   l=0.3u  ng=2  $ separate instance, own mismatch draw
+
+* tap sample switch and its dummy
+* TAPIN is cut from the tap selector while SAE is high. Through the selector
+* the tap recovered from the kick within the decision while RBL could not,
+* and the difference reversed small inputs. Both inputs now float, so equal
+* capacitance gives equal kicks. The dummy gives RBL the turn-off charge
+* that the switch leaves on TAPIN.
+XMTS  TAPIN SAE    TAP  VDDP sg13_lv_pmos w=0.3u l=0.13u   $ settles TAPIN with the selector well within a search step
+XMRD  RBL  SAE     RBL  VDDP sg13_lv_pmos w=0.15u l=0.13u  $ half of XMTS, both ends on RBL
 
 * regenerative core
-XMNR  OR   OT      XR   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ long, second offset contributor
-XMNT  OT   OR      XT   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ matches XMNR
-XMPR  OR   OT      VDDP VDDP sg13_lv_pmos w=1u   l=0.2u    $ regeneration, referred offset small
-XMPT  OT   OR      VDDP VDDP sg13_lv_pmos w=1u   l=0.2u    $ matches XMPR
+XMNR  OR   OT      XR   VSS  sg13_lv_nmos w=1u   l=0.4u    $ narrow, so the output dip stays above VDDP/2 at ss
+XMNT  OT   OR      XT   VSS  sg13_lv_nmos w=1u   l=0.4u    $ matches XMNR
+XMPR  OR   OT      VDDP VDDP sg13_lv_pmos w=4u   l=0.13u   $ strong, holds the losing output above VDDP/2
+XMPT  OT   OR      VDDP VDDP sg13_lv_pmos w=4u   l=0.13u   $ matches XMPR
 
 * reset while SAE is low
 XMRR  OR   SAE     VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u   $ restores OR within the 17 ns precharge phase
@@ -40,12 +49,18 @@ XMB3  DB   D       PB   VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
 XMB4  PB   ST      VDDP VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
 
 * CAL switch and its companions
-* The TAP capacitor matches the RBL capacitance, so the large common-mode
-* kick of the pair lands equally on both inputs. The dummy gives RBL, on
-* the CALSW_N edge that opens the switch, the charge that a rising RWL
-* couples into RBL in a read, so the trim search sees the read level.
+* The dummy gives RBL, on the CALSW_N edge that opens the switch, the charge
+* that a rising RWL couples into RBL in a read, so the search sees the read
+* level. Its length also makes up for what only the search has, the
+* turn-off charge of the eight CAL switches on T8, which leaves the taps
+* higher at SAE than in a read.
 XMC   RBL  CALSW_N T8   VDDP sg13_lv_pmos w=0.15u l=0.13u  $ same as the precharge device, equal turn-off charge
-XMCT  VSS  TAP     VSS  VSS  sg13_lv_nmos w=2.8u l=0.55u ng=2  $ TAP 24.9 fF against 24.8 fF on the extracted RBL, tt
-XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.13u  $ dummy, channel charge equals one RWL coupling
+XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.155u $ centres the trim residuals of the offset bench at tt
+
+* tap balancing capacitor
+* TAPIN must carry the capacitance of RBL, so that both inputs take the
+* same kick. Once RBL is extracted, set the length of XMCT so that
+* kick_diff_mv of blk_kick is near zero at tt.
+XMCT  VSS  TAPIN   VSS  VSS  sg13_lv_nmos w=2u   l=0.585u  $ balances the estimated RBL of dg_column in blk_kick at tt
 
 .ends dg_sa

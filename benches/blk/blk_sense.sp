@@ -149,8 +149,8 @@ Cw_t14 T14 0 19f
 Cw_t15 T15 0 19f
 
 * gate loads of the other seven columns and fourteen decoder inputs
-XLsae1  0    SAE     0    0    sg13_lv_nmos w=3.5u l=0.13u
-XLsae2  VDDP SAE     VDDP VDDP sg13_lv_pmos w=14u  l=0.13u
+XLsae1  0    SAE     0    0    sg13_lv_nmos w=2.8u l=0.13u
+XLsae2  VDDP SAE     VDDP VDDP sg13_lv_pmos w=17.15u l=0.13u
 XLpre   VDDP PRE_N   VDDP VDDP sg13_lv_pmos w=2.1u l=0.13u
 XLdec1  0    RWLEN   0    0    sg13_lv_nmos w=10.4u l=0.13u
 XLdec2  VDDP RWLEN   VDDP VDDP sg13_lv_pmos w=15.7u l=0.13u
@@ -184,7 +184,7 @@ Cob7   OB7 0 30f
 * ==========================================================================
 
 .control
-save v(rclk) v(sae) v(d) v(rbl) v(tap) v(t7) v(t8) v(vddp) v(vpre) v(pre_n) v(calsw_n) v(rwlen) v(rwl0)
+save v(rclk) v(sae) v(d) v(rbl) v(xsa.tapin) v(t7) v(t8) v(vddp) v(vpre) v(pre_n) v(calsw_n) v(rwlen) v(rwl0)
 tran 5p 180n
 let half = vdd/2
 
@@ -231,15 +231,6 @@ let read0_sae_ns    = sae0*1e9
 let read0_d_ns      = dv0*1e9
 print read1_margin_mv read1_sae_ns read1_d_ns read0_margin_mv read0_sae_ns read0_d_ns restore_ns
 
-* kickback of that read on the floating RBL and on TAP
-meas tran tap0 find v(tap) at=$&tsae0
-let tkick = tsae0 + 1n
-meas tran rblk min v(rbl) from=$&tsae0 to=$&tkick
-meas tran tapk min v(tap) from=$&tsae0 to=$&tkick
-let kick_rbl_mv = (rblk-rbl0)*1000
-let kick_tap_mv = (tapk-tap0)*1000
-print kick_rbl_mv kick_tap_mv
-
 * code 7, read of 1 at 65 ns and of 0 at 85 ns
 meas tran tsae3 when v(sae)=$&half rise=4
 meas tran rbl3 find v(rbl) at=$&tsae3
@@ -253,8 +244,9 @@ let code7_read1_d = d3/vdd
 let code7_read0_d = d4/vdd
 print code7_read1_margin_mv code7_read0_margin_mv code7_read1_d code7_read0_d
 
-* tap selector settling after code 8 to 7, which switches all four levels
-let tap_error = abs(v(tap)-v(t7))
+* settling of the latch's tap input after code 8 to 7, which switches all
+* four selector levels
+let tap_error = abs(v(xsa.tapin)-v(t7))
 meas tran tset when tap_error=0.5m fall=last from=55n to=64n
 let tap_settle_ns = (tset-55n)*1e9
 print tap_settle_ns
@@ -271,9 +263,9 @@ meas tran rblc find v(rbl) at=124.5n
 meas tran t8c  find v(t8)  at=124.5n
 meas tran tsae6 when v(sae)=$&early rise=7
 meas tran rbl6 find v(rbl) at=$&tsae6
-meas tran tapc find v(tap) at=144.5n
+meas tran tapc find v(xsa.tapin) at=144.5n
 meas tran tsae7 when v(sae)=$&early rise=8
-meas tran tap7 find v(tap) at=$&tsae7
+meas tran tap7 find v(xsa.tapin) at=$&tsae7
 meas tran d6 find v(d) at=144n
 meas tran d8 find v(d) at=174n
 let cal_load_mv      = (rblc-t8c)*1000
