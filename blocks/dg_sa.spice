@@ -59,8 +59,8 @@ XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.155u $ centres the trim re
 
 * tap balancing capacitor
 * TAPIN must carry the capacitance of RBL, so that both inputs take the
-* same kick. Once RBL is extracted, set the length of XMCT so that
-* kick_diff_mv of blk_kick is near zero at tt.
-XMCT  VSS  TAPIN   VSS  VSS  sg13_lv_nmos w=2u   l=0.585u  $ balances the estimated RBL of dg_column in blk_kick at tt
+* same kick. Its length follows the extracted RBL of the drawn column:
+* blk_colkick of dg_column.toml prints the kick difference.
+XMCT  VSS  TAPIN   VSS  VSS  sg13_lv_nmos w=2u   l=0.8u    $ kick difference within 6 mV on the extracted column at tt
 
 .ends dg_sa

@@ -152,10 +152,11 @@ EN rising to READY                                   at most 1 us     wake bench
 =======
 
 The column slice dg_column is drawn by layout/dg_column.py from the kit's PCells and is 10.90 by
-74.97 um, 817.17 um2 (signoff run of signoff/dg_column.toml, DRC clean and LVS matched). From the
+75.50 um, 822.95 um2 (signoff run of signoff/dg_column.toml, DRC clean and LVS matched). From the
 bottom it holds the tap selector, the sense latch with its CAL switch and the precharge device, the
 sixteen cells and the write driver. Word lines, tap lines and the read controls cross the slice on
-Metal3, so eight slices abut side by side, which a DRC run of eight abutted slices showed clean.
+Metal3, so eight slices abut side by side, which a DRC run of eight abutted slices showed clean
+(a scratch configuration outside CI, run on the slice of this datasheet).
 The latch input pair is drawn in ABBA order with a dummy at each end, and RBL runs on Metal2
 between VSS and VDD shields that separate it from WBL, WBLB and the next slice.
 
@@ -168,7 +169,7 @@ device lists of the blocks at the drawn pitch, so the macro figure is an estimat
 =========================================== ============
 Part                                        Area, um2
 =========================================== ============
-Eight column slices, drawn (87.2 by 75 um)  6,540
+Eight column slices, drawn (87.2 x 75.5 um)  6,584
 Sixteen one-shots                           about 720
 Read decoder                                about 400
 Read timing                                 about 250
@@ -190,15 +191,15 @@ Block       Count Devices Topology
 =========== ===== ======= ==========================================================================
 dg_cell     128   8       6T core written through WBL and WBLB, two-NMOS read stack gated by RWL and Q
 dg_wdrv     8     8       CAL-gated input NOR and two inverters, sized for sixteen cells at once
-dg_oneshot  16    18      Edge detector with a long-channel delay, dynamic arm latch, ISO clamp
+dg_oneshot  16    30      Edge detector with a long-channel delay, regenerative arm latch, ISO clamp
 dg_rdec     1     112     Predecoders with RWLEN, sixteen NOR2 wordline drivers
 dg_pre      8     1       PMOS precharge from VPRE, equal to the CAL switch
-dg_sa       8     26      StrongARM latch, NMOS input pair, NOR SR latch, CAL switch and dummy
+dg_sa       8     28      StrongARM latch, tap sample switch, balancing gate, SR latch, CAL switch
 dg_tapsel   8     30      Four-level PMOS tree, taps within 300 mV of VDDP
 dg_ladder   1     17      rppd string, 10 mV taps at 1.2 V, about 30 uA
 dg_g2b      1     130     Sklansky prefix tree of twelve XORs, three levels for every bit
 dg_rtime    1     42      RCLK gated by CAL or READY, replica-timed SAE and pulse end
-dg_power    1     92      Header, 30 pF decap, discharge, release chain, always-on output gates
+dg_power    1     98      Header, 30 pF decap, release chain, READY Schmitt trigger, output gates
 dg_trim     1     RTL     Reset synchroniser and search, co-simulated with 67 kit inverter outputs
 =========== ===== ======= ==========================================================================
 

@@ -32,16 +32,19 @@ SIZES = {
     # dg_sa
     "sa.MT":     (0.50, 0.13, 1),    # XMT
     "sa.MI":     (2.00, 0.30, 2),    # XMIR XMIT, one PCell a finger, and the two dummies
-    "sa.MN":     (2.00, 0.50, 2),    # XMNR XMNT
-    "sa.MP":     (1.00, 0.20, 1),    # XMPR XMPT
+    "sa.MN":     (1.00, 0.40, 2),    # XMNR XMNT
+    "sa.MP":     (4.00, 0.13, 2),    # XMPR XMPT
     "sa.MR":     (0.50, 0.13, 1),    # XMRR XMRT
     "sa.MS":     (0.50, 0.13, 1),    # XMSR XMST
     "sa.MIN":    (0.40, 0.13, 1),    # XMIN1 XMIN2
     "sa.MIP":    (0.80, 0.13, 1),    # XMIP1 XMIP2
     "sa.MDN":    (0.50, 0.13, 1),    # XMD1 XMD2 XMB1 XMB2
     "sa.MDP":    (2.00, 0.13, 1),    # XMD3 XMD4 XMB3 XMB4
-    "sa.MC":     (0.15, 0.13, 1),    # XMC XMCD
-    "sa.MCT":    (2.80, 0.55, 2),    # XMCT
+    "sa.MC":     (0.15, 0.13, 1),    # XMC
+    "sa.MCD":    (0.15, 0.155, 1),   # XMCD
+    "sa.MTS":    (0.30, 0.13, 1),    # XMTS
+    "sa.MRD":    (0.15, 0.13, 1),    # XMRD
+    "sa.MCT":    (2.00, 0.8, 2),   # XMCT
     # dg_wdrv
     "wdrv.MP1":  (3.00, 0.13, 2),    # XMP1
     "wdrv.MP2":  (3.00, 0.13, 2),    # XMP2
@@ -401,6 +404,7 @@ XC = 6.13            # axis of the latch
 X_RBL_SA = 2.17      # Metal2 run of RBL beside the latch
 X_SAE = 10.15        # Metal2 link between the two SAE lines
 X_TAP = WIDTH / 2    # Metal2 riser of TAP from the tap selector
+X_TAPIN = X_TAP - 0.51  # Metal2 riser of TAPIN from the sample switch
 X_D, X_VPRE, X_T8, X_VDDP = 10.30, 1.15, 3.88, 9.00
 
 
@@ -408,15 +412,16 @@ def sense_latch(yb, y_tap, y_t8):
     found = {}
 
     # rows
-    y_sae0, y_vss0 = yb + 0.35, yb + 0.80
+    y_sw = yb + 0.25
+    y_sae0, y_vss0 = yb + 0.74, yb + 1.19
     finger = {name: SIZES[name][0] / SIZES[name][2] for name in ("sa.MT", "sa.MCT", "sa.MI", "sa.MN", "sa.MP", "sa.MS", "sa.MDP")}
-    nc = yb + 1.15
+    nc = yb + 1.54
     nb = nc + max(1.95, finger["sa.MCT"] + 0.95, finger["sa.MT"] + 1.45)
     t = nb + finger["sa.MI"]
     na = t + 1.2
     u = na + finger["sa.MN"]
     pb = u + 0.95
-    y_rail = pb + max(finger["sa.MP"], finger["sa.MS"]) + 0.26
+    y_rail = pb + max(finger["sa.MP"], finger["sa.MS"]) + 0.30
     ps_top = y_rail + 0.26 + finger["sa.MDP"]
     t_a, t_b, t_c = ps_top + 0.26, ps_top + 0.66, ps_top + 1.06
     ns = ps_top + 1.36
@@ -440,9 +445,27 @@ def sense_latch(yb, y_tap, y_t8):
     gate_to(mt, y_sae0, pad=True)
     stack(XC, y_sae0, "m3", below="x", above="x")
     y_tapline = nb - 0.635
+    # capacitor gates joined just above the device, contact on the last one,
+    # clear of the dummy contact above
+    y_join = nc + finger["sa.MCT"] + 0.165
     for gate in mct.gates:
-        rect("poly", gate.left, gate.top, gate.right, y_tapline + 0.15)
-        poly_contact(gate.center().x, y_tapline)
+        rect("poly", gate.left, gate.top, gate.right, y_join + 0.065)
+    rect("poly", mct.gates[0].left, y_join - 0.065, mct.gates[-1].right, y_join + 0.065)
+    rect("poly", mct.gates[-1].left, y_join, mct.gates[-1].right, y_tapline)
+    poly_contact(mct.gates[-1].center().x, y_tapline)
+
+    # TAP sample switch in a tongue of the selector's n-well, gate bridged
+    # to the tail gate on poly
+    mts = mos("pmos", "sa.MTS", X_TAPIN - 0.15, y_sw - 0.15)
+    rect("nwell", mts.sd[0].left - 0.38, yb - 0.21, mts.sd[1].right + 0.38, y_sw + 0.46)
+    for x in (X_TAPIN, X_TAP):
+        rect("m1", x - 0.13, y_sw - 0.18, x + 0.13, y_sw + 0.18)
+        via("m1", x, y_sw, "y", "y")
+    vwire("m2", X_TAP, y_tap, y_sw, 0.20)
+    vwire("m2", X_TAPIN, y_sw, y_tapline + 0.145, 0.20)
+    gate = mts.gates[0]
+    rect("poly", gate.left, gate.top, gate.right, y_sae0 + 0.065)
+    rect("poly", gate.left, y_sae0 - 0.065, XC, y_sae0 + 0.065)
 
     # input pair, common centroid A B B A with a dummy at each end
     pair = {}
@@ -452,7 +475,7 @@ def sense_latch(yb, y_tap, y_t8):
     for a, b in (("A1", "B1"), ("B1", "B2"), ("B2", "A2")):
         rect("m1", pair[a].sd[1].left, t - 0.65, pair[b].sd[0].right, t if a == "B1" else t - 0.35)
 
-    # TAIL below the pair, TAP gates bridged under it
+    # TAIL below the pair, TAPIN gates bridged under it
     y_tail = nb - 0.26
     for x in (XC - 1.445, XC + 1.445):
         vwire("m1", x, y_tail - 0.08, nb + 0.05)
@@ -463,9 +486,8 @@ def sense_latch(yb, y_tap, y_t8):
         rect("poly", gate.left, nb - 0.70, gate.right, gate.bottom)
     rect("poly", b1.left, nb - 0.70, b2.right, nb - 0.57)
     poly_contact(XC - 0.45, y_tapline)
-    hwire("m1", mct.gates[0].center().x - 0.13, XC - 0.45 + 0.13, y_tapline)
-    vwire("m2", X_TAP, y_tap, y_tapline + 0.145, 0.20)
-    via("m1", X_TAP, y_tapline, "x", "y")
+    hwire("m1", mct.gates[-1].center().x - 0.13, XC - 0.45 + 0.13, y_tapline)
+    via("m1", X_TAPIN, y_tapline, "x", "y")
 
     # dummies tied to VSS through Metal2
     for name, drop in (("dl", 0), ("dr", 1)):
@@ -495,14 +517,15 @@ def sense_latch(yb, y_tap, y_t8):
     for x in (XC - 2.125, XC + 2.125):
         stack(x, t + 0.515, "m3", below="x", above="x")
     hwire("m3", XC - 2.125, XC + 2.125, t + 0.515, 0.20)
-    hwire("m1", XC - 2.21 - 0.08, XC - 0.45 + 0.08, y_x)
-    hwire("m1", XC - 0.08, XC + 2.21 + 0.08, y_x)
 
-    # regenerative NMOS pair, sources outside
-    mnr = mos("nmos", "sa.MN", XC - 2.36, na)
-    mnt = mos("nmos", "sa.MN", XC + 0.30, na)
-    for x in (XC - 2.21, XC - 0.45, XC + 0.45, XC + 2.21):
+    # regenerative NMOS pair, drains on the OR and OT verticals, sources outside
+    mnr = mos("nmos", "sa.MN", XC - 2.26, na)
+    mnt = mos("nmos", "sa.MN", XC + 0.40, na)
+    sources = [strip.center().x for strip in (mnr.sd[0], mnr.sd[2], mnt.sd[0], mnt.sd[2])]
+    for x in sources:
         vwire("m1", x, y_x, na + 0.05)
+    hwire("m1", min(XC - 2.125, sources[0]) - 0.08, sources[1] + 0.08, y_x)
+    hwire("m1", XC - 0.08, max(XC + 2.125, sources[3]) + 0.08, y_x)
     for device in (mnr, mnt):
         rect("poly", device.gates[0].left, u + 0.07, device.gates[1].right, u + 0.37)
         for gate in device.gates:
@@ -511,7 +534,7 @@ def sense_latch(yb, y_tap, y_t8):
     # cross coupling: OR on a track, OT one track higher
     poly_contact(XC + 0.75, u + 0.26)
     hwire("m1", XC - 1.33 - 0.08, XC + 0.75 + 0.13, u + 0.26)
-    rect("poly", XC - 1.14, u + 0.37, XC - 0.60, pb - 0.10)
+    rect("poly", XC - 1.14, u + 0.37, XC - 0.50, pb - 0.10)
     poly_contact(XC - 0.75, u + 0.65)
     hwire("m1", XC - 0.75 - 0.13, XC + 1.33 + 0.08, u + 0.65)
     vwire("m1", XC - 1.33, u - 0.05, pb + 0.05)
@@ -520,9 +543,9 @@ def sense_latch(yb, y_tap, y_t8):
     # PMOS row: set/reset switches, cross-coupled loads
     row = {}
     for name, size, x in (("MSR", "sa.MS", XC - 3.52), ("MRR", "sa.MR", XC - 2.50), ("MPR", "sa.MP", XC - 1.48),
-                          ("MPT", "sa.MP", XC + 0.60), ("MRT", "sa.MR", XC + 1.69), ("MST", "sa.MS", XC + 2.71)):
+                          ("MPT", "sa.MP", XC + 0.16), ("MRT", "sa.MR", XC + 1.69), ("MST", "sa.MS", XC + 2.71)):
         row[name] = mos("pmos", size, x, pb)
-    rect("poly", XC + 0.60, u + 0.30, XC + 1.14, pb - 0.10)
+    rect("poly", XC + 0.50, u + 0.30, XC + 1.14, pb - 0.10)
     for side in (-1, 1):
         left, right = (row["MSR"], row["MRR"]) if side < 0 else (row["MRT"], row["MST"])
         g1, g2 = left.gates[0], right.gates[0]
@@ -533,7 +556,7 @@ def sense_latch(yb, y_tap, y_t8):
         poly_contact(x, u + 0.64, pad=True)
         stack(x, u + 0.64, "m3", below="x", above="x")
         # XR and XT up to the set switches
-        outer, source = XC + side * 3.37, XC + side * 2.21
+        outer, source = XC + side * 3.37, sources[0 if side < 0 else 3]
         vwire("m1", source, u - 0.05, u + 0.34)
         hwire("m1", min(outer, source) - 0.08, max(outer, source) + 0.08, u + 0.26)
         vwire("m1", outer, u + 0.18, pb + 0.05)
@@ -541,19 +564,31 @@ def sense_latch(yb, y_tap, y_t8):
         rect("m1", XC + side * 2.86 - 0.08, pb + 0.10, XC + side * 2.35 + 0.08, pb + finger["sa.MS"])
         vwire("m1", XC + side * 2.605, pb + finger["sa.MS"] - 0.05, y_rail)
     for a, b in (("MRR", "MPR"), ("MPT", "MRT")):
-        rect("m1", row[a].sd[1].left, pb + 0.10, row[b].sd[0].right, pb + 0.40)
-    for x in (XC - 0.75, XC + 0.75):
-        vwire("m1", x, pb + finger["sa.MP"] - 0.05, y_rail)
+        rect("m1", row[a].sd[-1].left, pb + 0.10, row[b].sd[0].right, pb + 0.40)
+    for device in (row["MPR"], row["MPT"]):
+        vwire("m1", device.sd[1].center().x, pb + finger["sa.MP"] - 0.05, y_rail)
+
+    # RBL dummy at the left end, on the RBL run
+    mrd = mos("pmos", "sa.MRD", 1.00, pb)
+    rect("m1", mrd.sd[0].left, pb + 0.02, X_RBL_SA + 0.145, pb + 0.28)
+    via("m1", X_RBL_SA, pb + 0.15, "x", "y")
+    x = gate_to(mrd, u + 0.64, pad=True)
+    stack(x, u + 0.64, "m3", below="x", above="x")
     hwire("m1", 1.10, XC + 3.52, y_rail)
     rect("m1", 1.18, y_rail - 0.30, 2.02, y_rail + 0.30)
     tap("ntap1", 1.10, y_rail - 0.39, 1.0, 0.78)
     rect("nwell", 0.86, pb - 0.31, XC + 3.83, ps_top + 0.31)
 
-    # OR and OT to the SR latch on Metal2, jogging over the supply rail
+    # OR and OT to the SR latch on Metal2, jogging over the supply rail; the
+    # inner drains of the loads join on Metal2 over their source strips
     x1 = XC - 3.53
-    for x_from, x_to in ((XC - 1.33, x1 + 0.405), (XC + 1.33, x1 + 6.655)):
-        via("m1", x_from, pb + finger["sa.MP"] - 0.20, "y", "y")
-        vwire("m2", x_from, pb + finger["sa.MP"] - 0.20, y_rail + 0.10, 0.20)
+    y_drain = pb + finger["sa.MP"] - 0.30
+    for device, x_from, x_to in ((row["MPR"], XC - 1.33, x1 + 0.405), (row["MPT"], XC + 1.33, x1 + 6.655)):
+        inner = device.sd[2 if x_from < XC else 0].center().x
+        for x in (x_from, inner):
+            via("m1", x, y_drain, "y", "y")
+        hwire("m2", min(x_from, inner) - 0.10, max(x_from, inner) + 0.10, y_drain, 0.20)
+        vwire("m2", x_from, y_drain, y_rail + 0.10, 0.20)
         hwire("m2", min(x_from, x_to) - 0.10, max(x_from, x_to) + 0.10, y_rail, 0.20)
         vwire("m2", x_to, y_rail - 0.10, ps_top - 1.20, 0.20)
         via("m1", x_to, ps_top - 1.20, "x", "y")
@@ -604,13 +639,13 @@ def sense_latch(yb, y_tap, y_t8):
     label("m4", "D", X_D, 0.1)
 
     # precharge, CAL switch and its dummy on RBL, in their own well
-    pre = mos("pmos", "pre.MP", 1.00, y_pre)
-    mcd = mos("pmos", "sa.MC", 2.08, y_pre)
+    pre = mos("pmos", "pre.MP", 0.975, y_pre)
+    mcd = mos("pmos", "sa.MCD", 2.055, y_pre)
     mc = mos("pmos", "sa.MC", 3.16, y_pre)
     rect("m1", pre.sd[1].left, y_pre + 0.02, mc.sd[0].right, y_pre + 0.28)
     via("m1", X_RBL_SA, y_pre + 0.15, "x", "y")
     for device, x, y in ((pre, X_VPRE, y_pre - 0.15), (mc, X_T8, y_pre - 0.15)):
-        vwire("m1", x, y - 0.105, y_pre + 0.28)
+        vwire("m1", device.sd[0 if device is pre else 1].center().x, y - 0.105, y_pre + 0.28)
         stack(x, y, "m4", below="y", above="y")
     vwire("m4", X_VPRE, 0, y_pre - 0.005, 0.20)
     label("m4", "VPRE", X_VPRE, 0.1)

@@ -1,4 +1,4 @@
-* blk_colcap: RBL and TAP capacitance of one column at the read bias
+* blk_colcap: RBL and TAPIN capacitance of one column while the latch decides
 * ==========================================================================
 *  blk_colcap.sp   input capacitance of both latch inputs
 * ==========================================================================
@@ -6,16 +6,23 @@
 .include $ROOT/blocks/dg_ladder.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Precharge on, so RBL sits at VPRE as before a read. Latch reset, code
-* 1000, so TAP sits at T8 behind four switches. An AC current of 1 A into
-* each input in turn gives its admittance, and C = Im(Y)/w. At 10 GHz the
-* ladder behind the switches drops out and only the local load remains.
+* Precharge on and CAL switch open, so RBL sits at VPRE as before a read.
+* Latch reset and code 1000, so TAPIN follows T8 through the sample switch
+* and TAP. An AC current of 1 A into each input in turn gives its
+* admittance, and C = Im(Y)/w. At 10 GHz the precharge device, the sample
+* switch and all behind them drop out, and only the local load remains.
+*
+* The latch is measured in reset because TAPIN has no DC level while SAE
+* is high. With the switch off the gates on TAPIN leak more than the
+* switch, and TAPIN settled at 0.26 V, where the MOS capacitor is depleted.
+* The input pair loads both inputs alike in either state, so the difference
+* of the two figures holds for the decision too.
 
 VDD   VDD  0 {vdd}
 VDDP  VDDP 0 {vdd}
 VHI   HI   0 {vdd}
 Rpre  0    PRE_N   1k
-Rcal  0    CALSW_N 1k
+Rcal  HI   CALSW_N 1k
 Rsae  0    SAE     1k
 Rg    0    G       1k
 Rcl   0    CAL     1k
@@ -73,24 +80,32 @@ Xlad VDDP 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dg_ladder
 * half the words store 1
 .ic v(xdut.s0)={vdd} v(xdut.s1)=0 v(xdut.s2)={vdd} v(xdut.s3)=0
 
-Irbl 0 xdut.rbl DC 0 AC 1
-Itap 0 xdut.tap DC 0 AC 0
+Irbl 0 xdut.rbl      DC 0 AC 1
+Itap 0 xdut.xsa.tapin DC 0 AC 0
 
 .control
+op
+let rbl_v = v(xdut.rbl)
+let tapin_v = v(xdut.xsa.tapin)
+echo "rbl_v = $&rbl_v"
+echo "tapin_v = $&tapin_v"
 ac lin 3 0.1g 10g
 let crbl = imag(1/v(xdut.rbl))/(2*pi*frequency)
 let rbl_ff = crbl[2]*1e15
 let rbl_slow_ff = crbl[0]*1e15
 echo "rbl_ff = $&rbl_ff"
 echo "rbl_slow_ff = $&rbl_slow_ff"
+set rbl_value = "$&rbl_ff"
 alter Irbl ac = 0
 alter Itap ac = 1
 ac lin 3 0.1g 10g
-let ctap = imag(1/v(xdut.tap))/(2*pi*frequency)
-let tap_ff = ctap[2]*1e15
-let tap_slow_ff = ctap[0]*1e15
-echo "tap_ff = $&tap_ff"
-echo "tap_slow_ff = $&tap_slow_ff"
+let ctap = imag(1/v(xdut.xsa.tapin))/(2*pi*frequency)
+let tapin_ff = ctap[2]*1e15
+let tapin_slow_ff = ctap[0]*1e15
+let diff_ff = $rbl_value - tapin_ff
+echo "tapin_ff = $&tapin_ff"
+echo "tapin_slow_ff = $&tapin_slow_ff"
+echo "diff_ff = $&diff_ff"
 .endc
 
 .end

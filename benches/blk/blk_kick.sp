@@ -105,7 +105,10 @@ Xx1    Y1 D 0 VDDP 0 sg13g2_xor2_1
 *  Wire estimates and the other seven columns
 * ==========================================================================
 
-Cw_rbl      RBL  0    10f
+* RBL wire raised from the 10 fF estimate to what the drawn column adds:
+* XMCT balanced the estimate at l = 0.585 um and the extracted RBL at
+* 0.8 um, 0.43 um2 of gate or about 5.5 fF more.
+Cw_rbl      RBL  0    15.5f
 Cw_rbl_wbl  RBL  WBL  0.15f
 Cw_rbl_wblb RBL  WBLB 0.15f
 Cw_wbl      WBL  0    12f
