@@ -528,7 +528,7 @@ Xtrim RCLK RESET_N {latched} CAL RDYI QEN
 
 OFFSET_LSB = 0.5         # instrument step, mV
 OFFSET_READS = 8
-SUPPLY_STEP = 325.0      # supply step of the trim-then-read variants, after READY and between two reads, ns
+SUPPLY_STEP = READY_BY + 5.0  # supply step of the trim-then-read variants: after READY, 24 ns before the first read, ns
 SUPPLY_RAMP = 1.0        # its ramp, ns
 
 

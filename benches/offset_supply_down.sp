@@ -11,7 +11,7 @@
 
 * Run with --at vdd=1.32. VDD alone moves to 1.08 V after READY; every input
 * keeps the trim level.
-Vdd VDD 0 PWL(0 {vdd} 325.0n {vdd} 326.0n 1.08)
+Vdd VDD 0 PWL(0 {vdd} 275.0n {vdd} 276.0n 1.08)
 Xcore VDD VDDP 0 A0 A1 A2 A3 RCLK RDYI EVT0 EVT1 EVT2 EVT3 EVT4 EVT5 EVT6 EVT7 EVT8 EVT9 EVT10 EVT11 EVT12 EVT13 EVT14 EVT15
 + G0 G1 G2 G3 G4 G5 G6 G7 ARM ISO CAL
 + C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 C28 C29 C30 C31
