@@ -166,8 +166,14 @@ def preload(words_gray):
 # sources made it crawl through the VDDP ramp.
 # d_cosim tightens trtol to 1. Raising it to 4 (set xtrtol) took 31 % off the read deck at tt, but
 # the step collapsed on the VDDP ramp of the capture deck at ss and of the offset deck, so it stays.
-SOLVER = ".option method=gear klu\n"
-OFFSET_SOLVER = ".option method=gear\n"
+# With the column extracted, the step collapsed at a latch decision in the capture and sequence
+# decks at ss and in three of eight offset samples, and on the VDDP ramp of the arm deck at ss,
+# where the tap selector is off and leaves TAP and its tree floating on a few femtofarads. 10 aF
+# from every node to ground (cshunt) carries them through; it is under 3 % of the smallest node
+# of the slice, the read node of a cell.
+SHUNT = ".option cshunt=1e-17\n"
+SOLVER = ".option method=gear klu\n" + SHUNT
+OFFSET_SOLVER = ".option method=gear\n" + SHUNT
 
 
 def inputs(sources):
