@@ -166,12 +166,14 @@ def preload(words_gray):
 # sources made it crawl through the VDDP ramp.
 # d_cosim tightens trtol to 1. Raising it to 4 (set xtrtol) took 31 % off the read deck at tt, but
 # the step collapsed on the VDDP ramp of the capture deck at ss and of the offset deck, so it stays.
-# With the column extracted, the step collapsed at a latch decision in the capture and sequence
-# decks at ss and in three of eight offset samples, and on the VDDP ramp of the arm deck at ss,
-# where the tap selector is off and leaves TAP and its tree floating on a few femtofarads. 10 aF
-# from every node to ground (cshunt) carries them through; it is under 3 % of the smallest node
-# of the slice, the read node of a cell.
-SHUNT = ".option cshunt=1e-17\n"
+# With the column extracted, the step collapsed ("timestep too small", a singular matrix at the
+# internal gate node of a PSP device) in five of the 36 macro runs, at latch decisions and on the
+# VDDP ramp, and which runs failed changed with the stop time of a deck. 10 aF from every node to
+# ground (cshunt) only moved the failures, and so did a lower pivot threshold or a larger gmin.
+# 1 Tohm from every node to ground (rshunt) carries every failed run through, and the wake run at
+# tt gives the same figures to the printed digit. It draws about 1 pA from a node at the supply,
+# under 1 nA over the whole macro asleep.
+SHUNT = ".option rshunt=1e12\n"
 SOLVER = ".option method=gear klu\n" + SHUNT
 OFFSET_SOLVER = ".option method=gear\n" + SHUNT
 

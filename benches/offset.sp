@@ -233,7 +233,7 @@ Rg7 G7_in G7 1k
 .ic v(VDDP)=0
 
 .option method=gear
-.option cshunt=1e-17
+.option rshunt=1e12
 
 .control
 save v(VDD) v(VDDP) v(RCLK) v(READY) v(xcore.sae) v(xcore.t7) v(xcore.t8) v(VPRE0) v(VPRE1) v(VPRE2)

@@ -192,7 +192,7 @@ Rg7 G7_in G7 1k
 .ic v(xdut.vddp)=0
 
 .option method=gear klu
-.option cshunt=1e-17
+.option rshunt=1e12
 
 .control
 save v(vdd) v(xdut.vddp) i(vdd) v(xdut.xcore.xcol0.s0) v(xdut.xcore.xcol0.sb0)

@@ -19,10 +19,10 @@ XMTS  TAPIN SAE    TAP  VDDP sg13_lv_pmos w=0.3u l=0.13u   $ settles TAPIN with 
 XMRD  RBL  SAE     RBL  VDDP sg13_lv_pmos w=0.15u l=0.13u  $ half of XMTS, both ends on RBL
 
 * regenerative core
-XMNR  OR   OT      XR   VSS  sg13_lv_nmos w=1u   l=0.4u    $ narrow, so the output dip stays above VDDP/2 at ss
-XMNT  OT   OR      XT   VSS  sg13_lv_nmos w=1u   l=0.4u    $ matches XMNR
-XMPR  OR   OT      VDDP VDDP sg13_lv_pmos w=4u   l=0.13u   $ strong, holds the losing output above VDDP/2
-XMPT  OT   OR      VDDP VDDP sg13_lv_pmos w=4u   l=0.13u   $ matches XMPR
+XMNR  OR   OT      XR   VSS  sg13_lv_nmos w=1u   l=0.4u  ng=2  $ narrow, so the output dip stays above VDDP/2 at ss
+XMNT  OT   OR      XT   VSS  sg13_lv_nmos w=1u   l=0.4u  ng=2  $ matches XMNR
+XMPR  OR   OT      VDDP VDDP sg13_lv_pmos w=4u   l=0.13u  ng=2  $ strong, holds the losing output above VDDP/2
+XMPT  OT   OR      VDDP VDDP sg13_lv_pmos w=4u   l=0.13u  ng=2  $ matches XMPR
 
 * reset while SAE is low
 XMRR  OR   SAE     VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u   $ restores OR within the 17 ns precharge phase
@@ -61,6 +61,6 @@ XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.155u $ centres the trim re
 * TAPIN must carry the capacitance of RBL, so that both inputs take the
 * same kick. Its length follows the extracted RBL of the drawn column:
 * blk_colkick of dg_column.toml prints the kick difference.
-XMCT  VSS  TAPIN   VSS  VSS  sg13_lv_nmos w=2u   l=0.8u    $ kick difference within 6 mV on the extracted column at tt
+XMCT  VSS  TAPIN   VSS  VSS  sg13_lv_nmos w=2u   l=0.8u  ng=2  $ kick difference within 6 mV on the extracted column at tt
 
 .ends dg_sa

@@ -44,7 +44,7 @@ SIZES = {
     "sa.MCD":    (0.15, 0.155, 1),   # XMCD
     "sa.MTS":    (0.30, 0.13, 1),    # XMTS
     "sa.MRD":    (0.15, 0.13, 1),    # XMRD
-    "sa.MCT":    (2.00, 0.8, 2),   # XMCT
+    "sa.MCT":    (2.00, 0.80, 2),    # XMCT
     # dg_wdrv
     "wdrv.MP1":  (3.00, 0.13, 2),    # XMP1
     "wdrv.MP2":  (3.00, 0.13, 2),    # XMP2
