@@ -254,7 +254,7 @@ Rg7 G7_in G7 1k
 .ic v(VDDP)=0
 
 .option method=gear klu
-.option rshunt=1e12
+.option cshunt=1e-17
 .option trtol=1
 
 .control

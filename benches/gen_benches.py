@@ -175,6 +175,9 @@ def preload(words_gray):
 # under 1 nA over the whole macro asleep.
 SHUNT = ".option rshunt=1e12\n"
 SOLVER = ".option method=gear klu\n" + SHUNT
+# The arm deck alone stopped with rshunt, at 24.5 ns on the VDDP ramp at sf, and runs through at
+# ss, ff and sf with 10 aF from every node to ground (cshunt) in its place.
+ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
 OFFSET_SOLVER = ".option method=gear\n" + SHUNT
 
 
@@ -732,7 +735,7 @@ def arm():
             nodes.append(f"v({ARM_STORAGE.format(column=column, word=word, side='s')})={'{vdd}' if bit else '0'}")
             nodes.append(f"v({ARM_STORAGE.format(column=column, word=word, side='sb')})={'0' if bit else '{vdd}'}")
         text += wrap(".ic " + " ".join(nodes)) + "\n"
-    text += ".ic v(VDDP)=0\n\n" + SOLVER + ARM_SOLVER + "\n"
+    text += ".ic v(VDDP)=0\n\n" + ARM_SHUNT_SOLVER + ARM_SOLVER + "\n"
 
     storage = [ARM_STORAGE.format(column=column, word=word, side=side)
                for word in range(16) for column in range(8) for side in ("s", "sb")]
