@@ -63,15 +63,15 @@ bits to binary, and always-on output gates drive Q.
 
 Q keeps the previous read for a hold time after RCLK rises and is invalid from then until the
 access time, because bits of the XOR tree can swing to the other rail and back while the levels
-below them settle. The shortest hold is 1.09 ns, at ff (capture bench on schematics, signoff sim
-run of 2026-12-21); tt gives 1.47 ns, sf 1.97 ns, fs 1.86 ns and ss 2.44 ns.
+below them settle. The shortest hold is 1.14 ns, at ff (capture bench on the extracted column, CI
+run of commit 92ce2a8); tt gives 1.54 ns, sf 2.05 ns, fs 1.95 ns and ss 2.55 ns.
 
 A read returns undefined data for a word whose event rises from 3 ns before to 2 ns after the RCLK
-edge. The window comes from the write pulse, which closes at most 1.94 ns after the event
-(blk_oneshot at fs), and the sensing interval, which ends at SAE at most 1.35 ns after RCLK
-(blk_rtime at ss), with about 1 ns of margin on the early side and 0.7 ns on the late side (both
-block benches on schematics, signoff sim runs of 2026-12-21). The capture bench leaves exactly
-these reads unchecked.
+edge. The window comes from the write pulse, which closes at most 2.03 ns after the event
+(blk_oneshot at ss, 1.08 V, -20 C), and the sensing interval, which ends at SAE at most 1.35 ns
+after RCLK (blk_rtime at the same corner), with about 1 ns of margin on the early side and 0.65 ns
+on the late side (both block benches on schematics, the crossing runs of section 9). The capture
+bench leaves exactly these reads unchecked.
 
 3.3 Wake-up and trim
 --------------------
@@ -88,10 +88,12 @@ when the latch finds the bitline above the selected tap. T8 lies half a step abo
 threshold TM, so every column's trip point ends within half a step of TM. CAL then falls and READY
 rises one cycle later. The write bitlines are held still while CAL is high, so the running counter
 cannot couple onto the bitlines during the search. A trim is valid for the supply at which it was
-made, and a change of supply asks for a new wake-up.
+made, and a change of supply asks for a new wake-up. Trimmed at 1.08 V and read at 1.32 V, the
+worst residual of two mismatch samples at tt is 9.34 and 7.36 mV, and trimmed at 1.32 V and read at 1.08 V
+7.53 and 5.03 mV (offset_supply_up and offset_supply_down benches, outside CI, on schematics, signoff sim of commit b3230c1 with two samples and --at vdd=1.08 or 1.32; the same runs on the extracted column stopped at their 45-minute limit while CI ran beside them and have not been repeated).
 
 The wake sequence with RCLK at 50 MHz is given in the following table. The release delay is the
-range of blk_power at the five corners (schematic, signoff sim run of 2026-12-21); the other steps
+range of blk_power at the five corners (schematic, signoff sim run of commit 07d5b1c); the other steps
 are cycles of the trim logic.
 
 =========================================== ============== ==========================================
@@ -105,8 +107,13 @@ Search                                      4 cycles       CAL falls
 Bitline restore                             1 cycle        READY rises
 =========================================== ============== ==========================================
 
-READY comes 200 to 241 ns after EN rises over the five corners (wake bench on schematics, signoff
-sim run of 2026-12-21), 60 ns sooner than with the four ladder cycles of the first cut.
+READY comes 201.8 to 242.9 ns after EN rises over the five corners (wake bench on the extracted column, CI
+run of commit 92ce2a8), 60 ns sooner than with the four ladder cycles of the first cut. READY is
+taken from ARM through a Schmitt trigger in dg_power whose threshold lies above the trip of the
+one-shots' arm latches, so when READY rises every one-shot is already armed. An event from
+about 1 ns before READY on may therefore already be captured, earlier ones are ignored, and
+every event after READY is captured (arm bench at ss and ff, events stepped in 0.5 ns steps from
+about 4.4 ns before to 3 ns after READY).
 
 3.4 Power-down
 --------------
@@ -118,7 +125,7 @@ from VDD. The sequence bench checks the order with an event 0.5 ns before EN fal
 row).
 
 The sleep delay, from EN falling to RESET_N falling, is 4.8 ns at ff and 8.5 ns at ss (sequence
-bench on schematics, signoff sim run of 2026-12-21). An EN low pulse shorter than 4.8 ns therefore
+bench on schematics, signoff sim run of commit 07d5b1c). An EN low pulse shorter than 4.8 ns therefore
 does not power the periphery down. READY, ARM and Q are low while EN is low and return when EN
 rises, Q with the last read, and the trim codes, the stored words and a search in progress are
 kept. A longer pulse can restart the wake-up. RESET_N reaches the search only through its reset
@@ -139,7 +146,7 @@ Parameter                                            Value            Checked by
 ==================================================== ================ =================
 RCLK frequency                                       at most 50 MHz   every macro bench
 RCLK to valid Q (ss, 1.08 V, -20 and 85 C)           at most 4 ns     read bench
-Q hold after RCLK rising                             at least 1.09 ns capture bench
+Q hold after RCLK rising                             at least 1.14 ns capture bench
 RADDR setup to RCLK rising                           at least 1 ns    every macro bench
 RADDR hold after RCLK rising                         at least 3 ns    every macro bench
 EVT high, EVT low                                    at least 2 ns    blk_oneshot
@@ -203,7 +210,7 @@ dg_power    1     98      Header, 30 pF decap, release chain, READY Schmitt trig
 dg_trim     1     RTL     Reset synchroniser and search, co-simulated with 67 kit inverter outputs
 =========== ===== ======= ==========================================================================
 
-The devices were counted from the netlists in blocks/. The whole macro holds 2205 MOS devices in
+The devices were counted from the netlists in blocks/. The whole macro holds 2419 MOS devices in
 the blocks of the table, 67 kit inverter cells between dg_trim and the analog blocks, 19 rppd
 resistors (17 in the ladder, 2 in the release chain) and one cap_cmim capacitor.
 
@@ -211,42 +218,255 @@ resistors (17 in the ladder, 2 in the release chain) and one cap_cmim capacitor.
 ==========
 
 Every macro bench is a plain ngspice deck written by benches/gen_benches.py and measured by a Python
-script in measure/. All run on schematics with estimated wire loads, one thread a run, with Gear
-steps. The following table gives each bench with its corners and its time in the CI run named in
-section 8. A run is one thread, and eight ran at once, so its wall time is close to its CPU time.
+script in measure/. Every one simulates the column slice extracted from its drawing and every
+other block from its schematic, one thread a run, with Gear steps, KLU in every deck but the offset
+deck, and 1 Tohm from every node to ground (10 aF in the arm deck; design failures 6.8). The
+following table gives each
+bench with its corners and its time in the CI run named in section 8, where eight runs ran at once
+on eight cores, so the minutes of a run are close to its CPU minutes.
 
 ============ ======================= ===== ============= ===================================================
 Bench        Corners                 Runs  Minutes a run Checks
 ============ ======================= ===== ============= ===================================================
-capture      tt, ss, ff, sf, fs      5     25.8 to 27.6  Sixteen captures across a count boundary with reads
+capture      tt, ss, ff, sf, fs      5     18.7 to 19.9  Sixteen captures across a count boundary with reads
                                                          running, then a read-back of every word
-pattern      tt, sf                  2     18.3 and 19.5 One-hot and one-cold Gray codes in every column
-read         ss at -20 and 85 C      2     11.3 and 11.9 Eight reads that move every Q bit both ways
-wake         tt, ss, ff, sf, fs      5     23.4 to 26.1  Two full wake-ups, EN low for 20, 50 and 150 ns,
-                                                         events before READY and 0.5 ns before EN falls
-offset       tt, 8 mismatch samples  8     13.7 to 14.5  The real search with G counting, then each column's
+sequence     ss, ff                  2     19.7 to 20.6  Two wake-ups, EN low for 2, 4, 20, 50 and 150 ns,
+                                                         events during the searches and 0.5 ns before EN
+                                                         falls
+pattern      tt, sf                  2     18.6 to 19.1  One-hot and one-cold Gray codes in every column
+power        tt                      1     17.6          Reads at 50 MHz with one capture a word
+offset       tt, 8 mismatch samples  8     12.9 to 14.9  The real search with G counting, then each column's
                                                          trip point in eight reads
-power        tt                      1     20.0          Reads at 50 MHz with one capture a word
-pdown        ff                      1     0.6           Asleep from the start with a stored pattern
+read         ss at -20 and 85 C      2     9.9 to 10.5   Eight reads that move every Q bit both ways
+wake         tt, ss, ff, sf, fs      5     5.1 to 5.9    EN rising to READY, the codes, a stored pattern and
+                                                         Q low until the first read
+arm          ss, ff, sf              3     3.2 to 3.3    Events stepped across READY in 0.5 ns steps, then
+                                                         sixteen events at once
+pdown        ff                      1     0.5           Asleep from the start with a stored pattern
+blk_g2b      tt, ss, ff, sf, fs      5     0.3           Every Gray code through the converter, kit gates
+                                                         driving and loading it
+column       tt, ss, ff, sf, fs      5     1.8 to 2.1    dg_column.toml: a pattern through the extracted
+                                                         column's driver, latch and tap selector
 ============ ======================= ===== ============= ===================================================
 
-The 24 spec runs took 4066 s of wall time on eight cores, and the planted fault's two read runs took
-562 s more. The whole CI run took 77.3 minutes of wall time and 459 CPU minutes. This is over the
-plan's aim of 30 minutes for CI and 20 CPU minutes for a run; the row stays open in the pending list
-(ci_time), and the next step is to cut simulated time (the wait for READY, the last asleep period
-and the power window) before any circuit. The CI run of commit dff9d1b on 2026-12-21 took 3925 s for
-the spec runs, 713 s for the fault and 77.5 minutes in all, with each run within 4 minutes of the
-times above.
+The benches took 375 minutes of run time in all, eight runs at a time. The whole CI
+run, with the Python tests, the drawing, DRC, LVS, extraction and both planted faults, took
+56.5 minutes of wall time on a clean clone, within the 60 minutes that a landing allows
+but over the plan's aim of 30 minutes, so ci_time stays in the pending list. The first cut's
+CI took 77.3 minutes with every block from schematics.
 
 8. Results
 ==========
 
 The figures of every row are in the results table of the README. They come from the CI run:
-.ci/run of commit 9c0c09d in a clean clone on 2026-12-20, whose last line was SIGNOFF OPEN, with
-every figure from schematics with estimated wire loads. The main ones are a read access of 2.908
-ns at ss, 85 C (limit 4 ns), READY 300.7 ns after EN at ss (limit 1000 ns), a residual trip-point
-error of 6.27 to 8.30 mV over eight mismatch samples at tt (limit 12 mV), 148.7 nA asleep at ff
-(limit 400 nA) and 122.4 uW active at tt (limit 450 uW). No layout is drawn and no model is built
-yet, so no figure comes from an extracted netlist or from the model. The trim made at 1.08 V and
-read at 1.32 V (design review R10) has not been simulated.
+.ci/run of commit 92ce2a8 in a clean clone with an empty HOME on 2026-12-21, whose last line was
+SIGNOFF OPEN, with the column extracted from its drawing in every macro run. The main ones are a
+read access of 3.029 ns at ss (limit 4 ns), READY 242.9 ns after EN at ss (limit 1000 ns),
+a worst residual trip-point error of 6.90 to 8.83 mV over six of eight mismatch samples at tt
+(limit 12 mV; samples 1 and 3 stop with "timestep too small" and the row is pending),
+149.6 nA asleep at ff (limit 400 nA) and 134.4 uW active at tt (limit 450 uW). No model is
+built yet, so no figure comes from it. Design review R10, a trim at one supply used at the other,
+is in section 3.3.
 
+9. Crossings
+============
+
+Each block's shortest bench was run once where the supply, temperature and passive ranges cross,
+outside CI: signoff sim of benches/crossings.toml with the block benches and the column bench at
+the six corners below, on the sources of commit 87399aa (the same blocks and block benches as
+92ce2a8), 2026-12-21. The block benches run on
+schematics and the column bench on the extracted column. No block failed, so no crossing is kept
+as a row (design review R20).
+
+======== ======= ====== ======= =============== =========================================
+Crossing MOS     VDD    Temp    rppd and MIM    Crosses
+======== ======= ====== ======= =============== =========================================
+ss       ss      1.08 V -20 C   wcs             slow and cold, the ss corner of the limits
+ss_hot   ss      1.32 V 85 C    wcs             slow transistors at the high supply, hot
+ff_low   ff      1.08 V 85 C    bcs             fast transistors at the low supply, hot
+ff_cold  ff      1.32 V -20 C   bcs             fast transistors at the high supply, cold
+ff_wcs   ff      1.32 V 85 C    wcs             passives against transistors
+ss_bcs   ss      1.08 V -20 C   bcs             passives against transistors
+======== ======= ====== ======= =============== =========================================
+
+The following table gives each bench's figures at the crossings, the worst of a bench's
+sub-figures where it prints several.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 9 9 9 9 9 9
+
+   * - Bench
+     - Figure
+     - ss
+     - ss_hot
+     - ff_low
+     - ff_cold
+     - ff_wcs
+     - ss_bcs
+   * - blk_write
+     - WBL low level, sixteen cells, mV (budget 100)
+     - 58.5
+     - 76.5
+     - 80.9
+     - 87.0
+     - 94.3
+     - 58.5
+   * - blk_write
+     - write errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - blk_oneshot
+     - write pulse, ns
+     - 1.619
+     - 1.568
+     - 1.652
+     - 0.995
+     - 1.318
+     - 1.619
+   * - blk_oneshot
+     - event to wordline closed, ns
+     - 2.028
+     - 1.825
+     - 1.920
+     - 1.176
+     - 1.508
+     - 2.028
+   * - blk_cellleak
+     - cell leakage asleep, nA
+     - 0.0012
+     - 0.0168
+     - 0.9030
+     - 0.0391
+     - 1.0361
+     - 0.0012
+   * - blk_rdec
+     - decode, ns
+     - 0.181
+     - 0.122
+     - 0.123
+     - 0.089
+     - 0.089
+     - 0.181
+   * - blk_rdec
+     - other read wordlines, mV
+     - 12.4
+     - 18.3
+     - 18.1
+     - 18.6
+     - 21.2
+     - 12.4
+   * - blk_g2b
+     - conversion, ns (budget 0.85)
+     - 0.728
+     - 0.477
+     - 0.460
+     - 0.321
+     - 0.333
+     - 0.728
+   * - blk_g2b
+     - wrong codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - blk_sense
+     - SAE slack, ns
+     - 0.612
+     - 0.363
+     - 0.379
+     - 0.252
+     - 0.270
+     - 0.612
+   * - blk_saoffset
+     - fixed latch offset, mV (trimmed)
+     - 14.1
+     - 19.2
+     - 20.4
+     - 27.3
+     - 26.2
+     - 14.1
+   * - blk_ladder
+     - tap step, mV
+     - 8.99
+     - 10.94
+     - 9.02
+     - 11.09
+     - 10.94
+     - 9.07
+   * - blk_ladder
+     - ladder current, uA
+     - 24.7
+     - 29.7
+     - 29.6
+     - 36.8
+     - 29.7
+     - 30.1
+   * - blk_rtime
+     - RCLK to SAE, ns
+     - 1.352
+     - 0.835
+     - 0.850
+     - 0.564
+     - 0.603
+     - 1.352
+   * - blk_power
+     - release delay, ns
+     - 73.4
+     - 70.0
+     - time-out
+     - 45.9
+     - time-out
+     - time-out
+   * - blk_power
+     - control leakage asleep, nA
+     - 0.14
+     - 1.41
+     - 14.02
+     - 5.91
+     - 21.98
+     - 0.14
+   * - blk_trim
+     - search failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - blk_kick
+     - search kick difference, mV
+     - 4.2 to 7.4
+     - 2.3 to 7.3
+     - -4.8 to -1.4
+     - -13.4 to -9.0
+     - -9.5 to -4.5
+     - 4.2 to 7.5
+   * - blk_kick
+     - output crossings a strobe
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - column
+     - bit errors, extracted column
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+blk_power did not finish within its 30-minute limit at ff_low, ff_wcs and ss_bcs in this run, where
+it ran beside a CI run and trial runs on the same eight cores, so its release delay is missing
+there; its leakage, printed before the transient, is given. Those three runs have not been
+repeated. blk_saoffset gives the latch's fixed offset with the tap input held by a source, which
+the trim takes out; blk_kick is the schematic latch with the RBL wire raised to the drawn load.

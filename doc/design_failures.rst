@@ -2,10 +2,12 @@
 Dongram design failures
 ==============================
 
-Each note gives a failure met while the first cut was built, its cause and the fix. Every figure
-comes from a schematic run made with signoff sim while designing, on the bench named in its note,
-at tt unless a corner is named; the figures after a fix come from the same bench rerun then, and
-later changes may have moved them. The CI run of commit 9c0c09d is named where it is used.
+Each note gives a failure met while the design was built, its cause and the fix. Every figure
+comes from a run made with signoff sim while designing, on the bench named in its note, at tt unless
+a corner is named, on schematics unless the note names the extracted column (the benches of
+signoff/dg_column.toml and the macro benches since the column was drawn). The figures after a fix
+come from the same bench rerun then, and later changes may have moved them. A CI run or sign-off
+run is named by its commit where it is used.
 
 1. Write driver
 ===============
@@ -185,6 +187,26 @@ gates, and a dummy PMOS on RBL gives the search the RWL coupling. The remaining 
 When CAL rises the eight CAL switches pull T8 up by 7 to 9 mV, which has not settled by the first
 strobe 10 ns later (blk_ladder). The trim logic now lets one strobe pass uncounted after CAL rises.
 
+5.6 Tap recovered faster than the bitline
+-----------------------------------------
+
+Through the tap selector TAP recovered from the latch kick within the decision, while the floating
+RBL could not, and during the search, where bitline and tap are within 3 to 21 mV, the kick
+difference of about 40 mV at fs reversed the input, so latch outputs crossed half supply twice at
+the uncounted strobe (blk_kick). A PMOS sample switch now cuts the latch's tap input TAPIN from the
+selector while SAE is high, with a half-size dummy on RBL for its turn-off charge, so both inputs
+float and equal capacitance gives equal kicks. Every strobe of blk_kick now decides in one
+crossing.
+
+5.7 Output dip under half supply
+--------------------------------
+
+With the tap input floating, the latch kicked both inputs deeper, and at ss the common-mode dip of
+OR and OT reached below half supply while the latch decided (blk_trip). Narrower regenerative NMOS
+(1 by 0.4 um) and strong PMOS loads (4 by 0.13 um) keep the losing output above half supply, and
+a longer SAE replica (XMR2C at 1.5 um, about 45 fF) gives a 3 mV search input the time to set the
+SR latch before SAE falls.
+
 6. Benches and run time
 =======================
 
@@ -217,6 +239,54 @@ The first Q hold figure was 0.71 ns at tt, shorter than at ff. It came from the 
 READY, where Q leaves its forced low level through the output enable ahead of SAE (capture bench).
 That read is left out of the hold figure, which gives 1.47 ns at tt and 1.09 ns at ff.
 
+6.5 A trim bench that kept the old search length
+------------------------------------------------
+
+blk_trim counted a failure wherever CAL stayed high for other than four cycles, but the search has
+held CAL for five since the uncounted strobe came in (5.5). Every run of it since then printed one
+failure, which no row read. The crossing runs showed it. The bench now expects five cycles.
+
+6.6 Step collapse in the arm deck
+---------------------------------
+
+The arm deck runs without the trim logic, so d_cosim does not tighten the truncation tolerance to
+1 as in the other macro decks. Its steps collapsed on the VDDP ramp at ss (arm bench). The deck
+sets trtol=1 itself and keeps the wake deck's longest step of 1 ns.
+
+6.7 Offset levels taken at SAE
+------------------------------
+
+On a further fixed-seed draw of eight samples at tt, all 64 column residuals lay between -8.3 and
++1.2 mV, centred near -3.5 mV (offset bench). The measure took the precharge level and TM at SAE,
+when VPRE had already dropped with VDDP under the read pulse while RBL, floating since the
+precharge turned off, had not. The levels are now taken at the clock edge, before the pulse draws
+on VDDP, and the CAL dummy XMCD was set to 0.155 um, between 0.13 um and 0.18 um, which left the
+residuals 1 mV low and 1.6 mV high.
+
+6.8 Step collapse on the extracted column
+-----------------------------------------
+
+With the column extracted and the new latch drawn, the sign-off run of commit cb54e34 lost six of
+its 36 runs to "timestep too small": the capture and sequence runs at ss and three of the eight
+offset samples, each 1 to 2 ns after an RCLK edge where the latches decide, and the arm run at ss
+on the VDDP ramp, with a singular matrix reported at the internal gate node of a PSP device in the
+first column. Which runs failed changed with the stop time of a deck. 10 aF from every node to
+ground (cshunt) carried the arm run through, but a .ci/run of commit 9b78f0c, stopped once they
+had failed, lost the capture runs at fs and ss, offset sample 5, the read run at ss, -20 C and the
+wake run at tt the same way. A lower pivot threshold (pivtol = 1e-20) and a larger gmin (1e-11)
+failed on the capture deck at ss, and an iteration limit of 100 on the arm deck. 1 Tohm from every
+node to ground (rshunt) carried all six decks through (capture at fs and ss, offset sample 5, read
+at ss, -20 C, wake at tt and arm at ss). Where a run without it had finished, the figures agree
+to five digits: wake at tt gives READY at 222.133 ns both ways, read at ss, -20 C 3.01318 against
+3.01317 ns, offset sample 5 a worst residual of 8.3936 against 8.3935 mV. The macro decks now
+set rshunt = 1e12; it draws about 1 pA from a node at the supply, and pdown reads 149.6 nA against
+148.8 nA without it. In the .ci/run of commit 87399aa it still lost two runs: the arm run at sf
+stopped at 24.5 ns on the VDDP ramp, and offset samples 1 and 3 at 441.2 and 401.2 ns, the same
+times as without any shunt. The arm deck sets cshunt = 10 aF in place of rshunt, and runs through
+at ss, ff and sf with it. On offset sample 3, rshunt with cshunt and rshunt with reltol = 5e-4
+both run through, and KLU with rshunt stops at 401.207 ns again; neither of the two has been run
+on all eight samples, so residual_offset stays in the pending list with two samples missing.
+
 7. Layout
 =========
 
@@ -240,9 +310,63 @@ A dummy that shared diffusion with the latch input pair, gate on VSS, was kept b
 with no schematic match. Only devices with source, drain and gate on one net are dropped, so the
 dummies are separate PCells with every terminal on VSS.
 
-6.5 A trim bench that kept the old search length
-------------------------------------------------
+7.4 Tap load sized for the estimated bitline
+--------------------------------------------
 
-blk_trim counted a failure wherever CAL stayed high for other than four cycles, but the search has
-held CAL for five since the uncounted strobe came in (5.5). Every run of it since then printed one
-failure, which no row read. The crossing runs showed it. The bench now expects five cycles.
+With the column drawn and extracted, the balancing gate XMCT at 2 by 0.585 um, sized for the
+estimated RBL, left the kick difference at +38 to +44 mV on the search strobes (blk_colkick at
+tt); at 0.9 um it was -13.5 to -18 mV. At 0.8 um it lies within -5.5 to +0.7 mV, and within -7.7
+to +10.9 mV at the five corners, with one crossing at every strobe.
+
+7.5 TAPIN without a DC level
+----------------------------
+
+blk_colcap first measured TAPIN with the sample switch off, where the gates on TAPIN leak more
+than the switch and TAPIN settled at 0.26 V, with the MOS capacitor depleted. The bench measures
+with the latch in reset, where TAPIN follows the tap.
+
+7.6 The drawn CAL switch line couples into RBL
+----------------------------------------------
+
+On the extracted column the offset residuals centre at +4.27 mV (48 residuals of six samples in
+the CI run of commit 92ce2a8, worst 8.83 mV against 12 mV), where the schematic gives +0.11 mV. The extraction
+gives 0.26 fF from CALSW_N to RBL against 0.06 to 0.07 fF from each RWL: a Metal1 strap joining
+the gates of XMC and XMCD runs 0.235 um from the RBL strap, so at the opening of the CAL switch
+the search sees RBL higher than a read does. A trial drawing joined the two gates on poly with
+the contact beyond the RBL strap, which cut the coupling to 0.088 fF (DRC clean, LVS matched), but
+the residuals then centred at -3.90 mV (seven samples at tt, offset bench on the trial drawing;
+the eighth stopped with "timestep too small" at 421 ns). The extracted column therefore holds a
+second offset of about -4 mV besides this coupling. Not fixed yet (pending row residual_centre):
+the next step is the trial drawing with XMCD lengthened to about 0.23 um, and a search for the
+second offset.
+
+8. One-shot and arm
+===================
+
+8.1 An event just after READY lost
+----------------------------------
+
+With READY and ARM rising together, an event 0.19 ns after READY at ss and 0.47 ns after it at
+ff caught ARM mid-swing in the dynamic arm node, and the word kept its old code (arm bench). The
+arm latch is now regenerative, and READY is taken from ARM through a Schmitt trigger, so READY
+rises only once ARM has passed the latch trip.
+
+8.2 Partial pulses from a feedback-only latch
+---------------------------------------------
+
+A first regenerative latch closed only by its feedback gave partial wordline pulses, up to 58 % of
+the supply, for edges near its balance point (blk_oneshot sweep). A source-coupled gate now starts
+the pulse only from a resolved latch.
+
+8.3 Pulse shortened by the new latch
+------------------------------------
+
+The added latch delay came out of the pulse width, which fell below the write time of sixteen
+cells at ff (blk_oneshot). The delay devices are 1.35 um long, and the pulse now runs from the
+armed event.
+
+8.4 Slow ARM
+------------
+
+Sixteen arm latches on ARM slowed its rise to 3.2 ns (blk_power with sixteen one-shot loads). ARM
+pull-ups of 3 um bring it back under 1 ns.

@@ -30,40 +30,55 @@ benches are plain ngspice decks measured by Python.
 ## Results
 
 The following table gives every row of the specification and the project's own function rows.
-All figures come from the CI run: `.ci/run` of commit 9c0c09d in a clean clone on 2026-12-20, whose
-last line was SIGNOFF OPEN (every failed item is in `signoff/pending`). Every figure is from
-schematics with estimated wire loads; no layout has been drawn yet, so none comes from an extracted
-netlist, and none from the model. The planted fault (a wrong net in the Gray-to-binary tree) was
-caught by read_data in the same run. The CI run of commit dff9d1b on 2026-12-21, whose changes to
-the circuits were comments only, gave the same value for every row and also ended SIGNOFF OPEN.
+Every figure comes from the CI run: `.ci/run` of commit 92ce2a8 in a clean clone with an empty HOME
+on 2026-12-21, whose last line was SIGNOFF OPEN (every failed item is in `signoff/pending`). In
+that run every macro bench simulates the column slice extracted from its drawing (dg_column, with
+its sixteen cells, write driver, precharge, tap selector and latch, and their wire capacitance) and
+every other block from its schematic; signoff's own table calls such a mixed netlist a schematic.
+For capture, read_access and residual_offset the schematic figure stands beside it, from signoff
+sim runs of commit 07d5b1c, before the column was drawn and before the latch got its tap sample
+switch. No figure comes from the model, which is not built yet. The planted faults were caught in
+the same run: a wrong net in the Gray-to-binary tree (converter_codes) and a latch input finger
+wired to the wrong side in the drawing (LVS of dg_column).
 
-| Row | Figure | Limit | Result | Where | Status |
-|---|---|---|---|---|---|
-| capture_typical | stored code against the count at the event, at tt | at most 1 count | 1 count | tt | met |
-| capture | the same at every corner, reads running | at most 1 count | 1 count at every corner | tt, ss, ff, sf, fs | met |
-| capture_span | first event to last read-back valid | at most 500 ns | 325.3 to 326.95 ns | ss worst | met |
-| read_access | RCLK to valid binary Q | at most 4 ns | 2.900 and 2.908 ns | ss, 1.08 V, -20 and 85 C | met |
-| wake_up | EN rising to READY | at most 1000 ns | 270.4 to 300.7 ns | ss worst | met |
-| wake_up_fast (stretch) | EN rising to READY | at most 500 ns | 300.7 ns | ss worst | met |
-| residual_offset | worst trip-point error after trim | at most 12 mV | 6.27 to 8.30 mV | tt, 8 mismatch samples | met |
-| offset_before_trim (stretch) | worst trip-point error at the middle code | no limit | 7.9 to 31.6 mV | tt, 8 mismatch samples | measured |
-| power_down | supply current asleep | at most 400 nA | 148.7 nA | ff, 1.32 V, 85 C | met |
-| power_down_low (stretch) | supply current asleep | at most 250 nA | 148.7 nA | ff, 1.32 V, 85 C | met |
-| active_power | reads at 50 MHz with captures | at most 450 uW | 122.4 uW (VDDP droop 15.7 mV) | tt | met |
-| capture_reads | reads during the captures returned wrong | at most 0 | 0 | every corner | met |
-| capture_pattern | one-hot and one-cold codes read back wrong | at most 0 | 0 bits | tt, sf | met |
-| read_data | reads of the read bench returned wrong | at most 0 | 0 | ss, -20 and 85 C | met |
-| wake_release | VDDP at each release of ISO and RESET_N | at least 95 % | 99.86 to 99.88 % | every corner | met |
-| wake_retention | stored words read wrong after wake-ups | at most 0 | 0 | every corner | met |
-| wake_event | word captured just before EN falls | at most 1 count | 0 or 1 count | every corner | met |
-| wake_q_low | Q high between EN falling and the first read | at most 0 | 0 | every corner | met |
-| power_down_retention | storage nodes off their rail asleep | at most 0 | 0 | ff | met |
-| model_agreement | model read access against extracted transistors | at most 15 % | not measured |  | pending: no model yet |
-| logic_bench | self-checking bench of the search around the model | at most 0 | not measured |  | pending: no logic bench yet |
-| logic_reset | outputs unknown after reset in Icarus | at most 0 | not measured |  | pending: no command bench yet |
-| logic_setup_slack | setup slack, slow and fast, 5 % derate | at least 0 ns | not measured |  | pending: no flow script yet |
-| logic_hold_slack | hold slack, slow and fast, 5 % derate | at least 0 ns | not measured |  | pending: no flow script yet |
-| logic_route | route and antenna violations | at most 0 | not measured |  | pending: no flow script yet |
+| Row | Figure | Limit | Result, extracted column | Schematic, 07d5b1c | Where | Status |
+|---|---|---|---|---|---|---|
+| capture_typical | stored code against the count at the event, at tt | at most 1 count | 1 count | 1 count | tt | met |
+| capture | the same at every corner, reads running | at most 1 count | 1 count at every corner | 1 count at every corner | tt, ss, ff, sf, fs | met |
+| capture_span | first event to last read-back valid | at most 500 ns | 325.80 to 327.54 ns |  | ss worst | met |
+| read_access | RCLK to valid binary Q | at most 4 ns | 3.013 and 3.029 ns | 2.900 and 2.908 ns | ss, 1.08 V, -20 and 85 C | met |
+| wake_up | EN rising to READY | at most 1000 ns | 201.8 to 242.9 ns |  | ss worst | met |
+| wake_up_fast (stretch) | EN rising to READY | at most 500 ns | 242.9 ns |  | ss worst | met |
+| residual_offset | worst trip-point error after trim | at most 12 mV | 6.90 to 8.83 mV in six of eight samples; samples 1 and 3 stop with "timestep too small" | 7.39 to 8.29 mV, eight samples | tt, 8 mismatch samples | pending: two runs stop (signoff/pending) |
+| offset_before_trim (stretch) | worst trip-point error at the middle code | no limit | 25.1 to 38.1 mV in six samples |  | tt, 8 mismatch samples | not measured: two runs stop |
+| power_down | supply current asleep | at most 400 nA | 149.6 nA |  | ff, 1.32 V, 85 C | met |
+| power_down_low (stretch) | supply current asleep | at most 250 nA | 149.6 nA |  | ff, 1.32 V, 85 C | met |
+| active_power | reads at 50 MHz with captures | at most 450 uW | 134.4 uW (VDDP droop 14.7 mV) |  | tt | met |
+| capture_reads | reads during the captures returned wrong | at most 0 | 0 |  | every corner | met |
+| capture_window | read cycles with a G edge between precharge-off and SAE | at least 90 % | 100 % |  | every corner | met |
+| capture_pattern | one-hot and one-cold codes read back wrong | at most 0 | 0 bits |  | tt, sf | met |
+| read_data | reads of the read bench returned wrong | at most 0 | 0 |  | ss, -20 and 85 C | met |
+| wake_release | VDDP at each release of ISO and RESET_N | at least 95 % | 99.877 to 99.879 % |  | ss, ff (sequence bench) | met |
+| wake_retention | stored words read wrong after wake-ups and EN pulses | at most 0 | 0 |  | ss, ff | met |
+| wake_event | word captured just before EN falls | at most 1 count | 1 count |  | ss, ff | met |
+| wake_q_low | Q high between EN falling and the first read | at most 0 | 0 |  | ss, ff | met |
+| converter_codes | Gray codes turned into a wrong binary code | at most 0 | 0 |  | every corner (blk_g2b) | met |
+| power_down_retention | storage nodes off their rail asleep | at most 0 | 0 |  | ff | met |
+| arm_order | words written part-way or missed, events from about 5 ns before to 2 ns after READY | at most 0 | 0 |  | ss, ff | met |
+| sixteen_writes | stored code against the count, sixteen words at once | at most 1 count | 0 counts |  | sf | met |
+| model_agreement | model read access against extracted transistors | at most 15 % | not measured |  |  | pending: no model yet |
+| logic_bench | self-checking bench of the search around the model | at most 0 | not measured |  |  | pending: no logic bench yet |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | not measured |  |  | pending: no command bench yet |
+| logic_setup_slack | setup slack, slow and fast, 5 % derate | at least 0 ns | not measured |  |  | pending: no flow script yet |
+| logic_hold_slack | hold slack, slow and fast, 5 % derate | at least 0 ns | not measured |  |  | pending: no flow script yet |
+| logic_route | route and antenna violations | at most 0 | not measured |  |  | pending: no flow script yet |
+
+The drawn column slice has its own configuration, `signoff/dg_column.toml`, whose locked row
+column_pattern writes both levels into all sixteen cells through the column's own driver and reads
+each back through its own latch: 0 bit errors at tt, ss, ff, sf and fs. It passes DRC (no
+violation) and LVS (195 devices and 66 ports match) in the same CI run, and is
+10.90 by 75.50 um, 822.95 um2. The macro's area, about 16,000 um2, is an estimate (datasheet
+section 5).
 
 ## Tools
 
@@ -71,7 +86,9 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 at the corners of `signoff/dongram.limits.toml` and judges each figure, and only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. Besides it the project uses ngspice 45 with the IHP SG13G2 PDK under
-`$PDK_ROOT`, Icarus Verilog 13 (also through ngspice's d_cosim), and Python 3 with NumPy and pytest.
+`$PDK_ROOT`, Icarus Verilog 13 (also through ngspice's d_cosim), Magic and KLayout through
+`signoff` for extraction, DRC and LVS, and Python 3 with NumPy, pytest and the KLayout module that
+draws the column.
 
 ## Use
 
