@@ -47,16 +47,16 @@ extract: layout
 #  Benches while designing
 # --------------------------------------------------------------------------
 
-typical: rtl
+typical: rtl layout
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt
 
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim $(CONFIG) wake
 
-corners: rtl
+corners: rtl layout
 	for bench in capture pattern read wake sequence pdown power; do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
-mismatch: rtl
+mismatch: rtl layout
 	$(SIGNOFF) sim $(CONFIG) offset --samples 8
 
 # each block's own bench where the supply, temperature and passive ranges cross

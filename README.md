@@ -94,8 +94,8 @@ draws the column.
 
 Two commands do all the set-up on a fresh machine:
 
-- `make typical` installs the pinned Python packages of `requirements.txt`, builds the trim logic
-  and runs the capture bench at the typical corner.
+- `make typical` installs the pinned Python packages of `requirements.txt`, builds the trim logic,
+  draws the column slice and runs the capture bench at the typical corner.
 - `make test` does the same set-up, then runs the pytest tests and `signoff run` on each
   configuration in `signoff/`.
 
