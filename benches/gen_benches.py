@@ -162,8 +162,7 @@ def preload(words_gray):
 
 # Gear steps throughout: trapezoidal steps ring on the supply current and stall on the VDDP ramp.
 # KLU solves the macro in about 18 % less CPU time with the same results. It stays out of the
-# configuration's options, because it breaks .noise, and out of the offset deck, whose VPRE
-# sources made it crawl through the VDDP ramp.
+# configuration's options, because it breaks .noise.
 # d_cosim tightens trtol to 1. Raising it to 4 (set xtrtol) took 31 % off the read deck at tt, but
 # the step collapsed on the VDDP ramp of the capture deck at ss and of the offset deck, so it stays.
 # With the column extracted, the step collapsed ("timestep too small", a singular matrix at the
@@ -178,7 +177,10 @@ SOLVER = ".option method=gear klu\n" + SHUNT
 # The arm deck alone stopped with rshunt, at 24.5 ns on the VDDP ramp at sf, and runs through at
 # ss, ff and sf with 10 aF from every node to ground (cshunt) in its place.
 ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
-OFFSET_SOLVER = ".option method=gear\n" + SHUNT
+# Two offset samples still stopped with rshunt, 1.2 ns after the RCLK edge of a trip-point read,
+# where the instrument holds the latch within 0.5 mV of its trip point. A relative tolerance of
+# 5e-4 carries all eight through, and with KLU the deck takes less CPU time than before.
+OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT
 
 
 def inputs(sources):

@@ -232,7 +232,7 @@ Rg7 G7_in G7 1k
 + v(xcore.xcol7.sb15)=0
 .ic v(VDDP)=0
 
-.option method=gear
+.option method=gear klu reltol=5e-4
 .option rshunt=1e12
 
 .control
