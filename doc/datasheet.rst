@@ -64,7 +64,7 @@ bits to binary, and always-on output gates drive Q.
 Q keeps the previous read for a hold time after RCLK rises and is invalid from then until the
 access time, because bits of the XOR tree can swing to the other rail and back while the levels
 below them settle. The shortest hold is 1.14 ns, at ff (capture bench on the extracted column, CI
-run of commit 92ce2a8); tt gives 1.54 ns, sf 2.05 ns, fs 1.95 ns and ss 2.55 ns.
+run of commit 184ad9f); tt gives 1.54 ns, sf 2.05 ns, fs 1.95 ns and ss 2.55 ns.
 
 A read returns undefined data for a word whose event rises from 3 ns before to 2 ns after the RCLK
 edge. The window comes from the write pulse, which closes at most 2.03 ns after the event
@@ -108,7 +108,7 @@ Bitline restore                             1 cycle        READY rises
 =========================================== ============== ==========================================
 
 READY comes 201.8 to 242.9 ns after EN rises over the five corners (wake bench on the extracted column, CI
-run of commit 92ce2a8), 60 ns sooner than with the four ladder cycles of the first cut. READY is
+run of commit 184ad9f), 60 ns sooner than with the four ladder cycles of the first cut. READY is
 taken from ARM through a Schmitt trigger in dg_power whose threshold lies above the trip of the
 one-shots' arm latches, so when READY rises every one-shot is already armed. An event from
 about 1 ns before READY on may therefore already be captured, earlier ones are ignored, and
@@ -218,52 +218,54 @@ resistors (17 in the ladder, 2 in the release chain) and one cap_cmim capacitor.
 ==========
 
 Every macro bench is a plain ngspice deck written by benches/gen_benches.py and measured by a Python
-script in measure/. Every one simulates the column slice extracted from its drawing and every
-other block from its schematic, one thread a run, with Gear steps, KLU in every deck but the offset
-deck, and 1 Tohm from every node to ground (10 aF in the arm deck; design failures 6.8). The
-following table gives each
-bench with its corners and its time in the CI run named in section 8, where eight runs ran at once
-on eight cores, so the minutes of a run are close to its CPU minutes.
+script in measure/. Every one simulates the column slice extracted from its drawing and every other
+block from its schematic, one thread a run, with Gear steps, KLU in every deck, a relative tolerance
+of 5e-4 in the offset deck, and 1 Tohm from every node to ground (10 aF in the arm deck; design
+failures 6.8). The following table gives each bench with its corners and its time in the CI run
+named in section 8, where eight runs ran at once on eight cores, so the minutes of a run are close
+to its CPU minutes.
 
 ============ ======================= ===== ============= ===================================================
 Bench        Corners                 Runs  Minutes a run Checks
 ============ ======================= ===== ============= ===================================================
-capture      tt, ss, ff, sf, fs      5     18.7 to 19.9  Sixteen captures across a count boundary with reads
+capture      tt, ss, ff, sf, fs      5     16.7 to 18.8  Sixteen captures across a count boundary with reads
                                                          running, then a read-back of every word
-sequence     ss, ff                  2     19.7 to 20.6  Two wake-ups, EN low for 2, 4, 20, 50 and 150 ns,
+sequence     ss, ff                  2     17.6 to 18.4  Two wake-ups, EN low for 2, 4, 20, 50 and 150 ns,
                                                          events during the searches and 0.5 ns before EN
                                                          falls
-pattern      tt, sf                  2     18.6 to 19.1  One-hot and one-cold Gray codes in every column
-power        tt                      1     17.6          Reads at 50 MHz with one capture a word
-offset       tt, 8 mismatch samples  8     12.9 to 14.9  The real search with G counting, then each column's
+pattern      tt, sf                  2     16.6 to 17.0  One-hot and one-cold Gray codes in every column
+power        tt                      1     16.0          Reads at 50 MHz with one capture a word
+offset       tt, 8 mismatch samples  8     13.7 to 14.3  The real search with G counting, then each column's
                                                          trip point in eight reads
-read         ss at -20 and 85 C      2     9.9 to 10.5   Eight reads that move every Q bit both ways
-wake         tt, ss, ff, sf, fs      5     5.1 to 5.9    EN rising to READY, the codes, a stored pattern and
+read         ss at -20 and 85 C      2     9.0 to 10.0   Eight reads that move every Q bit both ways
+wake         tt, ss, ff, sf, fs      5     4.4 to 5.5    EN rising to READY, the codes, a stored pattern and
                                                          Q low until the first read
-arm          ss, ff, sf              3     3.2 to 3.3    Events stepped across READY in 0.5 ns steps, then
+arm          ss, ff, sf              3     3.3 to 3.4    Events stepped across READY in 0.5 ns steps, then
                                                          sixteen events at once
 pdown        ff                      1     0.5           Asleep from the start with a stored pattern
 blk_g2b      tt, ss, ff, sf, fs      5     0.3           Every Gray code through the converter, kit gates
                                                          driving and loading it
-column       tt, ss, ff, sf, fs      5     1.8 to 2.1    dg_column.toml: a pattern through the extracted
+column       tt, ss, ff, sf, fs      5     2.0 to 2.2    dg_column.toml: a pattern through the extracted
                                                          column's driver, latch and tap selector
 ============ ======================= ===== ============= ===================================================
 
-The benches took 375 minutes of run time in all, eight runs at a time. The whole CI
-run, with the Python tests, the drawing, DRC, LVS, extraction and both planted faults, took
-56.5 minutes of wall time on a clean clone, within the 60 minutes that a landing allows
-but over the plan's aim of 30 minutes, so ci_time stays in the pending list. The first cut's
-CI took 77.3 minutes with every block from schematics.
+The benches took 353 minutes of run time in all, eight runs at a time. The whole CI run, with the
+Python tests, the drawing, DRC, LVS, extraction and both planted faults, took 52.5 minutes of wall
+time on a clean clone, within the 60 minutes that a landing allows but over the plan's aim of 30
+minutes, so ci_time stays in the pending list. The CI run of commit 92ce2a8 took 56.5 minutes with
+the offset deck on the default solver. Its other runs, on the same decks, took 5 to 12 % longer than
+here, so part of the difference lies in the machine. The first cut's CI took 77.3 minutes with every
+block from schematics.
 
 8. Results
 ==========
 
 The figures of every row are in the results table of the README. They come from the CI run:
-.ci/run of commit 92ce2a8 in a clean clone with an empty HOME on 2026-12-21, whose last line was
+.ci/run of commit 184ad9f in a clean clone with an empty HOME on 2026-12-21, whose last line was
 SIGNOFF OPEN, with the column extracted from its drawing in every macro run. The main ones are a
 read access of 3.029 ns at ss (limit 4 ns), READY 242.9 ns after EN at ss (limit 1000 ns),
-a worst residual trip-point error of 6.90 to 8.83 mV over six of eight mismatch samples at tt
-(limit 12 mV; samples 1 and 3 stop with "timestep too small" and the row is pending),
+a worst residual trip-point error of 6.90 to 8.89 mV over eight mismatch samples at tt
+(limit 12 mV),
 149.6 nA asleep at ff (limit 400 nA) and 134.4 uW active at tt (limit 450 uW). No model is
 built yet, so no figure comes from it. Design review R10, a trim at one supply used at the other,
 is in section 3.3.

@@ -223,7 +223,8 @@ the tolerance of 1.
 
 With KLU the offset deck had not passed 100 ns of the VDDP ramp after 6 minutes, where the default
 solver took 146 s. The VPRE instrument of that deck is made of behavioural sources. The offset deck
-keeps the default solver, and every other macro deck runs KLU.
+kept the default solver until the extracted column needed a tighter tolerance there (6.8), and
+since then it runs KLU as every other macro deck does, through the ramp at the same pace.
 
 6.3 A converter fault that voided its own bench
 -----------------------------------------------
@@ -283,9 +284,16 @@ set rshunt = 1e12; it draws about 1 pA from a node at the supply, and pdown read
 148.8 nA without it. In the .ci/run of commit 87399aa it still lost two runs: the arm run at sf
 stopped at 24.5 ns on the VDDP ramp, and offset samples 1 and 3 at 441.2 and 401.2 ns, the same
 times as without any shunt. The arm deck sets cshunt = 10 aF in place of rshunt, and runs through
-at ss, ff and sf with it. On offset sample 3, rshunt with cshunt and rshunt with reltol = 5e-4
-both run through, and KLU with rshunt stops at 401.207 ns again; neither of the two has been run
-on all eight samples, so residual_offset stays in the pending list with two samples missing.
+at ss, ff and sf with it. On offset sample 3, rshunt with cshunt and rshunt with reltol = 5e-4 both
+run through, and KLU with rshunt stops at 401.207 ns again. On all eight samples, rshunt with cshunt
+lost sample 5 at 441.2 ns, and rshunt with reltol = 5e-4 ran every sample through at about 18.5 CPU
+minutes a sample. The stops lie 1.2 ns after the RCLK edge of a trip-point read, where the
+instrument holds the latch within 0.5 mV of its trip point and its outputs regenerate from almost
+nothing. KLU with reltol = 5e-4 and rshunt ran all eight samples through in 13.1 to 13.7 minutes a
+sample, less than the 12.9 to 14.9 minutes of the default solver without the tighter tolerance, with
+worst residuals of 6.90 to 8.89 mV (signoff sim of the offset bench with eight samples, with the
+decks of commit 184ad9f). The offset deck sets all three, and residual_offset is met on the
+extracted column.
 
 7. Layout
 =========
@@ -328,17 +336,17 @@ with the latch in reset, where TAPIN follows the tap.
 7.6 The drawn CAL switch line couples into RBL
 ----------------------------------------------
 
-On the extracted column the offset residuals centre at +4.27 mV (48 residuals of six samples in
-the CI run of commit 92ce2a8, worst 8.83 mV against 12 mV), where the schematic gives +0.11 mV. The extraction
-gives 0.26 fF from CALSW_N to RBL against 0.06 to 0.07 fF from each RWL: a Metal1 strap joining
-the gates of XMC and XMCD runs 0.235 um from the RBL strap, so at the opening of the CAL switch
-the search sees RBL higher than a read does. A trial drawing joined the two gates on poly with
-the contact beyond the RBL strap, which cut the coupling to 0.088 fF (DRC clean, LVS matched), but
-the residuals then centred at -3.90 mV (seven samples at tt, offset bench on the trial drawing;
+On the extracted column the offset residuals centre at +4.07 mV (64 residuals of eight samples in
+the CI run of commit 184ad9f, worst 8.89 mV against 12 mV), where the schematic gives +0.11 mV. The
+extraction gives 0.26 fF from CALSW_N to RBL against 0.06 to 0.07 fF from each RWL: a Metal1 strap
+joining the gates of XMC and XMCD runs 0.235 um from the RBL strap, so at the opening of the CAL
+switch the search sees RBL higher than a read does. A trial drawing joined the two gates on poly
+with the contact beyond the RBL strap, which cut the coupling to 0.088 fF (DRC clean, LVS matched),
+but the residuals then centred at -3.90 mV (seven samples at tt, offset bench on the trial drawing;
 the eighth stopped with "timestep too small" at 421 ns). The extracted column therefore holds a
-second offset of about -4 mV besides this coupling. Not fixed yet (pending row residual_centre):
-the next step is the trial drawing with XMCD lengthened to about 0.23 um, and a search for the
-second offset.
+second offset of about -4 mV besides this coupling. Not fixed yet (pending row residual_centre): the
+next step is the trial drawing with XMCD lengthened to about 0.23 um, and a search for the second
+offset.
 
 8. One-shot and arm
 ===================

@@ -15,7 +15,7 @@ worked step by step through the plan before it was accepted, and no requirement 
 
 The following table lists each finding with the case that showed it, its severity, the fix and the
 run that covers it. Status gives where the covering run stands now. "CI run" is the .ci/run of
-commit 92ce2a8 in a clean clone with an empty HOME on 2026-12-21, which simulates the column slice
+commit 184ad9f in a clean clone with an empty HOME on 2026-12-21, which simulates the column slice
 extracted from its drawing and every other block from its schematic. "First-cut CI run" is the
 .ci/run of commit 9c0c09d on 2026-12-20, with every block from schematics. The figures of the
 failing cases were worked from the plan's own figures and were not simulated; a block bench named
@@ -39,7 +39,8 @@ in a status is a schematic run made with signoff sim while designing.
        RBL above the tap, so the trip ends within half a step of TM.
      - Icarus search test over one step of model offsets in 0.5 mV steps (tests/rtl); offset
        bench at tt with eight samples
-     - Met. The search test passes in Icarus; the offset bench gives 6.90 to 8.83 mV in six of eight samples (samples 1 and 3 stop with "timestep too small", pending) mV worst residual over eight samples against 12 mV (CI run)
+     - Met. The search test passes in Icarus; the offset bench gives a worst residual of 6.90 to
+       8.89 mV over eight samples against 12 mV (CI run)
    * - R2
      - Sixteen events 0.625 ns apart keep three or four write wordlines open at once, and a
        driver sized for one cell lets WBL rise by several hundred millivolts.
@@ -209,8 +210,7 @@ in a status is a schematic run made with signoff sim while designing.
      - minor
      - KLU is set in each transient deck, not in the configuration.
      - every macro deck
-     - Done. Every macro deck but the offset deck sets KLU (gen_benches.py); no .noise run is in
-       the project yet
+     - Done. Every macro deck sets KLU (gen_benches.py); no .noise run is in the project yet
    * - R22
      - With a seeded noise term a latch offset within 1 mV of a tap boundary ends one code off.
      - minor
@@ -256,8 +256,9 @@ which run on the extracted column.
        (commit b3230c1), then the default draw on the extracted column (CI run).
      - Schematics: seed 17 from -5.83 to +5.15 mV, centred at +0.17 mV, worst 4.32 to 5.83 mV;
        default draw (six samples) centred at +0.11 mV, worst 3.66 to 5.36 mV. Extracted column:
-       six of eight samples give residuals from -0.61 to +8.83 mV, centred at +4.27 mV, worst 6.90 to 8.83 mV; samples 1 and 3 stop with "timestep too small" (pending). The drawn CAL switch line couples 0.26 fF into RBL; not centred yet
-       (pending row residual_centre)
+       eight samples give residuals from -1.11 to +8.89 mV, centred at +4.07 mV, worst 6.90 to
+       8.89 mV. The drawn CAL switch line couples 0.26 fF into RBL; not centred yet (pending row
+       residual_centre)
    * - 3
      - Kickback. A read of 0 dipped RBL by 235 to 270 mV within 1 ns of SAE, and during the
        search the kick difference (about 40 mV at fs) reversed the input, with two crossings at

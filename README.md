@@ -30,7 +30,7 @@ benches are plain ngspice decks measured by Python.
 ## Results
 
 The following table gives every row of the specification and the project's own function rows.
-Every figure comes from the CI run: `.ci/run` of commit 92ce2a8 in a clean clone with an empty HOME
+Every figure comes from the CI run: `.ci/run` of commit 184ad9f in a clean clone with an empty HOME
 on 2026-12-21, whose last line was SIGNOFF OPEN (every failed item is in `signoff/pending`). In
 that run every macro bench simulates the column slice extracted from its drawing (dg_column, with
 its sixteen cells, write driver, precharge, tap selector and latch, and their wire capacitance) and
@@ -49,8 +49,8 @@ wired to the wrong side in the drawing (LVS of dg_column).
 | read_access | RCLK to valid binary Q | at most 4 ns | 3.013 and 3.029 ns | 2.900 and 2.908 ns | ss, 1.08 V, -20 and 85 C | met |
 | wake_up | EN rising to READY | at most 1000 ns | 201.8 to 242.9 ns |  | ss worst | met |
 | wake_up_fast (stretch) | EN rising to READY | at most 500 ns | 242.9 ns |  | ss worst | met |
-| residual_offset | worst trip-point error after trim | at most 12 mV | 6.90 to 8.83 mV in six of eight samples; samples 1 and 3 stop with "timestep too small" | 7.39 to 8.29 mV, eight samples | tt, 8 mismatch samples | pending: two runs stop (signoff/pending) |
-| offset_before_trim (stretch) | worst trip-point error at the middle code | no limit | 25.1 to 38.1 mV in six samples |  | tt, 8 mismatch samples | not measured: two runs stop |
+| residual_offset | worst trip-point error after trim | at most 12 mV | 6.90 to 8.89 mV, eight samples | 7.39 to 8.29 mV, eight samples | tt, 8 mismatch samples | met |
+| offset_before_trim (stretch) | worst trip-point error at the middle code | no limit | 24.2 to 37.6 mV, eight samples |  | tt, 8 mismatch samples | reported |
 | power_down | supply current asleep | at most 400 nA | 149.6 nA |  | ff, 1.32 V, 85 C | met |
 | power_down_low (stretch) | supply current asleep | at most 250 nA | 149.6 nA |  | ff, 1.32 V, 85 C | met |
 | active_power | reads at 50 MHz with captures | at most 450 uW | 134.4 uW (VDDP droop 14.7 mV) |  | tt | met |
