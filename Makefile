@@ -10,7 +10,7 @@ CONFIG   := signoff/dongram.toml
 VVP      := build/rtl/dg_trim.vvp
 RTL      := rtl/dg_trim.sv rtl/dg_trim_cosim.sv
 
-.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings test pytest signoff clean
+.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings sweep test pytest signoff clean
 
 all: rtl
 
@@ -66,6 +66,15 @@ BLOCK_BENCHES  := blk_write blk_oneshot blk_cellleak blk_rdec blk_g2b blk_sense 
 
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS)
+
+# the capture sweep at every corner; failed runs are recorded in the table, not stopped at
+SWEEP_BENCHES  := sweep_phase_even sweep_phase_odd sweep_burst sweep_counts sweep_gphase
+
+sweep: rtl layout
+	rm -rf build/signoff/sweep.sim.*
+	-$(SIGNOFF) sim benches/sweep.toml $(SWEEP_BENCHES)
+	$(PYTHON) -m measure.sweep_table "$$(ls -d build/signoff/sweep.sim.*)" doc/capture_sweep.csv \
+	  "$$(git rev-parse --short HEAD)"
 
 # --------------------------------------------------------------------------
 #  Checks

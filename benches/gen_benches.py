@@ -236,35 +236,71 @@ def write(name, text, case):
 #  capture: sixteen events across the count from 127 to 128, reads throughout
 # --------------------------------------------------------------------------
 
-def capture():
-    # count 128 starts on a G edge placed GRAY_PHASE after the first RCLK edge a count past READY_BY
+def far_preload(counts):
+    """A Gray code for each word at least four bits away from every count that its event may store."""
+    codes = []
+    for word, near in enumerate(counts):
+        code = (73 * word + 41) % 256
+        while any(bin(to_gray(code) ^ to_gray(count % 256)).count("1") < 4 for count in near):
+            code = (code + 1) % 256
+        codes.append(to_gray(code))
+    return codes
+
+
+def phase_edges(start, stop, slip):
+    """Edge times of a counter whose edges slip by `slip` ns more at each RCLK period."""
+    edges, index = [], 1
+    while start + index * COUNT + slip * ((index - 1) // 2) < stop:
+        edges.append(start + index * COUNT + slip * ((index - 1) // 2))
+        index += 1
+    return edges
+
+
+def phase_counter(first_count, edges):
+    """Toggle times of each G bit for a counter that holds first_count until the first edge."""
+    toggles = {bit: [] for bit in range(8)}
+    for count, time in enumerate(edges, first_count):
+        changed = to_gray(count % 256) ^ to_gray((count + 1) % 256)
+        toggles[changed.bit_length() - 1].append(time)
+    initial = to_gray(first_count % 256)
+    return {bit: (initial >> bit & 1, toggles[bit]) for bit in range(8)}
+
+
+def sweep_start():
+    """Counter start and first count of the capture bench, so count 128 begins at its crossing."""
     cross = CLOCK0 + GRAY_PHASE + PERIOD * math.ceil((READY_BY + COUNT - CLOCK0) / PERIOD)
-    events = [cross - COUNT / 2 + (word + 0.5) * COUNT / 16 for word in range(16)]
-    edges_during = [edge for edge in clock_edges(cross + 2 * PERIOD) if edge < cross + PERIOD - GRAY_PHASE]
-    back_start = edges_during[-1] + PERIOD
-    back = [back_start + PERIOD * word for word in range(16)]
-    stop = back[-1] + PERIOD + 1.0
+    start = CLOCK0 + PERIOD * int((GRAY_START - CLOCK0) / PERIOD) + GRAY_PHASE
+    return cross, start - COUNT, 128 - int(round((cross - start) / COUNT)) - 1
+
+
+def capture_run(name, title, events, slip=0.0, preload_gray=None):
+    """A capture run with the given event times, reads throughout and a read-back of every word.
+
+    The counter starts shortly before READY_BY and runs to the end, one edge in every sense window.
+    """
+    back_start = CLOCK0 + PERIOD * math.ceil((max(events) + UNDEFINED_BEFORE + 1.0 - CLOCK0) / PERIOD)
+    stop = back_start + 16 * PERIOD + 1.0
     edges = clock_edges(stop)
 
-    # read round-robin before the read-back, skipping words whose own event is near the edge
+    # round-robin reads that avoid each word's undefined window where another word allows it
     words = []
     for edge in edges:
         if edge >= back_start:
             words.append(int(round((edge - back_start) / PERIOD)) % 16)
             continue
         word = (len(words) * 5) % 16
-        while edge - UNDEFINED_BEFORE - 1 <= events[word] <= edge + UNDEFINED_AFTER + 1:
+        for _ in range(16):
+            if not edge - UNDEFINED_BEFORE - 1 <= events[word] <= edge + UNDEFINED_AFTER + 1:
+                break
             word = (word + 1) % 16
         words.append(word)
 
-    # the counter starts shortly before READY_BY and runs to the end, one edge in every sense window
-    start = CLOCK0 + PERIOD * int((GRAY_START - CLOCK0) / PERIOD) + GRAY_PHASE
-    counter = gray_counter(128 - int(round((cross - start) / COUNT)) - 1, start - COUNT, stop)
-
-    # preload every word at least four bits away from both 127 and 128
-    preload_gray = [to_gray(127) ^ 0xBF if word % 2 else to_gray(128) ^ 0xFF for word in range(16)]
-    for gray in preload_gray:
-        assert bin(gray ^ to_gray(127)).count("1") >= 4 and bin(gray ^ to_gray(128)).count("1") >= 4
+    _, start, first_count = sweep_start()
+    counter_edges = phase_edges(start, stop, slip)
+    counter = phase_counter(first_count, counter_edges)
+    counts = [first_count + sum(edge <= event for edge in counter_edges) for event in events]
+    if preload_gray is None:
+        preload_gray = far_preload([range(count - 2, count + 3) for count in counts])
 
     sources = {"EN": logic_pwl(0, [EN_RISE]), "RCLK": clock_pwl(stop)}
     for bit, changes in address_changes(edges, words).items():
@@ -276,11 +312,23 @@ def capture():
 
     inner = [("vddp", "xdut.vddp"), ("pre_n", "xdut.xcore.pre_n"), ("sae", "xdut.xcore.sae")]
     inner += [(f"wbl{column}", f"xdut.xcore.xcol{column}.wbl") for column in range(8)]
-    text = deck("capture bench of the Dongram macro", sources, preload_gray, control(stop, "capture.dat", inner))
-    case = {"data": "capture.dat", "period_ns": PERIOD, "readback_start_ns": back_start - 0.5,
+    text = deck(title, sources, preload_gray, control(stop, f"{name}.dat", inner))
+    case = {"data": f"{name}.dat", "period_ns": PERIOD, "readback_start_ns": back_start - 0.5,
             "undefined_before_ns": UNDEFINED_BEFORE, "undefined_after_ns": UNDEFINED_AFTER,
             "preload_gray": preload_gray, "stop_ns": stop}
-    write("capture", text, case)
+    write(name, text, case)
+
+
+def capture():
+    # count 128 starts on a G edge placed GRAY_PHASE after the first RCLK edge a count past READY_BY
+    cross, _, _ = sweep_start()
+    events = [cross - COUNT / 2 + (word + 0.5) * COUNT / 16 for word in range(16)]
+
+    # preload every word at least four bits away from both 127 and 128
+    preload_gray = [to_gray(127) ^ 0xBF if word % 2 else to_gray(128) ^ 0xFF for word in range(16)]
+    for gray in preload_gray:
+        assert bin(gray ^ to_gray(127)).count("1") >= 4 and bin(gray ^ to_gray(128)).count("1") >= 4
+    capture_run("capture", "capture bench of the Dongram macro", events, preload_gray=preload_gray)
 
 
 def clock_pwl(stop):
@@ -757,6 +805,38 @@ def arm():
 
 
 # --------------------------------------------------------------------------
+#  sweep: the capture sweep run outside CI by make sweep
+# --------------------------------------------------------------------------
+
+def sweep():
+    cross, start, _ = sweep_start()
+
+    # 32 phases across one count, centred on the G edge into count 128, as two runs of sixteen
+    for half, name in enumerate(("sweep_phase_even", "sweep_phase_odd")):
+        events = [cross - COUNT / 2 + (2 * word + half + 0.5) * COUNT / 32 for word in range(16)]
+        capture_run(name, f"capture sweep of the Dongram macro, {name[12:]} phases", events)
+
+    # a flat wavefront: sixteen events at once, in the middle of count 127
+    capture_run("sweep_burst", "capture sweep of the Dongram macro, sixteen events at once",
+              [cross - COUNT / 2] * 16)
+
+    # one event a count, at sixteen successive counts from 127, in the middle of each
+    capture_run("sweep_counts", "capture sweep of the Dongram macro, sixteen successive counts",
+              [cross - COUNT / 2 + word * COUNT for word in range(16)])
+
+    # G edges slip 1 ns further from RCLK at every RCLK period, so sixteen periods step the
+    # G-to-RCLK phase across the count and a half; one event a period, in the middle of a count
+    slip = 1.0
+    edges = phase_edges(start, cross + 40 * PERIOD, slip)
+    first = next(index for index, edge in enumerate(edges) if edge >= cross)
+    events = [(edges[index] + edges[index + 1]) / 2 for index in range(first, first + 32, 2)]
+    capture_run("sweep_gphase", "capture sweep of the Dongram macro, G phase stepped", events, slip)
+
+
+SWEEP_NAMES = ["sweep_phase_even", "sweep_phase_odd", "sweep_burst", "sweep_counts", "sweep_gphase"]
+
+
+# --------------------------------------------------------------------------
 #  entry
 # --------------------------------------------------------------------------
 
@@ -768,5 +848,5 @@ if __name__ == "__main__":
     if arguments[:1] == ["--out"]:
         OUT = Path(arguments[1])
         arguments = arguments[2:]
-    for bench in arguments or BENCH_NAMES:
+    for bench in arguments or BENCH_NAMES + ["sweep"]:
         globals()[bench]()

@@ -1,0 +1,252 @@
+* capture sweep of the Dongram macro, even phases
+* Written by benches/gen_benches.py from its timing table; edit the generator, not this deck.
+
+.include $ROOT/blocks/dongram.spice
+
+* ==========================================================================
+*  Macro and supply
+* ==========================================================================
+
+Vdd VDD 0 {vdd}
+Xdut EN RCLK A0 A1 A2 A3 EVT0 EVT1 EVT2 EVT3 EVT4 EVT5 EVT6 EVT7 EVT8 EVT9 EVT10 EVT11 EVT12 EVT13 EVT14 EVT15
++ G0 G1 G2 G3 G4 G5 G6 G7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 dongram
+
+* ==========================================================================
+*  Output loads
+* ==========================================================================
+
+Cl_q0 Q0 0 10f
+Cl_q1 Q1 0 10f
+Cl_q2 Q2 0 10f
+Cl_q3 Q3 0 10f
+Cl_q4 Q4 0 10f
+Cl_q5 Q5 0 10f
+Cl_q6 Q6 0 10f
+Cl_q7 Q7 0 10f
+Cl_ready READY 0 10f
+* ==========================================================================
+*  Inputs, each through 1 kOhm with 50 ps edges
+* ==========================================================================
+
+Ven EN_in 0 PWL(0.0000n 0 9.9750n 0 10.0250n {vdd})
+Ren EN_in EN 1k
+Vrclk RCLK_in 0 PULSE(0 {vdd} 19.9750n 0.05n 0.05n 9.9500n 20.0n)
+Rrclk RCLK_in RCLK 1k
+Va0 A0_in 0 PWL(0.0000n 0 22.9750n 0 23.0250n {vdd} 42.9750n {vdd} 43.0250n 0 62.9750n 0 63.0250n {vdd} 82.9750n
++ {vdd} 83.0250n 0 102.9750n 0 103.0250n {vdd} 122.9750n {vdd} 123.0250n 0 142.9750n 0 143.0250n
++ {vdd} 162.9750n {vdd} 163.0250n 0 182.9750n 0 183.0250n {vdd} 202.9750n {vdd} 203.0250n 0
++ 222.9750n 0 223.0250n {vdd} 242.9750n {vdd} 243.0250n 0 262.9750n 0 263.0250n {vdd} 282.9750n
++ {vdd} 283.0250n 0 302.9750n 0 303.0250n {vdd} 322.9750n {vdd} 323.0250n 0 342.9750n 0 343.0250n
++ {vdd} 362.9750n {vdd} 363.0250n 0 382.9750n 0 383.0250n {vdd} 402.9750n {vdd} 403.0250n 0
++ 422.9750n 0 423.0250n {vdd} 442.9750n {vdd} 443.0250n 0 462.9750n 0 463.0250n {vdd} 482.9750n
++ {vdd} 483.0250n 0 502.9750n 0 503.0250n {vdd} 522.9750n {vdd} 523.0250n 0 542.9750n 0 543.0250n
++ {vdd} 562.9750n {vdd} 563.0250n 0 582.9750n 0 583.0250n {vdd} 602.9750n {vdd} 603.0250n 0)
+Ra0 A0_in A0 1k
+Va1 A1_in 0 PWL(0.0000n 0 42.9750n 0 43.0250n {vdd} 82.9750n {vdd} 83.0250n 0 122.9750n 0 123.0250n {vdd}
++ 162.9750n {vdd} 163.0250n 0 202.9750n 0 203.0250n {vdd} 242.9750n {vdd} 243.0250n 0 322.9750n 0
++ 323.0250n {vdd} 362.9750n {vdd} 363.0250n 0 402.9750n 0 403.0250n {vdd} 442.9750n {vdd} 443.0250n
++ 0 482.9750n 0 483.0250n {vdd} 522.9750n {vdd} 523.0250n 0 562.9750n 0 563.0250n {vdd} 602.9750n
++ {vdd} 603.0250n 0)
+Ra1 A1_in A1 1k
+Va2 A2_in 0 PWL(0.0000n 0 22.9750n 0 23.0250n {vdd} 42.9750n {vdd} 43.0250n 0 62.9750n 0 63.0250n {vdd}
++ 102.9750n {vdd} 103.0250n 0 122.9750n 0 123.0250n {vdd} 142.9750n {vdd} 143.0250n 0 182.9750n 0
++ 183.0250n {vdd} 202.9750n {vdd} 203.0250n 0 222.9750n 0 223.0250n {vdd} 282.9750n {vdd} 283.0250n
++ 0 362.9750n 0 363.0250n {vdd} 442.9750n {vdd} 443.0250n 0 522.9750n 0 523.0250n {vdd} 602.9750n
++ {vdd} 603.0250n 0)
+Ra2 A2_in A2 1k
+Va3 A3_in 0 PWL(0.0000n 0 42.9750n 0 43.0250n {vdd} 82.9750n {vdd} 83.0250n 0 102.9750n 0 103.0250n {vdd}
++ 142.9750n {vdd} 143.0250n 0 162.9750n 0 163.0250n {vdd} 202.9750n {vdd} 203.0250n 0 242.9750n 0
++ 243.0250n {vdd} 282.9750n {vdd} 283.0250n 0 442.9750n 0 443.0250n {vdd} 602.9750n {vdd} 603.0250n
++ 0)
+Ra3 A3_in A3 1k
+Vevt0 EVT0_in 0 PWL(0.0000n 0 275.4313n 0 275.4812n {vdd} 280.4313n {vdd} 280.4812n 0)
+Revt0 EVT0_in EVT0 1k
+Vevt1 EVT1_in 0 PWL(0.0000n 0 276.0563n 0 276.1062n {vdd} 281.0563n {vdd} 281.1062n 0)
+Revt1 EVT1_in EVT1 1k
+Vevt2 EVT2_in 0 PWL(0.0000n 0 276.6813n 0 276.7312n {vdd} 281.6813n {vdd} 281.7312n 0)
+Revt2 EVT2_in EVT2 1k
+Vevt3 EVT3_in 0 PWL(0.0000n 0 277.3063n 0 277.3562n {vdd} 282.3063n {vdd} 282.3562n 0)
+Revt3 EVT3_in EVT3 1k
+Vevt4 EVT4_in 0 PWL(0.0000n 0 277.9313n 0 277.9812n {vdd} 282.9313n {vdd} 282.9812n 0)
+Revt4 EVT4_in EVT4 1k
+Vevt5 EVT5_in 0 PWL(0.0000n 0 278.5563n 0 278.6062n {vdd} 283.5563n {vdd} 283.6062n 0)
+Revt5 EVT5_in EVT5 1k
+Vevt6 EVT6_in 0 PWL(0.0000n 0 279.1813n 0 279.2312n {vdd} 284.1813n {vdd} 284.2312n 0)
+Revt6 EVT6_in EVT6 1k
+Vevt7 EVT7_in 0 PWL(0.0000n 0 279.8063n 0 279.8562n {vdd} 284.8063n {vdd} 284.8562n 0)
+Revt7 EVT7_in EVT7 1k
+Vevt8 EVT8_in 0 PWL(0.0000n 0 280.4313n 0 280.4812n {vdd} 285.4313n {vdd} 285.4812n 0)
+Revt8 EVT8_in EVT8 1k
+Vevt9 EVT9_in 0 PWL(0.0000n 0 281.0563n 0 281.1062n {vdd} 286.0563n {vdd} 286.1062n 0)
+Revt9 EVT9_in EVT9 1k
+Vevt10 EVT10_in 0 PWL(0.0000n 0 281.6813n 0 281.7312n {vdd} 286.6813n {vdd} 286.7312n 0)
+Revt10 EVT10_in EVT10 1k
+Vevt11 EVT11_in 0 PWL(0.0000n 0 282.3063n 0 282.3562n {vdd} 287.3063n {vdd} 287.3562n 0)
+Revt11 EVT11_in EVT11 1k
+Vevt12 EVT12_in 0 PWL(0.0000n 0 282.9313n 0 282.9812n {vdd} 287.9313n {vdd} 287.9812n 0)
+Revt12 EVT12_in EVT12 1k
+Vevt13 EVT13_in 0 PWL(0.0000n 0 283.5563n 0 283.6062n {vdd} 288.5563n {vdd} 288.6062n 0)
+Revt13 EVT13_in EVT13 1k
+Vevt14 EVT14_in 0 PWL(0.0000n 0 284.1813n 0 284.2312n {vdd} 289.1813n {vdd} 289.2312n 0)
+Revt14 EVT14_in EVT14 1k
+Vevt15 EVT15_in 0 PWL(0.0000n 0 284.8063n 0 284.8562n {vdd} 289.8063n {vdd} 289.8562n 0)
+Revt15 EVT15_in EVT15 1k
+Vg0 G0_in 0 PWL(0.0000n {vdd} 230.2750n {vdd} 230.3250n 0 250.2750n 0 250.3250n {vdd} 270.2750n {vdd} 270.3250n
++ 0 290.2750n 0 290.3250n {vdd} 310.2750n {vdd} 310.3250n 0 330.2750n 0 330.3250n {vdd} 350.2750n
++ {vdd} 350.3250n 0 370.2750n 0 370.3250n {vdd} 390.2750n {vdd} 390.3250n 0 410.2750n 0 410.3250n
++ {vdd} 430.2750n {vdd} 430.3250n 0 450.2750n 0 450.3250n {vdd} 470.2750n {vdd} 470.3250n 0
++ 490.2750n 0 490.3250n {vdd} 510.2750n {vdd} 510.3250n 0 530.2750n 0 530.3250n {vdd} 550.2750n
++ {vdd} 550.3250n 0 570.2750n 0 570.3250n {vdd} 590.2750n {vdd} 590.3250n 0 610.2750n 0 610.3250n
++ {vdd})
+Rg0 G0_in G0 1k
+Vg1 G1_in 0 PWL(0.0000n 0 220.2750n 0 220.3250n {vdd} 260.2750n {vdd} 260.3250n 0 300.2750n 0 300.3250n {vdd}
++ 340.2750n {vdd} 340.3250n 0 380.2750n 0 380.3250n {vdd} 420.2750n {vdd} 420.3250n 0 460.2750n 0
++ 460.3250n {vdd} 500.2750n {vdd} 500.3250n 0 540.2750n 0 540.3250n {vdd} 580.2750n {vdd} 580.3250n
++ 0 620.2750n 0 620.3250n {vdd})
+Rg1 G1_in G1 1k
+Vg2 G2_in 0 PWL(0.0000n {vdd} 240.2750n {vdd} 240.3250n 0 320.2750n 0 320.3250n {vdd} 400.2750n {vdd} 400.3250n
++ 0 480.2750n 0 480.3250n {vdd} 560.2750n {vdd} 560.3250n 0)
+Rg2 G2_in G2 1k
+Vg3 G3_in 0 PWL(0.0000n 0 360.2750n 0 360.3250n {vdd} 520.2750n {vdd} 520.3250n 0)
+Rg3 G3_in G3 1k
+Vg4 G4_in 0 PWL(0.0000n 0 440.2750n 0 440.3250n {vdd})
+Rg4 G4_in G4 1k
+Vg5 G5_in 0 PWL(0.0000n 0 600.2750n 0 600.3250n {vdd})
+Rg5 G5_in G5 1k
+Vg6 G6_in 0 PWL(0.0000n {vdd})
+Rg6 G6_in G6 1k
+Vg7 G7_in 0 PWL(0.0000n 0 280.2750n 0 280.3250n {vdd})
+Rg7 G7_in G7 1k
+
+* ==========================================================================
+*  Stored pattern, asleep at the start
+* ==========================================================================
+
+.ic v(xdut.xcore.xcol0.s0)={vdd} v(xdut.xcore.xcol0.sb0)=0 v(xdut.xcore.xcol1.s0)=0
++ v(xdut.xcore.xcol1.sb0)={vdd} v(xdut.xcore.xcol2.s0)={vdd} v(xdut.xcore.xcol2.sb0)=0
++ v(xdut.xcore.xcol3.s0)={vdd} v(xdut.xcore.xcol3.sb0)=0 v(xdut.xcore.xcol4.s0)={vdd}
++ v(xdut.xcore.xcol4.sb0)=0 v(xdut.xcore.xcol5.s0)={vdd} v(xdut.xcore.xcol5.sb0)=0
++ v(xdut.xcore.xcol6.s0)=0 v(xdut.xcore.xcol6.sb0)={vdd} v(xdut.xcore.xcol7.s0)=0
++ v(xdut.xcore.xcol7.sb0)={vdd}
+.ic v(xdut.xcore.xcol0.s1)=0 v(xdut.xcore.xcol0.sb1)={vdd} v(xdut.xcore.xcol1.s1)={vdd}
++ v(xdut.xcore.xcol1.sb1)=0 v(xdut.xcore.xcol2.s1)={vdd} v(xdut.xcore.xcol2.sb1)=0
++ v(xdut.xcore.xcol3.s1)={vdd} v(xdut.xcore.xcol3.sb1)=0 v(xdut.xcore.xcol4.s1)={vdd}
++ v(xdut.xcore.xcol4.sb1)=0 v(xdut.xcore.xcol5.s1)=0 v(xdut.xcore.xcol5.sb1)={vdd}
++ v(xdut.xcore.xcol6.s1)={vdd} v(xdut.xcore.xcol6.sb1)=0 v(xdut.xcore.xcol7.s1)={vdd}
++ v(xdut.xcore.xcol7.sb1)=0
+.ic v(xdut.xcore.xcol0.s2)=0 v(xdut.xcore.xcol0.sb2)={vdd} v(xdut.xcore.xcol1.s2)={vdd}
++ v(xdut.xcore.xcol1.sb2)=0 v(xdut.xcore.xcol2.s2)={vdd} v(xdut.xcore.xcol2.sb2)=0
++ v(xdut.xcore.xcol3.s2)=0 v(xdut.xcore.xcol3.sb2)={vdd} v(xdut.xcore.xcol4.s2)=0
++ v(xdut.xcore.xcol4.sb2)={vdd} v(xdut.xcore.xcol5.s2)={vdd} v(xdut.xcore.xcol5.sb2)=0
++ v(xdut.xcore.xcol6.s2)=0 v(xdut.xcore.xcol6.sb2)={vdd} v(xdut.xcore.xcol7.s2)={vdd}
++ v(xdut.xcore.xcol7.sb2)=0
+.ic v(xdut.xcore.xcol0.s3)=0 v(xdut.xcore.xcol0.sb3)={vdd} v(xdut.xcore.xcol1.s3)={vdd}
++ v(xdut.xcore.xcol1.sb3)=0 v(xdut.xcore.xcol2.s3)={vdd} v(xdut.xcore.xcol2.sb3)=0
++ v(xdut.xcore.xcol3.s3)={vdd} v(xdut.xcore.xcol3.sb3)=0 v(xdut.xcore.xcol4.s3)=0
++ v(xdut.xcore.xcol4.sb3)={vdd} v(xdut.xcore.xcol5.s3)=0 v(xdut.xcore.xcol5.sb3)={vdd}
++ v(xdut.xcore.xcol6.s3)=0 v(xdut.xcore.xcol6.sb3)={vdd} v(xdut.xcore.xcol7.s3)=0
++ v(xdut.xcore.xcol7.sb3)={vdd}
+.ic v(xdut.xcore.xcol0.s4)=0 v(xdut.xcore.xcol0.sb4)={vdd} v(xdut.xcore.xcol1.s4)={vdd}
++ v(xdut.xcore.xcol1.sb4)=0 v(xdut.xcore.xcol2.s4)=0 v(xdut.xcore.xcol2.sb4)={vdd}
++ v(xdut.xcore.xcol3.s4)={vdd} v(xdut.xcore.xcol3.sb4)=0 v(xdut.xcore.xcol4.s4)={vdd}
++ v(xdut.xcore.xcol4.sb4)=0 v(xdut.xcore.xcol5.s4)={vdd} v(xdut.xcore.xcol5.sb4)=0
++ v(xdut.xcore.xcol6.s4)={vdd} v(xdut.xcore.xcol6.sb4)=0 v(xdut.xcore.xcol7.s4)=0
++ v(xdut.xcore.xcol7.sb4)={vdd}
+.ic v(xdut.xcore.xcol0.s5)=0 v(xdut.xcore.xcol0.sb5)={vdd} v(xdut.xcore.xcol1.s5)={vdd}
++ v(xdut.xcore.xcol1.sb5)=0 v(xdut.xcore.xcol2.s5)={vdd} v(xdut.xcore.xcol2.sb5)=0
++ v(xdut.xcore.xcol3.s5)=0 v(xdut.xcore.xcol3.sb5)={vdd} v(xdut.xcore.xcol4.s5)={vdd}
++ v(xdut.xcore.xcol4.sb5)=0 v(xdut.xcore.xcol5.s5)={vdd} v(xdut.xcore.xcol5.sb5)=0
++ v(xdut.xcore.xcol6.s5)={vdd} v(xdut.xcore.xcol6.sb5)=0 v(xdut.xcore.xcol7.s5)={vdd}
++ v(xdut.xcore.xcol7.sb5)=0
+.ic v(xdut.xcore.xcol0.s6)=0 v(xdut.xcore.xcol0.sb6)={vdd} v(xdut.xcore.xcol1.s6)={vdd}
++ v(xdut.xcore.xcol1.sb6)=0 v(xdut.xcore.xcol2.s6)={vdd} v(xdut.xcore.xcol2.sb6)=0
++ v(xdut.xcore.xcol3.s6)=0 v(xdut.xcore.xcol3.sb6)={vdd} v(xdut.xcore.xcol4.s6)={vdd}
++ v(xdut.xcore.xcol4.sb6)=0 v(xdut.xcore.xcol5.s6)=0 v(xdut.xcore.xcol5.sb6)={vdd}
++ v(xdut.xcore.xcol6.s6)=0 v(xdut.xcore.xcol6.sb6)={vdd} v(xdut.xcore.xcol7.s6)={vdd}
++ v(xdut.xcore.xcol7.sb6)=0
+.ic v(xdut.xcore.xcol0.s7)=0 v(xdut.xcore.xcol0.sb7)={vdd} v(xdut.xcore.xcol1.s7)=0
++ v(xdut.xcore.xcol1.sb7)={vdd} v(xdut.xcore.xcol2.s7)={vdd} v(xdut.xcore.xcol2.sb7)=0
++ v(xdut.xcore.xcol3.s7)={vdd} v(xdut.xcore.xcol3.sb7)=0 v(xdut.xcore.xcol4.s7)={vdd}
++ v(xdut.xcore.xcol4.sb7)=0 v(xdut.xcore.xcol5.s7)={vdd} v(xdut.xcore.xcol5.sb7)=0
++ v(xdut.xcore.xcol6.s7)=0 v(xdut.xcore.xcol6.sb7)={vdd} v(xdut.xcore.xcol7.s7)=0
++ v(xdut.xcore.xcol7.sb7)={vdd}
+.ic v(xdut.xcore.xcol0.s8)=0 v(xdut.xcore.xcol0.sb8)={vdd} v(xdut.xcore.xcol1.s8)={vdd}
++ v(xdut.xcore.xcol1.sb8)=0 v(xdut.xcore.xcol2.s8)={vdd} v(xdut.xcore.xcol2.sb8)=0
++ v(xdut.xcore.xcol3.s8)={vdd} v(xdut.xcore.xcol3.sb8)=0 v(xdut.xcore.xcol4.s8)={vdd}
++ v(xdut.xcore.xcol4.sb8)=0 v(xdut.xcore.xcol5.s8)=0 v(xdut.xcore.xcol5.sb8)={vdd}
++ v(xdut.xcore.xcol6.s8)={vdd} v(xdut.xcore.xcol6.sb8)=0 v(xdut.xcore.xcol7.s8)={vdd}
++ v(xdut.xcore.xcol7.sb8)=0
+.ic v(xdut.xcore.xcol0.s9)=0 v(xdut.xcore.xcol0.sb9)={vdd} v(xdut.xcore.xcol1.s9)={vdd}
++ v(xdut.xcore.xcol1.sb9)=0 v(xdut.xcore.xcol2.s9)={vdd} v(xdut.xcore.xcol2.sb9)=0
++ v(xdut.xcore.xcol3.s9)=0 v(xdut.xcore.xcol3.sb9)={vdd} v(xdut.xcore.xcol4.s9)=0
++ v(xdut.xcore.xcol4.sb9)={vdd} v(xdut.xcore.xcol5.s9)={vdd} v(xdut.xcore.xcol5.sb9)=0
++ v(xdut.xcore.xcol6.s9)=0 v(xdut.xcore.xcol6.sb9)={vdd} v(xdut.xcore.xcol7.s9)={vdd}
++ v(xdut.xcore.xcol7.sb9)=0
+.ic v(xdut.xcore.xcol0.s10)={vdd} v(xdut.xcore.xcol0.sb10)=0 v(xdut.xcore.xcol1.s10)={vdd}
++ v(xdut.xcore.xcol1.sb10)=0 v(xdut.xcore.xcol2.s10)={vdd} v(xdut.xcore.xcol2.sb10)=0
++ v(xdut.xcore.xcol3.s10)={vdd} v(xdut.xcore.xcol3.sb10)=0 v(xdut.xcore.xcol4.s10)=0
++ v(xdut.xcore.xcol4.sb10)={vdd} v(xdut.xcore.xcol5.s10)=0 v(xdut.xcore.xcol5.sb10)={vdd}
++ v(xdut.xcore.xcol6.s10)=0 v(xdut.xcore.xcol6.sb10)={vdd} v(xdut.xcore.xcol7.s10)=0
++ v(xdut.xcore.xcol7.sb10)={vdd}
+.ic v(xdut.xcore.xcol0.s11)={vdd} v(xdut.xcore.xcol0.sb11)=0 v(xdut.xcore.xcol1.s11)={vdd}
++ v(xdut.xcore.xcol1.sb11)=0 v(xdut.xcore.xcol2.s11)=0 v(xdut.xcore.xcol2.sb11)={vdd}
++ v(xdut.xcore.xcol3.s11)={vdd} v(xdut.xcore.xcol3.sb11)=0 v(xdut.xcore.xcol4.s11)={vdd}
++ v(xdut.xcore.xcol4.sb11)=0 v(xdut.xcore.xcol5.s11)={vdd} v(xdut.xcore.xcol5.sb11)=0
++ v(xdut.xcore.xcol6.s11)={vdd} v(xdut.xcore.xcol6.sb11)=0 v(xdut.xcore.xcol7.s11)=0
++ v(xdut.xcore.xcol7.sb11)={vdd}
+.ic v(xdut.xcore.xcol0.s12)=0 v(xdut.xcore.xcol0.sb12)={vdd} v(xdut.xcore.xcol1.s12)={vdd}
++ v(xdut.xcore.xcol1.sb12)=0 v(xdut.xcore.xcol2.s12)={vdd} v(xdut.xcore.xcol2.sb12)=0
++ v(xdut.xcore.xcol3.s12)=0 v(xdut.xcore.xcol3.sb12)={vdd} v(xdut.xcore.xcol4.s12)={vdd}
++ v(xdut.xcore.xcol4.sb12)=0 v(xdut.xcore.xcol5.s12)={vdd} v(xdut.xcore.xcol5.sb12)=0
++ v(xdut.xcore.xcol6.s12)={vdd} v(xdut.xcore.xcol6.sb12)=0 v(xdut.xcore.xcol7.s12)={vdd}
++ v(xdut.xcore.xcol7.sb12)=0
+.ic v(xdut.xcore.xcol0.s13)=0 v(xdut.xcore.xcol0.sb13)={vdd} v(xdut.xcore.xcol1.s13)={vdd}
++ v(xdut.xcore.xcol1.sb13)=0 v(xdut.xcore.xcol2.s13)={vdd} v(xdut.xcore.xcol2.sb13)=0
++ v(xdut.xcore.xcol3.s13)=0 v(xdut.xcore.xcol3.sb13)={vdd} v(xdut.xcore.xcol4.s13)={vdd}
++ v(xdut.xcore.xcol4.sb13)=0 v(xdut.xcore.xcol5.s13)=0 v(xdut.xcore.xcol5.sb13)={vdd}
++ v(xdut.xcore.xcol6.s13)=0 v(xdut.xcore.xcol6.sb13)={vdd} v(xdut.xcore.xcol7.s13)={vdd}
++ v(xdut.xcore.xcol7.sb13)=0
+.ic v(xdut.xcore.xcol0.s14)=0 v(xdut.xcore.xcol0.sb14)={vdd} v(xdut.xcore.xcol1.s14)=0
++ v(xdut.xcore.xcol1.sb14)={vdd} v(xdut.xcore.xcol2.s14)={vdd} v(xdut.xcore.xcol2.sb14)=0
++ v(xdut.xcore.xcol3.s14)=0 v(xdut.xcore.xcol3.sb14)={vdd} v(xdut.xcore.xcol4.s14)={vdd}
++ v(xdut.xcore.xcol4.sb14)=0 v(xdut.xcore.xcol5.s14)={vdd} v(xdut.xcore.xcol5.sb14)=0
++ v(xdut.xcore.xcol6.s14)=0 v(xdut.xcore.xcol6.sb14)={vdd} v(xdut.xcore.xcol7.s14)=0
++ v(xdut.xcore.xcol7.sb14)={vdd}
+.ic v(xdut.xcore.xcol0.s15)=0 v(xdut.xcore.xcol0.sb15)={vdd} v(xdut.xcore.xcol1.s15)={vdd}
++ v(xdut.xcore.xcol1.sb15)=0 v(xdut.xcore.xcol2.s15)={vdd} v(xdut.xcore.xcol2.sb15)=0
++ v(xdut.xcore.xcol3.s15)={vdd} v(xdut.xcore.xcol3.sb15)=0 v(xdut.xcore.xcol4.s15)={vdd}
++ v(xdut.xcore.xcol4.sb15)=0 v(xdut.xcore.xcol5.s15)=0 v(xdut.xcore.xcol5.sb15)={vdd}
++ v(xdut.xcore.xcol6.s15)={vdd} v(xdut.xcore.xcol6.sb15)=0 v(xdut.xcore.xcol7.s15)={vdd}
++ v(xdut.xcore.xcol7.sb15)=0
+.ic v(xdut.vddp)=0
+
+.option method=gear klu
+.option rshunt=1e12
+
+.control
+save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
++ v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15)
++ v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(xdut.vddp) v(xdut.xcore.pre_n) v(xdut.xcore.sae) v(xdut.xcore.xcol0.wbl) v(xdut.xcore.xcol1.wbl)
++ v(xdut.xcore.xcol2.wbl) v(xdut.xcore.xcol3.wbl) v(xdut.xcore.xcol4.wbl) v(xdut.xcore.xcol5.wbl)
++ v(xdut.xcore.xcol6.wbl) v(xdut.xcore.xcol7.wbl)
+tran 0.5n 621.0n 0 2.0n
+let vddp = v(xdut.vddp)
+let pre_n = v(xdut.xcore.pre_n)
+let sae = v(xdut.xcore.sae)
+let wbl0 = v(xdut.xcore.xcol0.wbl)
+let wbl1 = v(xdut.xcore.xcol1.wbl)
+let wbl2 = v(xdut.xcore.xcol2.wbl)
+let wbl3 = v(xdut.xcore.xcol3.wbl)
+let wbl4 = v(xdut.xcore.xcol4.wbl)
+let wbl5 = v(xdut.xcore.xcol5.wbl)
+let wbl6 = v(xdut.xcore.xcol6.wbl)
+let wbl7 = v(xdut.xcore.xcol7.wbl)
+set wr_singlescale
+set wr_vecnames
+wrdata sweep_phase_even.dat v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1)
++ v(evt2) v(evt3) v(evt4) v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12)
++ v(evt13) v(evt14) v(evt15) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3)
++ v(q4) v(q5) v(q6) v(q7) vddp pre_n sae wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7
+.endc
+.end
