@@ -13,10 +13,11 @@ SEARCH = ROOT / "rtl" / "dg_trim.sv"
 COSIM = ROOT / "rtl" / "dg_trim_cosim.sv"
 MODELS = [ROOT / "model" / "dg_ladder_model.sv", ROOT / "model" / "dg_latch_model.sv"]
 BENCHES = {
-    "tb_trim_reset":  [COSIM],
-    "tb_trim_search": [],
-    "tb_trim_timing": [],
-    "tb_trim_logic":  MODELS,
+    "tb_trim_reset":  [SEARCH, COSIM],
+    "tb_trim_search": [SEARCH],
+    "tb_trim_timing": [SEARCH],
+    "tb_trim_logic":  [SEARCH, *MODELS],
+    "tb_model_parts": MODELS,
 }
 
 
@@ -40,7 +41,7 @@ def compile_sources(sources, output):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_bench(bench, tmp_path):
     image = tmp_path / f"{bench}.vvp"
-    compile_sources([SEARCH, *BENCHES[bench], ROOT / "tests" / "rtl" / f"{bench}.sv"], image)
+    compile_sources([*BENCHES[bench], ROOT / "tests" / "rtl" / f"{bench}.sv"], image)
     result = subprocess.run([tool("vvp"), "-n", str(image)],
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
