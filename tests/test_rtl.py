@@ -1,5 +1,5 @@
 # ==========================================================================
-#  test_rtl.py   Icarus testbenches of the trim search
+#  test_rtl.py   Icarus testbenches of the trim search and models
 # ==========================================================================
 
 import shutil
