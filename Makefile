@@ -10,7 +10,7 @@ CONFIG   := signoff/dongram.toml
 VVP      := build/rtl/dg_trim.vvp
 RTL      := rtl/dg_trim.sv rtl/dg_trim_cosim.sv
 
-.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings test pytest signoff clean
+.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings flow test pytest signoff clean
 
 all: rtl
 
@@ -66,6 +66,10 @@ BLOCK_BENCHES  := blk_write blk_oneshot blk_cellleak blk_rdec blk_g2b blk_sense 
 
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS)
+
+# dg_trim through the kit's OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/cmd/flow.py
 
 # --------------------------------------------------------------------------
 #  Checks

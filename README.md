@@ -29,17 +29,18 @@ benches are plain ngspice decks measured by Python.
 
 ## Results
 
-The following table gives every row of the specification and the project's own function rows.
-Every figure comes from the CI run: `.ci/run` of commit 92ce2a8 in a clean clone with an empty HOME
-on 2026-12-21, whose last line was SIGNOFF OPEN (every failed item is in `signoff/pending`). In
-that run every macro bench simulates the column slice extracted from its drawing (dg_column, with
-its sixteen cells, write driver, precharge, tap selector and latch, and their wire capacitance) and
-every other block from its schematic; signoff's own table calls such a mixed netlist a schematic.
-For capture, read_access and residual_offset the schematic figure stands beside it, from signoff
-sim runs of commit 07d5b1c, before the column was drawn and before the latch got its tap sample
-switch. No figure comes from the model, which is not built yet. The planted faults were caught in
-the same run: a wrong net in the Gray-to-binary tree (converter_codes) and a latch input finger
-wired to the wrong side in the drawing (LVS of dg_column).
+The following table gives every row of the specification and the project's own function rows. Every
+figure but those of the three flow rows at the end comes from the CI run: `.ci/run` of commit
+92ce2a8 in a clean clone with an empty HOME on 2026-12-21, whose last line was SIGNOFF OPEN (every
+failed item is in `signoff/pending`). In that run every macro bench simulates the column slice
+extracted from its drawing (dg_column, with its sixteen cells, write driver, precharge, tap selector
+and latch, and their wire capacitance) and every other block from its schematic; signoff's own table
+calls such a mixed netlist a schematic. For capture, read_access and residual_offset the schematic
+figure stands beside it, from signoff sim runs of commit 07d5b1c, before the column was drawn and
+before the latch got its tap sample switch. No figure comes from the model, which is not built yet.
+The planted faults were caught in the same run: a wrong net in the Gray-to-binary tree
+(converter_codes) and a latch input finger wired to the wrong side in the drawing (LVS of
+dg_column).
 
 | Row | Figure | Limit | Result, extracted column | Schematic, 07d5b1c | Where | Status |
 |---|---|---|---|---|---|---|
@@ -69,9 +70,19 @@ wired to the wrong side in the drawing (LVS of dg_column).
 | model_agreement | model read access against extracted transistors | at most 15 % | not measured |  |  | pending: no model yet |
 | logic_bench | self-checking bench of the search around the model | at most 0 | not measured |  |  | pending: no logic bench yet |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | not measured |  |  | pending: no command bench yet |
-| logic_setup_slack | setup slack, slow and fast, 5 % derate | at least 0 ns | not measured |  |  | pending: no flow script yet |
-| logic_hold_slack | hold slack, slow and fast, 5 % derate | at least 0 ns | not measured |  |  | pending: no flow script yet |
-| logic_route | route and antenna violations | at most 0 | not measured |  |  | pending: no flow script yet |
+| logic_setup_slack | setup slack, slow and fast, 5 % derate | at least 0 ns | 4.876 ns, routed |  | slow (code[3] to its output) | met |
+| logic_hold_slack | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.125 ns, routed |  | fast (code[19] to itself) | met |
+| logic_route | route and antenna violations | at most 0 | 0 |  | one route | met |
+
+The trim logic is taken through the kit's stock OpenROAD flow (ORFS with the platform ihp-sg13g2)
+by `benches/cmd/flow.py`, the command bench flow. It is synthesised, placed on a 130.6 by 130.6 um
+die (a core of 8,622 um2 inside the platform's power ring, 3,896 um2 of cells after repair), given a
+clock tree and routed in detail. The routed design is then extracted with the platform's OpenRCX
+rules and timed by OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+with a 5 % derate on every cell and net delay. The three flow rows come from
+`signoff sim signoff/dongram.toml flow` on the sources of the commit that added the flow. That run
+took 118 s of CPU time and 97 s of wall time on two threads, and two earlier runs of the same
+sources gave the same three figures.
 
 The drawn column slice has its own configuration, `signoff/dg_column.toml`, whose locked row
 column_pattern writes both levels into all sixteen cells through the column's own driver and reads
@@ -88,7 +99,8 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 `signoff/pending`. Besides it the project uses ngspice 45 with the IHP SG13G2 PDK under
 `$PDK_ROOT`, Icarus Verilog 13 (also through ngspice's d_cosim), Magic and KLayout through
 `signoff` for extraction, DRC and LVS, and Python 3 with NumPy, pytest and the KLayout module that
-draws the column.
+draws the column. The trim logic goes through the OpenROAD flow scripts at `$FLOW_HOME`, which
+run Yosys and OpenROAD.
 
 ## Use
 
@@ -102,9 +114,10 @@ Two commands do all the set-up on a fresh machine:
 `make wake`, `make corners` and `make mismatch` run the wake bench at every corner, every macro
 bench at its corners, and the offset bench on eight mismatch samples. `make layout` draws the column
 slice into `build/layout/dg_column.gds`, and `make extract` extracts it. `make crossings` runs each
-block bench where the supply, temperature and passive ranges cross (outside CI). `make benches`
-rewrites the generated macro decks from `benches/gen_benches.py`. `.ci/run` installs what is
-missing, then calls `make deps` and `make test`.
+block bench where the supply, temperature and passive ranges cross (outside CI). `make flow` takes
+the trim logic through the OpenROAD flow in `build/flow` and prints its slack and violations.
+`make benches` rewrites the generated macro decks from `benches/gen_benches.py`. `.ci/run` installs
+what is missing, then calls `make deps` and `make test`.
 
 ## Contents
 
@@ -113,7 +126,8 @@ missing, then calls `make deps` and `make test`.
 | blocks/ | One subcircuit a block, and the levels dg_column, dg_core and dongram |
 | layout/ | KLayout script of the drawn column slice, and the script of its picture |
 | rtl/ | dg_trim and its co-simulation wrapper |
-| benches/ | Macro decks, their case files and generator; block benches in benches/blk |
+| benches/ | Macro decks, their case files and generator; block benches in benches/blk; command benches in benches/cmd |
+| flow/ | ORFS configuration, constraints and post-route timing script of dg_trim |
 | measure/ | Waveform measurements run after each macro deck |
 | tests/ | pytest tests, Icarus testbenches, test cases and planted faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
