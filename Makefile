@@ -10,7 +10,7 @@ CONFIG   := signoff/dongram.toml
 VVP      := build/rtl/dg_trim.vvp
 RTL      := rtl/dg_trim.sv rtl/dg_trim_cosim.sv
 
-.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings sweep test pytest signoff clean
+.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings sweep flow test pytest signoff clean
 
 all: rtl
 
@@ -75,6 +75,10 @@ sweep: rtl layout
 	-$(SIGNOFF) sim benches/sweep.toml $(SWEEP_BENCHES)
 	$(PYTHON) -m measure.sweep_table "$$(ls -d build/signoff/sweep.sim.*)" doc/capture_sweep.csv \
 	  "$$(git rev-parse --short HEAD)"
+
+# dg_trim through the kit's OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/cmd/flow.py
 
 # --------------------------------------------------------------------------
 #  Checks
