@@ -54,11 +54,12 @@ def capture_error(table, path):
     if not rows:
         raise PlotError(f"{table} holds no word")
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in sorted({row["corner"] for row in rows}):
+    corners = sorted({row["corner"] for row in rows})
+    for index, corner in enumerate(corners):
         mine = [row for row in rows if row["corner"] == corner]
         phase = np.array([float(row["phase_ns"]) for row in mine])
         error = np.array([int(row["error"]) for row in mine])
-        axes.plot(phase, error + 0.04 * (len(axes.lines) - 2), "o", markersize=3, label=corner)
+        axes.plot(phase, error + 0.05 * (index - (len(corners) - 1) / 2), "o", markersize=3, label=corner)
     axes.axhspan(-1, 1, color="0.92", zorder=0)
     axes.set_xlabel("event phase after the last G edge (ns)")
     axes.set_ylabel("stored code less count")
