@@ -10,7 +10,7 @@ CONFIG   := signoff/dongram.toml
 VVP      := build/rtl/dg_trim.vvp
 RTL      := rtl/dg_trim.sv rtl/dg_trim_cosim.sv
 
-.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings test pytest signoff clean
+.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings model-check test pytest signoff clean
 
 all: rtl
 
@@ -58,6 +58,10 @@ corners: rtl layout
 
 mismatch: rtl layout
 	$(SIGNOFF) sim $(CONFIG) offset --samples 8
+
+# the model against its transistor reference at every corner of the limits
+model-check: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs
 
 # each block's own bench where the supply, temperature and passive ranges cross
 CROSSINGS      := ss,ss_hot,ff_low,ff_cold,ff_wcs,ss_bcs
