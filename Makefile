@@ -10,7 +10,7 @@ CONFIG   := signoff/dongram.toml
 VVP      := build/rtl/dg_trim.vvp
 RTL      := rtl/dg_trim.sv rtl/dg_trim_cosim.sv
 
-.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings model-check test pytest signoff clean
+.PHONY: all deps rtl benches layout extract typical wake corners mismatch crossings model-check model-records test pytest signoff clean
 
 all: rtl
 
@@ -62,6 +62,33 @@ mismatch: rtl layout
 # the model against its transistor reference at every corner of the limits
 model-check: rtl layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs
+
+# Long records of the model at tt, from the parameter file that the model bench wrote there:
+# the residual trip-point error over 1000 wake-ups, each a new mismatch sample of the eight
+# latches with the noise term on, and the capture error against the event phase in 50 ps steps.
+# OFFSET_SIGMA_MV is the spread of the raw trip errors of the offset runs (datasheet, section 10).
+MODEL_PARAMETERS := model/parameters_tt.txt
+MODEL_RECORDS    := model/records
+MODEL_SOURCES    := model/dongram_model.sv rtl/dg_trim.sv
+MODEL_LIBRARIES  := -y model $(foreach dir,$(subst :, ,$(MODEL_LIBRARY)),-y $(dir)) -Y .sv
+OFFSET_SAMPLES   := 1000
+OFFSET_SIGMA_MV  := 9.65
+PHASE_STEP_NS    := 0.05
+
+model-records:
+	@mkdir -p build/model $(MODEL_RECORDS)
+	$(IVERILOG) -g2012 -o build/model/offset.vvp $(MODEL_LIBRARIES) model/tb_offset.sv $(MODEL_SOURCES)
+	$(IVERILOG) -g2012 -o build/model/phase.vvp $(MODEL_LIBRARIES) model/tb_phase.sv $(MODEL_SOURCES)
+	echo "# make model-records: $(OFFSET_SAMPLES) samples, offset sigma $(OFFSET_SIGMA_MV) mV, noise on, $(MODEL_PARAMETERS)" \
+	  > $(MODEL_RECORDS)/offset_tt.txt
+	vvp -n build/model/offset.vvp +params=$(MODEL_PARAMETERS) +samples=$(OFFSET_SAMPLES) \
+	  +offset_sigma_mv=$(OFFSET_SIGMA_MV) +out=$(MODEL_RECORDS)/offset_tt.csv > build/model/offset.log
+	grep ' = ' build/model/offset.log >> $(MODEL_RECORDS)/offset_tt.txt
+	echo "# make model-records: events stepped by $(PHASE_STEP_NS) ns across one count, $(MODEL_PARAMETERS)" \
+	  > $(MODEL_RECORDS)/phase_tt.txt
+	vvp -n build/model/phase.vvp +params=$(MODEL_PARAMETERS) +step_ns=$(PHASE_STEP_NS) \
+	  +out=$(MODEL_RECORDS)/phase_tt.csv > build/model/phase.log
+	grep ' = ' build/model/phase.log >> $(MODEL_RECORDS)/phase_tt.txt
 
 # each block's own bench where the supply, temperature and passive ranges cross
 CROSSINGS      := ss,ss_hot,ff_low,ff_cold,ff_wcs,ss_bcs

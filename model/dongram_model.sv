@@ -20,6 +20,7 @@ module dongram_model #(parameter int SEED = 1) (
 
   // a bitline exactly on its tap would take forever to decide
   localparam real DV_FLOOR_V = 1.0e-6;
+  localparam real SETTLE_NS  = 0.001;
 
   // --------------------------------------------------------------------------
   //  Parameters, one "name value" line each
@@ -129,26 +130,28 @@ module dongram_model #(parameter int SEED = 1) (
   real  vddp;
   real  tap [0:15];
   logic reset_n = 1'b0;
-  real  enable_time;
 
   always @* vddp = (en === 1'b1 && loaded) ? vdd_v : 0.0;
 
   dg_ladder_model ladder (.vddp(vddp), .tap(tap));
 
   // The search leaves reset a release delay after EN rises, and EN low resets it at once.
+  // Each rise schedules its own release, which a later rise or a fall voids.
+  int wake_count = 0;
+  int released = 0;
+
   always @(en) begin
     if (en === 1'b1) begin
-      enable_time = $realtime;
-      fork
-        begin : release_wait
-          #(release_ns);
-          if (en === 1'b1 && $realtime - enable_time >= release_ns - 1.0e-6) reset_n = 1'b1;
-        end
-      join_none
+      wake_count++;
+      released <= #(release_ns) wake_count;
     end else begin
+      wake_count++;
       reset_n = 1'b0;
     end
   end
+
+  always @(released)
+    if (en === 1'b1 && released == wake_count) reset_n = 1'b1;
 
   logic        cal, rdyi, qen;
   logic [31:0] code;
@@ -195,13 +198,21 @@ module dongram_model #(parameter int SEED = 1) (
   // Q holds X from the late end of a spoilt read's window until the next read's.
   logic       spoilt = 1'b0;
 
-  initial begin
-    int spread_seed;
-    spread_seed = SEED * 7919;
-    wait (loaded);
+  // With +offset_sigma_mv every wake-up draws a new mismatch sample of the eight latches.
+  int spread_seed = SEED * 7919;
+
+  task automatic draw_offsets();
     for (int column = 0; column < 8; column++)
       column_offset[column] = offset_v + offset_sigma_v * $dist_normal(spread_seed, 0, 1000000) / 1.0e6;
+  endtask
+
+  initial begin
+    wait (loaded);
+    draw_offsets();
   end
+
+  always @(posedge en)
+    if (loaded && offset_sigma_v > 0.0) draw_offsets();
 
   always @*
     for (int column = 0; column < 8; column++) selected[column] = tap[code[4 * column +: 4]];
@@ -253,15 +264,16 @@ module dongram_model #(parameter int SEED = 1) (
     // D follows the decision after the regeneration time, t0 + tau ln(VDD/dV), and the SR latch.
     real  distance, delay;
     logic level;
+    // The latch may update d with a nonblocking assignment, so its decision is read 1 ps after SAE.
     always @(posedge sae) begin
-      #0;
+      #(SETTLE_NS);
       distance = rbl[column] - selected[column];
       if (distance < 0.0) distance = -distance;
       level = decided[column];
       if (read_pending && distance < offset_budget_v) level = 1'bx;
       if (distance < DV_FLOOR_V) distance = DV_FLOOR_V;
       delay = t0_ns + tau_ns * $ln(vdd_v / distance) + t_sr_ns;
-      d[column] <= #(delay) level;
+      d[column] <= #(delay - SETTLE_NS) level;
     end
   end
 

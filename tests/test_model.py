@@ -178,22 +178,20 @@ def test_parameter_file_needs_every_parameter():
 
 
 def noise_log(density, ohm=2000.0):
-    return (f"ladder_ohm = {ohm}\nladder_density = {density}\n"
-            "tap_noise_v = 3e-4\nrbl_noise_v = 4e-4\nlatch_density = 2e-8\n")
+    return f"ladder_ohm = {ohm}\nladder_density = {density}\ntap_noise_v = 3e-4\nrbl_noise_v = 4e-4\n"
 
 
 def test_noise_adds_in_quadrature_and_checks_the_resistors():
     thermal = math.sqrt(4 * bench.BOLTZMANN * 300.15 * 2000.0)
-    # 20 nV/rtHz over 1/(2 x 0.5 ns) = 1 GHz is 0.632 mV
-    figures = bench.analyse_noise(noise_log(thermal), 27.0, 0.5e-9)
-    assert figures["latch_noise_mv"] == pytest.approx(0.6325, rel=1e-3)
-    assert figures["noise_mv"] == pytest.approx(math.sqrt(0.6325 ** 2 + 0.25), rel=1e-3)
+    figures = bench.analyse_noise(noise_log(thermal), 27.0)
+    assert figures["noise_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["ladder_noise_ratio"] == pytest.approx(1.0)
     with pytest.raises(MeasureError):
-        bench.analyse_noise(noise_log(0.0), 27.0, 0.5e-9)
+        bench.analyse_noise(noise_log(0.0), 27.0)
     with pytest.raises(MeasureError):
-        bench.analyse_noise(noise_log(thermal * 3), 27.0, 0.5e-9)
+        bench.analyse_noise(noise_log(thermal * 3), 27.0)
     with pytest.raises(bench.BenchError):
-        bench.analyse_noise(noise_log(thermal).replace("latch_density = 2e-8\n", ""), 27.0, 0.5e-9)
+        bench.analyse_noise(noise_log(thermal).replace("rbl_noise_v = 4e-4\n", ""), 27.0)
 
 
 def test_latch_nets_follow_the_netlist():

@@ -6,6 +6,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -144,7 +145,7 @@ def latch_nodes(netlist_text, instance):
         raise BenchError("the netlist holds no dg_column")
     flat = re.search(r"(?i)\bxsa_st\b", body[0]) is not None
     separator = "_" if flat else "."
-    return {name: f"{instance}.xsa{separator}{name}" for name in ("st", "sr", "or", "ot")}
+    return {name: f"{instance}.xsa{separator}{name}" for name in ("st", "sr", "tapin")}
 
 
 # --------------------------------------------------------------------------
@@ -202,7 +203,7 @@ def analyse_timing(waves, case):
         raise MeasureError(f"{len(edges)} RCLK edges, {len(case['reads'])} reads expected")
     to_sae, one, zero = [], [], []
     for edge, word in zip(edges, case["reads"]):
-        sae = waves.crossings("sae", half, "rise", start=edge, stop=edge + PERIOD / 2)
+        sae = waves.crossings("sae", half, "rise", start=edge, stop=edge + PERIOD * 0.5e-9)
         if len(sae) == 0:
             raise MeasureError(f"no SAE after the edge at {edge * 1e9:.2f} ns")
         to_sae.append(sae[0] - edge)
@@ -259,7 +260,8 @@ def latch_deck(header, netlist, nodes):
             points = [f"0n {step * 1e-3:g}"]
     text += wrap(f"Vstep STEP 0 PWL({' '.join(points)})") + "\n"
     text += "Bvpre VPRE_in 0 V = v(T8) + v(STEP)\nRvpre VPRE_in VPRE 1k\n\n"
-    text += SOLVER + "\n"
+    text += heading("Stored words, all 1, which leak most from RBL") + "\n" + storage_ic("xcol", [1] * 16)
+    text += "\n" + SOLVER + "\n"
     vectors = [("rclk", "rclk"), ("sae", "sae"), ("d", "d"), ("vdd", "vdd"), ("xcol.rbl", "rbl"),
                ("xcol.tap", "tap"), (nodes["st"], "st"), (nodes["sr"], "sr")]
     text += control("latch.dat", LATCH_STOP, vectors, step=0.01, max_step=0.05) + ".end\n"
@@ -274,7 +276,7 @@ def analyse_latch(waves):
         raise MeasureError(f"{len(edges)} strobes, {len(STROBE_STEPS)} expected")
     inputs, decisions, latch, latched = [], [], [], []
     for sae in edges[:len(STROBE_STEPS)]:
-        stop = sae + PERIOD / 2
+        stop = sae + PERIOD * 0.5e-9
         inputs.append(float(waves.at("rbl", sae) - waves.at("tap", sae)))
         rises = [times[0] for times in (waves.crossings("st", half, "rise", sae, stop),
                                         waves.crossings("sr", half, "rise", sae, stop)) if len(times)]
@@ -380,81 +382,69 @@ def analyse_output(waves):
 # --------------------------------------------------------------------------
 
 BOLTZMANN = 1.380649e-23
-NOISE_FREQUENCY = "100meg"   # inside the flat part of the latch's input-referred spectrum
+LADDER_FREQUENCY = "1meg"  # above the rppd flicker corner, below the ladder's own poles
+NOISE_BAND = "10meg 100g"  # slower noise stays through a read like an offset
 
 
 def noise_deck(header, netlist, nodes):
-    """One extracted column at code 8: its tap and bitline in reset, then the latch half on.
+    """One extracted column at code 8 in reset, its tap sample switch and precharge conducting.
 
-    ngspice has no periodic noise analysis, so every figure of this deck is an estimate. The
-    noise that each latch input holds at SAE is taken as its integrated noise while the sample
-    switch and the precharge still conduct. The latch's own input-referred density is taken with
-    SAE at half VDDP, where the tail conducts, the reset devices load both outputs and the tap
-    sample switch still gives TAPIN a DC level; with SAE high the latch has no DC operating
-    point. The ladder alone checks that the rppd resistors make their thermal noise. KLU breaks
-    .noise, so this deck runs without it.
+    ngspice has no periodic noise analysis, so the figures of this deck are an estimate: the noise
+    that each latch input holds when SAE opens its switch is taken as the integrated noise of that
+    input while the switch conducts. The latch's own input-referred noise is not in it, because
+    with SAE high TAPIN floats and the latch has no DC operating point to take a .noise run at.
+    The ladder alone checks that the rppd resistors make their thermal noise. KLU breaks .noise,
+    so this deck runs without it.
     """
-    text = deck_top("model noise deck: latch, tap and bitline noise, an estimate", header, netlist)
-    text += heading("Blocks") + "\nVdd VDD 0 {vdd}\nVddp VDDP 0 {vdd}\n"
+    text = deck_top("model noise deck: tap and bitline noise at the latch inputs, an estimate", header, netlist)
+    text += heading("Blocks") + "\nVdd VDD 0 {vdd}\nVddp VDDP 0 dc {vdd} ac 1\n"
     text += column_line("Xcol", ["0"] * 16, ["0"] * 16, "0", "VPRE", "D")
     taps = " ".join(f"T{k}" for k in range(16))
     text += f"Xladder VDDP 0 {taps} dg_ladder\n"
-    text += f"Vref VREF 0 {{vdd}}\nXalone VREF 0 {' '.join(f'L{k}' for k in range(16))} dg_ladder\n"
-    text += "Iprobe 0 L8 dc 0 ac 1\n\n"
+    text += f"Vref VREF 0 dc {{vdd}} ac 1\nXalone VREF 0 {' '.join(f'L{k}' for k in range(16))} dg_ladder\n"
+    text += f"Vtop TOP 0 {{vdd}}\nXprobe TOP 0 {' '.join(f'P{k}' for k in range(16))} dg_ladder\n"
+    text += "Iprobe 0 P8 dc 0 ac 1\n\n"
     text += heading("Held levels") + "\n" + code_ties()
-    text += ("Rcal CAL 0 1k\nVsae SAE 0 0\nRpre PRE_N 0 1k\nRcalsw CALSW_N VDDP 1k\nCw_d D 0 5f\n"
-             "Vpre VPRE 0 {vdd*100.5/120}\n\n.option method=gear rshunt=1e12\n\n")
-    outputs = f"v({nodes['or']}, {nodes['ot']})"
+    text += ("Rcal CAL 0 1k\nRsae SAE 0 1k\nRpre PRE_N 0 1k\nRcalsw CALSW_N VDDP 1k\nCw_d D 0 5f\n"
+             "Vpre VPRE 0 dc {vdd*100.5/120} ac 1\n\n.option method=gear rshunt=1e12\n\n")
     text += f""".control
-ac lin 1 1k 1k
-let impedance = real(v(L8))
-let ladder_ohm = impedance[0]
+ac lin 1 {LADDER_FREQUENCY} {LADDER_FREQUENCY}
+let ladder_ohm = real(v(P8))
 echo "ladder_ohm = $&ladder_ohm"
-noise v(L8) vref lin 1 1k 1k
-setplot noise1
-let ladder_density = onoise_spectrum[0]
-echo "ladder_density = $&ladder_density"
-noise v(xcol.tap) vddp dec 20 100k 100g
-setplot noise4
+noise v(L8) vref lin 1 {LADDER_FREQUENCY} {LADDER_FREQUENCY}
+echo "ladder_density = $&noise1.onoise_spectrum"
+noise v({nodes['tapin']}) vddp dec 20 {NOISE_BAND}
 echo "tap_noise_v = $&onoise_total"
-noise v(xcol.rbl) vddp dec 20 100k 100g
-setplot noise6
+noise v(xcol.rbl) vpre dec 20 {NOISE_BAND}
 echo "rbl_noise_v = $&onoise_total"
-alter vsae dc = {{vdd/2}}
-noise {outputs} vpre lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
-setplot noise7
-let latch_density = inoise_spectrum[0]
-echo "latch_density = $&latch_density"
 .endc
 .end
 """
     return text
 
 
-def analyse_noise(text, temp, t0):
-    """Sampled noise of the tap and the bitline, and the latch's density over its regeneration bandwidth."""
-    found = parse_figures(text, ["ladder_ohm", "ladder_density", "tap_noise_v", "rbl_noise_v", "latch_density"])
+def analyse_noise(text, temp):
+    """Sampled noise of the tap and of the bitline, added as independent."""
+    found = parse_figures(text, ["ladder_ohm", "ladder_density", "tap_noise_v", "rbl_noise_v"])
     thermal = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * found["ladder_ohm"])
     if not 0.5 < found["ladder_density"] / thermal < 2.0:
         raise MeasureError(f"the ladder alone gives {found['ladder_density'] * 1e9:.3g} nV/rtHz against "
                            f"{thermal * 1e9:.3g} nV/rtHz of thermal noise of {found['ladder_ohm']:.4g} Ohm: "
                            "the rppd resistors do not make their noise")
-    if t0 <= 0 or found["latch_density"] <= 0:
-        raise MeasureError("the latch density or its decision time is not positive")
-    # an integrator over t0 passes white noise in a bandwidth of 1/(2 t0)
-    latch = found["latch_density"] * math.sqrt(1 / (2 * t0))
-    total = math.sqrt(latch ** 2 + found["tap_noise_v"] ** 2 + found["rbl_noise_v"] ** 2)
-    return {"noise_mv": total * 1e3, "latch_noise_mv": latch * 1e3, "tap_noise_mv": found["tap_noise_v"] * 1e3,
+    if found["tap_noise_v"] <= 0 or found["rbl_noise_v"] <= 0:
+        raise MeasureError("an input of the latch shows no noise")
+    total = math.hypot(found["tap_noise_v"], found["rbl_noise_v"])
+    return {"noise_mv": total * 1e3, "tap_noise_mv": found["tap_noise_v"] * 1e3,
             "rbl_noise_mv": found["rbl_noise_v"] * 1e3, "ladder_noise_ratio": found["ladder_density"] / thermal}
 
 
-def noise_figures(folder, header, netlist, nodes, temp, t0):
+def noise_figures(folder, header, netlist, nodes, temp):
     deck = folder / "noise.sp"
     deck.write_text(noise_deck(header, netlist, nodes))
     log = run(["ngspice", "-b", deck.name], folder / "noise.log", folder)
     if bad := SPICE_ERROR.search(log):
         raise BenchError(f"ngspice on {deck.name}: {bad[0].strip()}")
-    return analyse_noise(log, temp, t0)
+    return analyse_noise(log, temp)
 
 
 # --------------------------------------------------------------------------
@@ -645,7 +635,7 @@ def main():
     latch = analyse_latch(simulate(folder, "latch", latch_deck(header, netlist, nodes)))
     values |= {name: latch[name] for name in ("t0_ns", "tau_ns", "offset_mv", "t_sr_ns")}
     values |= analyse_output(simulate(folder, "output", output_deck(header, netlist)))
-    noise = noise_figures(folder, header, netlist, nodes, float(given["SIGNOFF_TEMP"]), latch["t0_ns"] * 1e-9)
+    noise = noise_figures(folder, header, netlist, nodes, float(given["SIGNOFF_TEMP"]))
     values["noise_mv"] = noise["noise_mv"]
 
     model = run_model(folder, values, given["SIGNOFF_CORNER"])
@@ -657,8 +647,10 @@ def main():
                "access_error_pct": error_pct(model["access_ns"], reference["access_ns"]),
                "ready_ns": model["ready_ns"], "latch_fit_rms_ps": latch["fit_rms_ps"],
                "ladder_noise_ratio": noise["ladder_noise_ratio"]}
-    figures |= {name: noise[name] for name in ("latch_noise_mv", "tap_noise_mv", "rbl_noise_mv")}
+    figures |= {name: noise[name] for name in ("tap_noise_mv", "rbl_noise_mv")}
     figures |= {f"param_{name}": values[name] for name in PARAMETERS}
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
