@@ -35,7 +35,8 @@ READ_VALUES = {0: 0x00, 1: 0xAA, 2: 0x55}
 READ_ORDER = [1, 2, 0, 1]
 PRELOAD = [to_gray(READ_VALUES[word]) if word in READ_VALUES else 0xFF for word in range(16)]
 
-# latch strobes: RBL set this far from T8 before each, mV
+# latch strobes: RBL set this far from T8 before each, mV; the first sets D high from any start
+WARM_UP_STEP = -320.0
 STROBE_STEPS = [320.0, -320.0, 100.0, -100.0, 40.0, -40.0, 25.0, -25.0]
 
 # Gray codes on D of the output deck, one every OUTPUT_STEP ns; G7 alone moves every B bit
@@ -49,6 +50,9 @@ OFFSET_BUDGET_MV = 12.0
 
 RULE = "* " + "=" * 74
 SOLVER = ".option method=gear klu\n.option rshunt=1e12\n"
+# The reference run at sf stopped at its first read with a collapsed step on the read stack of
+# an extracted cell. A relative tolerance of 5e-4, as in the offset deck, carries it through.
+REFERENCE_SOLVER = ".option method=gear klu reltol=5e-4\n.option rshunt=1e12\n"
 
 PARAMETERS = ["t_rclk_sae_ns", "t0_ns", "tau_ns", "dv_one_mv", "dv_zero_mv", "t_sr_ns", "t_g2b_ns",
               "t_out_ns", "vdd_v", "offset_mv", "offset_budget_mv", "write_latency_ns", "release_ns", "noise_mv"]
@@ -236,7 +240,7 @@ def supply(waves):
 #  Latch deck: decision time against the input at SAE
 # --------------------------------------------------------------------------
 
-LATCH_STOP = CLOCK0 + PERIOD * len(STROBE_STEPS) + 1.0
+LATCH_STOP = CLOCK0 + PERIOD * (len(STROBE_STEPS) + 1) + 1.0
 
 
 def latch_deck(header, netlist, nodes):
@@ -250,14 +254,12 @@ def latch_deck(header, netlist, nodes):
     text += "Rcal CAL 0 1k\nRrdy RDY VDDP 1k\nCw_rwlen RWLEN 0 15f\nCw_d D 0 5f\n"
     text += f"Vrclk RCLK_in 0 {clock(LATCH_STOP)}\nRrclk RCLK_in RCLK 1k\n"
     # the step moves on falling RCLK edges, while the precharge is on
-    points = ["0n 0"]
-    for index, step in enumerate(STROBE_STEPS):
+    steps = [WARM_UP_STEP] + STROBE_STEPS
+    points = [f"0n {steps[0] * 1e-3:g}"]
+    for index in range(1, len(steps)):
         when = CLOCK0 - PERIOD / 2 + PERIOD * index
-        if index:
-            points += [f"{when - EDGE / 2:.4f}n {STROBE_STEPS[index - 1] * 1e-3:g}",
-                       f"{when + EDGE / 2:.4f}n {step * 1e-3:g}"]
-        else:
-            points = [f"0n {step * 1e-3:g}"]
+        points += [f"{when - EDGE / 2:.4f}n {steps[index - 1] * 1e-3:g}",
+                   f"{when + EDGE / 2:.4f}n {steps[index] * 1e-3:g}"]
     text += wrap(f"Vstep STEP 0 PWL({' '.join(points)})") + "\n"
     text += "Bvpre VPRE_in 0 V = v(T8) + v(STEP)\nRvpre VPRE_in VPRE 1k\n\n"
     text += heading("Stored words, all 1, which leak most from RBL") + "\n" + storage_ic("xcol", [1] * 16)
@@ -272,10 +274,10 @@ def analyse_latch(waves):
     vdd = supply(waves)
     half = vdd / 2
     edges = waves.crossings("sae", half, "rise")
-    if len(edges) < len(STROBE_STEPS):
-        raise MeasureError(f"{len(edges)} strobes, {len(STROBE_STEPS)} expected")
+    if len(edges) < len(STROBE_STEPS) + 1:
+        raise MeasureError(f"{len(edges)} strobes, {len(STROBE_STEPS) + 1} expected")
     inputs, decisions, latch, latched = [], [], [], []
-    for sae in edges[:len(STROBE_STEPS)]:
+    for sae in edges[1:len(STROBE_STEPS) + 1]:
         stop = sae + PERIOD * 0.5e-9
         inputs.append(float(waves.at("rbl", sae) - waves.at("tap", sae)))
         rises = [times[0] for times in (waves.crossings("st", half, "rise", sae, stop),
@@ -492,7 +494,7 @@ def reference_deck(header, netlist):
     text += "\n" + heading("Stored words") + "\n"
     for column in range(8):
         text += storage_ic(f"xcore.xcol{column}", [code >> column & 1 for code in PRELOAD])
-    text += "\n" + SOLVER + "\n"
+    text += "\n" + REFERENCE_SOLVER + "\n"
     vectors = [("vdd", "vdd"), ("rclk", "rclk")] + [(f"a{bit}", f"a{bit}") for bit in range(4)]
     vectors += [(f"q{bit}", f"q{bit}") for bit in range(8)]
     text += control("reference.dat", REFERENCE_STOP, vectors, step=0.05, max_step=0.5) + ".end\n"
