@@ -264,9 +264,9 @@ SIGNOFF OPEN, with the column extracted from its drawing in every macro run. The
 read access of 3.029 ns at ss (limit 4 ns), READY 242.9 ns after EN at ss (limit 1000 ns),
 a worst residual trip-point error of 6.90 to 8.83 mV over six of eight mismatch samples at tt
 (limit 12 mV; samples 1 and 3 stop with "timestep too small" and the row is pending),
-149.6 nA asleep at ff (limit 400 nA) and 134.4 uW active at tt (limit 450 uW). No model is
-built yet, so no figure comes from it. Design review R10, a trim at one supply used at the other,
-is in section 3.3.
+149.6 nA asleep at ff (limit 400 nA) and 134.4 uW active at tt (limit 450 uW). The model and
+its agreement with the transistors, from runs outside that CI run, are in section 10. Design
+review R10, a trim at one supply used at the other, is in section 3.3.
 
 9. Crossings
 ============
@@ -470,3 +470,136 @@ it ran beside a CI run and trial runs on the same eight cores, so its release de
 there; its leakage, printed before the transient, is given. Those three runs have not been
 repeated. blk_saoffset gives the latch's fixed offset with the tap input held by a source, which
 the trim takes out; blk_kick is the schematic latch with the RBL wire raised to the drawn load.
+
+10. Model
+=========
+
+model/dongram_model.sv is a real-number SystemVerilog model of the macro for Icarus Verilog
+(``iverilog -g2012``), with the pins of section 2. It runs the real search logic rtl/dg_trim.sv
+against the ladder and latch models dg_ladder_model and dg_latch_model, and takes its timing from
+a parameter file that the model bench writes at each corner from block runs on the extracted
+column (section 10.2).
+
+10.1 Behaviour
+--------------
+
+A read starts at an RCLK edge while READY or CAL is high. SAE follows the edge after the replica
+delay, and each latch compares its bitline with its selected tap at the SAE edge. The bitline of a
+stored 1 lies dv_one below T8 at SAE and that of a stored 0 lies dv_zero above it, as measured from
+the selected tap on the extracted column. D follows the decision after the regeneration time, and
+Q follows D through the converter and the output gates, so the read access is
+
+    access = t_rclk_sae + t0 + tau ln(VDD / dV) + t_sr + t_g2b + t_out
+
+with dV the bitline's distance from the selected tap at SAE. A bit whose dV is below the offset
+budget (12 mV, the limit of the residual_offset row) is X, and so is every bit of a read whose
+word's event rose from 3 ns before to 2 ns after the RCLK edge (section 3.2). Only bits whose D
+changes move Q, as in the macro.
+
+A word's event stores the Gray bus as it stands when the write wordline closes, write_latency after
+the event edge, and only while READY is high. RESET_N rises release after EN rises, after which
+dg_trim runs its cycles of section 3.3. During the search every bitline sits at T8, and each latch
+trips at tap(code) + offset plus the seeded noise term. Q is low while EN, RESET_N or QEN is low.
+
+The parameter file holds one ``name value`` line for each parameter of the following table, with
+the unit in the name, and comment lines starting with ``#``. A missing, repeated, unknown or
+garbled line stops the model with a fatal error. The testbench options ``+offset_sigma_mv=S``
+(every wake-up draws a new mismatch sample of the eight latch offsets) and ``+noise_off`` serve
+the statistical runs.
+
+10.2 Parameters
+---------------
+
+The model bench (``benches/cmd/model.py``, the command bench ``model`` of signoff/dongram.toml)
+simulates four decks at the corner that signoff gives it, on the cells and models of
+$SIGNOFF_NETLIST and $SIGNOFF_HEADER, and writes the parameter file from them as the following
+table gives.
+
+==================== ========================================================================
+Parameter            Block run
+==================== ========================================================================
+t_rclk_sae_ns        timing deck: dg_rtime, dg_rdec, dg_ladder and eight extracted columns at code
+                     8, RCLK to SAE, slowest of two reads
+dv_one_mv            timing deck: selected tap less RBL at SAE, smallest over the columns, word of 1s
+dv_zero_mv           timing deck: RBL less selected tap at SAE, smallest over the columns, word of 0s
+write_latency_ns     timing deck: dg_oneshot on word 0 of the eight columns, event to wordline closed
+t0_ns, tau_ns        latch deck: one extracted column with dg_rtime, RBL set 25 to 320 mV either
+                     side of T8, SAE to the first latch output, fitted with offset_mv
+offset_mv            latch deck: the offset of the same fit, latch trip less selected tap
+t_sr_ns              latch deck: latch output to D, slowest strobe
+release_ns           output deck: dg_power waking from EN, EN to RESET_N
+t_g2b_ns, t_out_ns   output deck: dg_g2b between Gray codes on D, D to B and B to Q into 10 fF
+noise_mv             noise deck: integrated noise of TAPIN and RBL, added (section 10.3)
+vdd_v                the corner's supply
+offset_budget_mv     12, the limit of the residual_offset row
+==================== ========================================================================
+
+The bench then runs the model's testbench (model/tb_model.sv: a wake-up, the reads of the
+reference, a capture at a count boundary and a read inside the undefined window) and a reference
+deck of the whole read path on the extracted columns: dg_core and dg_power awake from their
+operating point, every column held at code 8 and no wake-up, with the reads 0xAA, 0x55, 0x00 and
+0xAA. The first read of each only sets the latches. The bench prints model.access_ns,
+model.reference_access_ns and model.access_error_pct, the absolute difference as a share of the
+reference, which the model_agreement row holds within 15 % at every corner.
+
+10.3 Noise estimate
+-------------------
+
+ngspice has no periodic noise analysis, so noise_mv is an estimate. The noise deck takes one
+extracted column at code 8 in reset, with the tap sample switch and the precharge conducting,
+and integrates the noise of TAPIN and of RBL from 10 MHz to 100 GHz in a .noise run without KLU.
+Slower noise stays through a read as an offset. The two add as independent terms and enter each
+latch's trip point as a seeded Gaussian term. The latch's own input-referred noise is not in the
+estimate, because with SAE high TAPIN floats and the latch has no DC operating point for a .noise
+run. The same deck checks that the rppd resistors make noise: the ladder alone gives at 1 MHz the
+thermal density of its own output resistance, within a factor of 2 (1.00 of it at tt).
+
+10.4 Results
+------------
+
+The following table gives the model bench at each corner (signoff sim of the model bench on
+commit 275d682, the column extracted from its drawing, two runs at a time on two cores, with the
+ladder and latch models of the logic work). The model is 2.7 to 4.0 % slower than the
+transistors, within the 15 % of model_agreement at every corner, and the reference at ss agrees
+with the read bench's 3.013 and 3.029 ns. The latch fit leaves 1.8 to 12.3 ps rms over its eight
+strobes, and the latch offset at code 8 is -11.3 to -20.0 mV. The bitline of a stored 1 has fallen
+far below its tap by SAE, so the slowest bits are those that read a 0.
+
+=========== ========= ========= ====== ========== ======= ====== ====== ====== ===== =======
+Corner      Model, ns Reference Error  RCLK to    t0, ns  tau,   dV 1,  dV 0,  Noise CPU
+                      ns                SAE, ns           ps     mV     mV     mV    minutes
+=========== ========= ========= ====== ========== ======= ====== ====== ====== ===== =======
+tt          1.927     1.861     3.55 % 0.832      0.249   29.4   593.8  184.3  0.83  4.35
+ss          3.096     3.004     3.08 % 1.380      0.366   64.9   550.9  172.3  0.77  5.57
+ff          1.399     1.358     3.03 % 0.604      0.188   19.9   632.1  190.6  0.91  3.56
+sf          2.478     2.413     2.69 % 1.128      0.318   41.8   543.5  171.2  0.77  4.50
+fs          2.475     2.380     3.98 % 1.052      0.322   43.6   552.4  161.1  0.92  5.03
+=========== ========= ========= ====== ========== ======= ====== ====== ====== ===== =======
+
+10.5 Planted fault
+------------------
+
+The fault tests/faults/rtime_replica_cap.patch draws the sense-enable replica capacitor of
+dg_rtime 4 um long in place of 1.5 um. model_agreement cannot catch it, because the model takes
+its RCLK-to-SAE parameter from the same dg_rtime and both slow down together (design review R16).
+The project row sense_enable holds RCLK to SAE of blk_rtime within 2 ns, the late end of the
+undefined read window of section 3.2, and is meant to catch it. With the patch applied to a copy
+of commit 275d682, the model bench at ss moves t_rclk_sae from 1.380 to 2.659 ns and the model's
+access from 3.096 to 4.378 ns, past the 4 ns of read_access as well. The reference deck of that
+run stopped at its second read with "timestep too small" on a cell's read stack node, so no
+error figure came from it. Without the patch blk_rtime gives 0.820 ns at tt and 1.352 ns at ss
+(signoff sim of commit 275d682).
+
+10.6 Long records
+-----------------
+
+``make model-records`` runs the model at tt from model/parameters_tt.txt, the parameter file of
+the tt run of section 10.4, and writes model/records/. The residual trip-point error is taken over
+1000 wake-ups with the noise term on, each a new sample of the eight latch offsets with a sigma of
+9.65 mV, the spread of the 64 raw trip errors (trip less tap at code 8) of the eight offset
+samples of the CI run of commit 184ad9f, whose mean is -16.8 mV. The worst residual over the 1000
+samples is 7.72 mV and the mean of each sample's worst is 4.87 mV, none over 12 mV. The model
+knows no kick or search error, so it stays within half a step plus the noise, while the eight
+transistor samples of the same CI run reach 6.90 to 8.89 mV. Events stepped by 50 ps across one
+count store the count at the event or the next one, the next one for the 33 of 200 phases that lie
+within the write latency of the next G edge.

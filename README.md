@@ -37,7 +37,8 @@ its sixteen cells, write driver, precharge, tap selector and latch, and their wi
 every other block from its schematic; signoff's own table calls such a mixed netlist a schematic.
 For capture, read_access and residual_offset the schematic figure stands beside it, from signoff
 sim runs of commit 07d5b1c, before the column was drawn and before the latch got its tap sample
-switch. No figure comes from the model, which is not built yet. The planted faults were caught in
+switch. The model_agreement and sense_enable figures come from signoff sim runs outside that CI
+run (datasheet section 10). The planted faults were caught in
 the same run: a wrong net in the Gray-to-binary tree (converter_codes) and a latch input finger
 wired to the wrong side in the drawing (LVS of dg_column).
 
@@ -63,10 +64,11 @@ wired to the wrong side in the drawing (LVS of dg_column).
 | wake_event | word captured just before EN falls | at most 1 count | 1 count |  | ss, ff | met |
 | wake_q_low | Q high between EN falling and the first read | at most 0 | 0 |  | ss, ff | met |
 | converter_codes | Gray codes turned into a wrong binary code | at most 0 | 0 |  | every corner (blk_g2b) | met |
+| sense_enable | RCLK to SAE of blk_rtime | at most 2 ns | 0.820 ns at tt, 1.352 ns at ss |  | tt, ss (signoff sim; ff, sf and fs not run yet) | met where run |
 | power_down_retention | storage nodes off their rail asleep | at most 0 | 0 |  | ff | met |
 | arm_order | words written part-way or missed, events from about 5 ns before to 2 ns after READY | at most 0 | 0 |  | ss, ff | met |
 | sixteen_writes | stored code against the count, sixteen words at once | at most 1 count | 0 counts |  | sf | met |
-| model_agreement | model read access against extracted transistors | at most 15 % | not measured |  |  | pending: no model yet |
+| model_agreement | model read access against extracted transistors | at most 15 % | 2.69 to 3.98 %, model 1.399 to 3.096 ns against 1.358 to 3.004 ns |  | tt, ss, ff, sf, fs (signoff sim, datasheet 10.4) | met |
 | logic_bench | self-checking bench of the search around the model | at most 0 | not measured |  |  | pending: no logic bench yet |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | not measured |  |  | pending: no command bench yet |
 | logic_setup_slack | setup slack, slow and fast, 5 % derate | at least 0 ns | not measured |  |  | pending: no flow script yet |
@@ -103,8 +105,9 @@ Two commands do all the set-up on a fresh machine:
 bench at its corners, and the offset bench on eight mismatch samples. `make layout` draws the column
 slice into `build/layout/dg_column.gds`, and `make extract` extracts it. `make crossings` runs each
 block bench where the supply, temperature and passive ranges cross (outside CI). `make benches`
-rewrites the generated macro decks from `benches/gen_benches.py`. `.ci/run` installs what is
-missing, then calls `make deps` and `make test`.
+rewrites the generated macro decks from `benches/gen_benches.py`. `make model-check` runs the
+model bench at every corner, and `make model-records` writes the model's long records at tt into
+`model/records/`. `.ci/run` installs what is missing, then calls `make deps` and `make test`.
 
 ## Contents
 
@@ -113,7 +116,8 @@ missing, then calls `make deps` and `make test`.
 | blocks/ | One subcircuit a block, and the levels dg_column, dg_core and dongram |
 | layout/ | KLayout script of the drawn column slice, and the script of its picture |
 | rtl/ | dg_trim and its co-simulation wrapper |
-| benches/ | Macro decks, their case files and generator; block benches in benches/blk |
+| benches/ | Macro decks, their case files and generator; block benches in benches/blk; the model bench in benches/cmd |
+| model/ | Real-number model of the macro, its testbenches, the tt parameter file and the long records |
 | measure/ | Waveform measurements run after each macro deck |
 | tests/ | pytest tests, Icarus testbenches, test cases and planted faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
