@@ -583,12 +583,14 @@ The fault tests/faults/rtime_replica_cap.patch draws the sense-enable replica ca
 dg_rtime 4 um long in place of 1.5 um. model_agreement cannot catch it, because the model takes
 its RCLK-to-SAE parameter from the same dg_rtime and both slow down together (design review R16).
 The project row sense_enable holds RCLK to SAE of blk_rtime within 2 ns, the late end of the
-undefined read window of section 3.2, and is meant to catch it. With the patch applied to a copy
+undefined read window of section 3.2, and catches it. With the patch applied to a copy
 of commit 275d682, the model bench at ss moves t_rclk_sae from 1.380 to 2.659 ns and the model's
 access from 3.096 to 4.378 ns, past the 4 ns of read_access as well. The reference deck of that
 run stopped at its second read with "timestep too small" on a cell's read stack node, so no
-error figure came from it. Without the patch blk_rtime gives 0.820 ns at tt and 1.352 ns at ss
-(signoff sim of commit 275d682).
+error figure came from it. blk_rtime of the same copy gives 2.636 ns at ss, and sense_enable
+misses its 2 ns. Without the patch blk_rtime gives 0.820 ns at tt, 1.352 ns at ss and 0.603 ns
+at ff (signoff sim of commit 275d682). Signoff's own faults check, which plants the patch and
+runs the row at every corner, has not been run on this fault yet.
 
 10.6 Long records
 -----------------
