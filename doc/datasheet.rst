@@ -588,8 +588,8 @@ of commit 275d682, the model bench at ss moves t_rclk_sae from 1.380 to 2.659 ns
 access from 3.096 to 4.378 ns, past the 4 ns of read_access as well. The reference deck of that
 run stopped at its second read with "timestep too small" on a cell's read stack node, so no
 error figure came from it. blk_rtime of the same copy gives 2.636 ns at ss, and sense_enable
-misses its 2 ns. Without the patch blk_rtime gives 0.820 ns at tt, 1.352 ns at ss and 0.603 ns
-at ff (signoff sim of commit 275d682). Signoff's own faults check, which plants the patch and
+misses its 2 ns. Without the patch blk_rtime gives 0.820 ns at tt, 1.352 ns at ss, 0.603 ns at
+ff, 1.118 ns at sf and 1.027 ns at fs (signoff sim of commit 275d682), so the row is met. Signoff's own faults check, which plants the patch and
 runs the row at every corner, has not been run on this fault yet.
 
 10.6 Long records

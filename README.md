@@ -64,7 +64,7 @@ wired to the wrong side in the drawing (LVS of dg_column).
 | wake_event | word captured just before EN falls | at most 1 count | 1 count |  | ss, ff | met |
 | wake_q_low | Q high between EN falling and the first read | at most 0 | 0 |  | ss, ff | met |
 | converter_codes | Gray codes turned into a wrong binary code | at most 0 | 0 |  | every corner (blk_g2b) | met |
-| sense_enable | RCLK to SAE of blk_rtime | at most 2 ns | 0.603 to 1.352 ns |  | tt, ss, ff (signoff sim; sf and fs not run yet) | met where run |
+| sense_enable | RCLK to SAE of blk_rtime | at most 2 ns | 0.603 to 1.352 ns |  | tt, ss, ff, sf, fs (signoff sim) | met |
 | power_down_retention | storage nodes off their rail asleep | at most 0 | 0 |  | ff | met |
 | arm_order | words written part-way or missed, events from about 5 ns before to 2 ns after READY | at most 0 | 0 |  | ss, ff | met |
 | sixteen_writes | stored code against the count, sixteen words at once | at most 1 count | 0 counts |  | sf | met |
