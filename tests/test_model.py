@@ -181,10 +181,11 @@ def noise_log(density, ohm=2000.0):
     return f"ladder_ohm = {ohm}\nladder_density = {density}\ntap_noise_v = 3e-4\nrbl_noise_v = 4e-4\n"
 
 
-def test_noise_adds_in_quadrature_and_checks_the_resistors():
+def test_noise_reads_both_inputs_and_checks_the_resistors():
     thermal = math.sqrt(4 * bench.BOLTZMANN * 300.15 * 2000.0)
     figures = bench.analyse_noise(noise_log(thermal), 27.0)
-    assert figures["noise_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["tap_noise_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["rbl_noise_mv"] == pytest.approx(0.4, rel=1e-6)
     assert figures["ladder_noise_ratio"] == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         bench.analyse_noise(noise_log(0.0), 27.0)
@@ -192,6 +193,41 @@ def test_noise_adds_in_quadrature_and_checks_the_resistors():
         bench.analyse_noise(noise_log(thermal * 3), 27.0)
     with pytest.raises(bench.BenchError):
         bench.analyse_noise(noise_log(thermal).replace("rbl_noise_v = 4e-4\n", ""), 27.0)
+
+
+def test_latch_noise_of_a_white_density_is_density_over_root_two_windows():
+    frequency = np.logspace(7, 11, 81)
+    density = np.full_like(frequency, 10e-9)
+    figures = bench.analyse_latch_noise(frequency, density, 0.25)
+    # S / sqrt(2T), less the sinc^2 tail above 100 GHz
+    assert figures["latch_noise_mv"] == pytest.approx(10e-9 / math.sqrt(0.5e-9) * 1e3, rel=0.03)
+    assert figures["latch_density_nv"] == pytest.approx(10.0)
+    longer = bench.analyse_latch_noise(frequency, density, 1.0)
+    assert longer["latch_noise_mv"] < figures["latch_noise_mv"]
+
+
+def test_latch_noise_fails_on_a_silent_or_unordered_spectrum(tmp_path):
+    frequency = np.logspace(7, 11, 81)
+    with pytest.raises(MeasureError):
+        bench.analyse_latch_noise(frequency, np.zeros_like(frequency), 0.25)
+    with pytest.raises(MeasureError):
+        bench.analyse_latch_noise(frequency[::-1], np.full_like(frequency, 1e-8), 0.25)
+    with pytest.raises(MeasureError):
+        bench.analyse_latch_noise(frequency, np.full_like(frequency, 1e-8), 0.0)
+    data = tmp_path / "latch_noise.dat"
+    data.write_text(" frequency onoise_spectrum\n1e7 1e-8\n1e8 1e-8\n")
+    with pytest.raises(MeasureError):
+        bench.load_spectrum(data)
+    with pytest.raises(MeasureError):
+        bench.load_spectrum(tmp_path / "missing.dat")
+
+
+def test_latch_noise_deck_holds_the_integration_bias():
+    nodes = bench.latch_nodes(".subckt dg_column A\nX1 xsa_st xsa_ot VSS VSS sg13_lv_nmos\n.ends\n", "xcol")
+    deck = bench.latch_noise_deck("header.spice", "cells.spice", nodes)
+    assert "Vsae SAE 0 {vdd}" in deck
+    assert "Vor xcol.xsa_or VDDP" in deck and "Vxt xcol.xsa_xt XDRAIN" in deck
+    assert "klu" not in deck
 
 
 def test_latch_nets_follow_the_netlist():

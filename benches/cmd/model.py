@@ -149,7 +149,7 @@ def latch_nodes(netlist_text, instance):
         raise BenchError("the netlist holds no dg_column")
     flat = re.search(r"(?i)\bxsa_st\b", body[0]) is not None
     separator = "_" if flat else "."
-    return {name: f"{instance}.xsa{separator}{name}" for name in ("st", "sr", "tapin")}
+    return {name: f"{instance}.xsa{separator}{name}" for name in ("st", "sr", "tapin", "or", "ot", "xr", "xt")}
 
 
 # --------------------------------------------------------------------------
@@ -393,10 +393,9 @@ def noise_deck(header, netlist, nodes):
 
     ngspice has no periodic noise analysis, so the figures of this deck are an estimate: the noise
     that each latch input holds when SAE opens its switch is taken as the integrated noise of that
-    input while the switch conducts. The latch's own input-referred noise is not in it, because
-    with SAE high TAPIN floats and the latch has no DC operating point to take a .noise run at.
-    The ladder alone checks that the rppd resistors make their thermal noise. KLU breaks .noise,
-    so this deck runs without it.
+    input while the switch conducts. The latch's own noise comes from latch_noise_deck. The ladder
+    alone checks that the rppd resistors make their thermal noise. KLU breaks .noise, so this deck
+    runs without it.
     """
     text = deck_top("model noise deck: tap and bitline noise at the latch inputs, an estimate", header, netlist)
     text += heading("Blocks") + "\nVdd VDD 0 {vdd}\nVddp VDDP 0 dc {vdd} ac 1\n"
@@ -425,6 +424,49 @@ echo "rbl_noise_v = $&onoise_total"
     return text
 
 
+# The pair's drains are held this far below VDDP, part way down their fall of about one NMOS
+# threshold before the cross-coupled pair conducts.
+DRAIN_DROP = 0.2
+
+
+def latch_noise_deck(header, netlist, nodes):
+    """The latch of one extracted column in the integration phase of a decision, SAE high.
+
+    At the start of a decision both outputs are still at VDDP and the input pair discharges its
+    drains, so the pair's current difference is what the latch integrates. Ideal sources hold
+    both inputs at T8, the outputs at VDDP and the drains DRAIN_DROP below it, and a transresistance
+    reads each drain current as a voltage. The input-referred density of that current difference,
+    referred to TAPIN, is the latch's own noise during the integration. Sources make no noise, so
+    the tap and bitline noise of noise_deck is not counted twice.
+    """
+    text = deck_top("model latch noise deck: the latch's input-referred noise while it integrates, an estimate",
+                    header, netlist)
+    text += heading("Blocks") + "\nVdd VDD 0 {vdd}\nVddp VDDP 0 {vdd}\n"
+    text += column_line("Xcol", ["0"] * 16, ["0"] * 16, "0", "VDDP", "D")
+    text += f"Xladder VDDP 0 {' '.join(f'T{k}' for k in range(16))} dg_ladder\n\n"
+    text += heading("Held levels") + "\n" + code_ties()
+    text += ("Rcal CAL 0 1k\nVsae SAE 0 {vdd}\nRpre PRE_N VDDP 1k\nRcalsw CALSW_N VDDP 1k\nCw_d D 0 5f\n"
+             "Elevel LEVEL 0 T8 0 1\n"
+             f"Vtapin {nodes['tapin']} LEVEL dc 0 ac 1\nVrbl xcol.rbl LEVEL dc 0\n"
+             f"Vor {nodes['or']} VDDP dc 0\nVot {nodes['ot']} VDDP dc 0\n"
+             f"Edrain DRAIN 0 VDDP 0 1\nVdrop DRAIN XDRAIN dc {DRAIN_DROP}\n"
+             f"Vxr {nodes['xr']} XDRAIN dc 0\nVxt {nodes['xt']} XDRAIN dc 0\n"
+             "Hxr IR 0 Vxr 1k\nHxt IT 0 Vxt 1k\n\n.option method=gear rshunt=1e12\n\n")
+    text += f""".control
+op
+let pair_ua = -i(vxt) * 1e6
+echo "pair_ua = $&pair_ua"
+noise v(IR, IT) vtapin dec 20 {NOISE_BAND}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata latch_noise.dat inoise_spectrum
+.endc
+.end
+"""
+    return text
+
+
 def analyse_noise(text, temp):
     """Sampled noise of the tap and of the bitline, added as independent."""
     found = parse_figures(text, ["ladder_ohm", "ladder_density", "tap_noise_v", "rbl_noise_v"])
@@ -435,18 +477,65 @@ def analyse_noise(text, temp):
                            "the rppd resistors do not make their noise")
     if found["tap_noise_v"] <= 0 or found["rbl_noise_v"] <= 0:
         raise MeasureError("an input of the latch shows no noise")
-    total = math.hypot(found["tap_noise_v"], found["rbl_noise_v"])
-    return {"noise_mv": total * 1e3, "tap_noise_mv": found["tap_noise_v"] * 1e3,
-            "rbl_noise_mv": found["rbl_noise_v"] * 1e3, "ladder_noise_ratio": found["ladder_density"] / thermal}
+    return {"tap_noise_mv": found["tap_noise_v"] * 1e3, "rbl_noise_mv": found["rbl_noise_v"] * 1e3,
+            "ladder_noise_ratio": found["ladder_density"] / thermal}
 
 
-def noise_figures(folder, header, netlist, nodes, temp):
+def analyse_latch_noise(frequency, density, window_ns):
+    """Input-referred noise that a decision integrating over window_ns holds, in mV.
+
+    An integration over T weighs the density by sinc^2(pi f T), whose integral over a white
+    density S gives S^2 / 2T.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("the latch noise spectrum is empty or not ordered by frequency")
+    if np.any(density <= 0):
+        raise MeasureError("the latch shows no input-referred noise")
+    if window_ns <= 0:
+        raise MeasureError(f"the latch integrates over {window_ns} ns")
+    window = window_ns * 1e-9
+    weight = np.sinc(frequency * window) ** 2       # numpy's sinc is sin(pi x) / (pi x)
+    power = density ** 2 * weight
+    variance = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency)))
+    white = float(np.interp(1.0 / (2 * window), frequency, density))
+    return {"latch_noise_mv": math.sqrt(variance) * 1e3, "latch_density_nv": white * 1e9}
+
+
+def load_spectrum(path):
+    """Frequency and input-referred density from wrdata of a noise plot."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read the latch noise spectrum {path}: {error}") from error
+    if names != ["frequency", "inoise_spectrum"] or rows.shape[1] != 2:
+        raise MeasureError(f"{path} holds {names}, not frequency and inoise_spectrum")
+    return rows[:, 0], rows[:, 1]
+
+
+def noise_figures(folder, header, netlist, nodes, temp, window_ns):
+    """Tap, bitline and latch noise, added as independent terms into noise_mv."""
     deck = folder / "noise.sp"
     deck.write_text(noise_deck(header, netlist, nodes))
     log = run(["ngspice", "-b", deck.name], folder / "noise.log", folder)
     if bad := SPICE_ERROR.search(log):
         raise BenchError(f"ngspice on {deck.name}: {bad[0].strip()}")
-    return analyse_noise(log, temp)
+    figures = analyse_noise(log, temp)
+    deck = folder / "latch_noise.sp"
+    deck.write_text(latch_noise_deck(header, netlist, nodes))
+    log = run(["ngspice", "-b", deck.name], folder / "latch_noise.log", folder)
+    if bad := SPICE_ERROR.search(log):
+        raise BenchError(f"ngspice on {deck.name}: {bad[0].strip()}")
+    figures["pair_ua"] = parse_figures(log, ["pair_ua"])["pair_ua"]
+    if figures["pair_ua"] <= 0:
+        raise MeasureError("the latch's input pair draws no current in the integration phase")
+    frequency, density = load_spectrum(folder / "latch_noise.dat")
+    figures |= analyse_latch_noise(frequency, density, window_ns)
+    figures["noise_mv"] = math.sqrt(figures["tap_noise_mv"] ** 2 + figures["rbl_noise_mv"] ** 2
+                                    + figures["latch_noise_mv"] ** 2)
+    return figures
 
 
 # --------------------------------------------------------------------------
@@ -637,7 +726,8 @@ def main():
     latch = analyse_latch(simulate(folder, "latch", latch_deck(header, netlist, nodes)))
     values |= {name: latch[name] for name in ("t0_ns", "tau_ns", "offset_mv", "t_sr_ns")}
     values |= analyse_output(simulate(folder, "output", output_deck(header, netlist)))
-    noise = noise_figures(folder, header, netlist, nodes, float(given["SIGNOFF_TEMP"]))
+    # the latch integrates its input for about t0 before it regenerates
+    noise = noise_figures(folder, header, netlist, nodes, float(given["SIGNOFF_TEMP"]), latch["t0_ns"])
     values["noise_mv"] = noise["noise_mv"]
 
     model = run_model(folder, values, given["SIGNOFF_CORNER"])
@@ -649,7 +739,8 @@ def main():
                "access_error_pct": error_pct(model["access_ns"], reference["access_ns"]),
                "ready_ns": model["ready_ns"], "latch_fit_rms_ps": latch["fit_rms_ps"],
                "ladder_noise_ratio": noise["ladder_noise_ratio"]}
-    figures |= {name: noise[name] for name in ("tap_noise_mv", "rbl_noise_mv")}
+    figures |= {name: noise[name] for name in ("tap_noise_mv", "rbl_noise_mv", "latch_noise_mv",
+                                               "latch_density_nv", "pair_ua")}
     figures |= {f"param_{name}": values[name] for name in PARAMETERS}
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
