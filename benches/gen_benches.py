@@ -88,14 +88,19 @@ def logic_pwl(initial, toggles):
     return wrap(f"PWL({text})")
 
 
-def levels_pwl(changes, initial=0):
-    """PWL of a logic input given (time, level) pairs; only real changes make edges."""
+def toggles_of(changes, initial=0):
+    """Toggle times of a logic input from (time, level) pairs; only real changes count."""
     toggles, level = [], initial
     for time, value in sorted(changes):
         if value != level:
             toggles.append(time)
             level = value
-    return logic_pwl(initial, toggles)
+    return toggles
+
+
+def levels_pwl(changes, initial=0):
+    """PWL of a logic input given (time, level) pairs; only real changes make edges."""
+    return logic_pwl(initial, toggles_of(changes, initial))
 
 
 def wrap(text, width=100):
@@ -555,6 +560,16 @@ def power():
 #  offset: the real search, then a successive approximation on each VPRE
 # --------------------------------------------------------------------------
 
+# Core and sequencer as the macro places them, shared by the offset and arm decks.
+CORE_LINES = """Vdd VDD 0 {{vdd}}
+Xcore VDD VDDP 0 A0 A1 A2 A3 RCLK RDYI {events}
++ {gray} ARM ISO CAL
++ {codes}
++ {complements}
++ {vpre} {latched} {binary} dg_core
+Xpower EN RDYI QEN {binary} {data} READY ARM ISO RESET_N VDDP VDD 0 dg_power
+"""
+
 OFFSET_HEADER = """* offset bench of the Dongram macro
 * Written by benches/gen_benches.py from its timing table; edit the generator, not this deck.
 
@@ -566,14 +581,7 @@ OFFSET_HEADER = """* offset bench of the Dongram macro
 *  Core, sequencer and trim logic, as in the macro but with VPRE apart
 * ==========================================================================
 
-Vdd VDD 0 {{vdd}}
-Xcore VDD VDDP 0 A0 A1 A2 A3 RCLK RDYI {events}
-+ {gray} ARM ISO CAL
-+ {codes}
-+ {complements}
-+ {vpre} {latched} {binary} dg_core
-Xpower EN RDYI QEN {binary} {data} READY ARM ISO RESET_N VDDP VDD 0 dg_power
-Xtrim RCLK RESET_N {latched} CAL RDYI QEN
+""" + CORE_LINES + """Xtrim RCLK RESET_N {latched} CAL RDYI QEN
 + {codes}
 + {complements} VDDP 0 dg_trim_io
 
@@ -695,14 +703,7 @@ ARM_HEADER = """* arm bench of the Dongram macro
 *  Core and sequencer, the trim logic replaced by held levels
 * ==========================================================================
 
-Vdd VDD 0 {{vdd}}
-Xcore VDD VDDP 0 A0 A1 A2 A3 RCLK RDYI {events}
-+ {gray} ARM ISO CAL
-+ {codes}
-+ {complements}
-+ {vpre} {latched} {binary} dg_core
-Xpower EN RDYI QEN {binary} {data} READY ARM ISO RESET_N VDDP VDD 0 dg_power
-
+""" + CORE_LINES + """
 {loads}
 
 * ==========================================================================

@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.gen_benches import toggles_of, wrap  # noqa: E402
 from measure.gray import to_binary, to_gray  # noqa: E402
 from measure.wave import MeasureError, load, settle_time  # noqa: E402
 
@@ -74,30 +75,8 @@ def pwl(initial, toggles, high="{vdd}"):
     return "PWL(" + " ".join(f"{time:.4f}n {high if value else '0'}" for time, value in points) + ")"
 
 
-def levels(changes, initial=0):
-    """Toggle times of a logic input from (time, level) pairs."""
-    toggles, level = [], initial
-    for when, value in sorted(changes):
-        if value != level:
-            toggles.append(when)
-            level = value
-    return toggles
-
-
 def clock(stop):
     return f"PULSE(0 {{vdd}} {CLOCK0 - EDGE / 2:.4f}n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE:.4f}n {PERIOD}n)"
-
-
-def wrap(text, width=100):
-    lines, line = [], ""
-    for word in text.split(" "):
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def heading(title):
@@ -182,7 +161,7 @@ def timing_deck(header, netlist):
     for bit in range(4):
         changes = [(max(CLOCK0 + PERIOD * (index - 1) + ADDRESS_HOLD, 0.5) if index else 0.0, word >> bit & 1)
                    for index, word in enumerate(reads)]
-        text += f"Va{bit} A{bit}_in 0 {pwl(reads[0] >> bit & 1, levels(changes[1:], reads[0] >> bit & 1))}\n"
+        text += f"Va{bit} A{bit}_in 0 {pwl(reads[0] >> bit & 1, toggles_of(changes[1:], reads[0] >> bit & 1))}\n"
         text += f"Ra{bit} A{bit}_in A{bit} 1k\n"
     text += f"Vevt EVT_in 0 {pwl(0, [TIMING_EVENT])}\nRevt EVT_in EVT 1k\n\n"
     text += heading("Wire estimates of dg_core") + "\n"
@@ -341,7 +320,7 @@ def output_deck(header, netlist):
     for bit in range(8):
         changes = [(OUTPUT_START + OUTPUT_STEP * index, code >> bit & 1) for index, code in enumerate(OUTPUT_CODES)]
         initial = OUTPUT_CODES[0] >> bit & 1
-        text += wrap(f"Vd{bit} D{bit}_in 0 {pwl(initial, levels(changes, initial), '{vdd}')}") + "\n"
+        text += wrap(f"Vd{bit} D{bit}_in 0 {pwl(initial, toggles_of(changes, initial), '{vdd}')}") + "\n"
         text += f"Rd{bit} D{bit}_in D{bit} 1k\nCl_q{bit} Q{bit} 0 10f\n"
     text += ".ic v(VDDP)=0\n\n" + SOLVER + "\n"
     vectors = [("vdd", "vdd"), ("en", "en"), ("reset_n", "reset_n")]
@@ -579,7 +558,7 @@ def reference_deck(header, netlist):
         initial = READ_ORDER[0] >> bit & 1
         changes = [(CLOCK0 + PERIOD * (index - 1) + ADDRESS_HOLD, word >> bit & 1)
                    for index, word in enumerate(READ_ORDER) if index]
-        text += f"Va{bit} A{bit}_in 0 {pwl(initial, levels(changes, initial))}\nRa{bit} A{bit}_in A{bit} 1k\n"
+        text += f"Va{bit} A{bit}_in 0 {pwl(initial, toggles_of(changes, initial))}\nRa{bit} A{bit}_in A{bit} 1k\n"
     text += "\n" + heading("Stored words") + "\n"
     for column in range(8):
         text += storage_ic(f"xcore.xcol{column}", [code >> column & 1 for code in PRELOAD])
