@@ -3,15 +3,20 @@
 # ==========================================================================
 """Writes one CSV row for each word of each sweep run, and one row for a run that gave no figures.
 
-Usage: python3 -m measure.sweep_table RUN_FOLDER TABLE [COMMIT]
+Usage: python3 -m measure.sweep_table RUN_FOLDER TABLE [COMMIT] [--keep]
 RUN_FOLDER is the output of `signoff sim benches/sweep.toml ...`, which holds spec/BENCH/CORNER.
+Every row names the commit of its run. With --keep, the rows of TABLE at corners that RUN_FOLDER
+does not hold stay in the table, with their commits and the header line that names their run.
 """
 
 import csv
+import re
 import sys
 from pathlib import Path
 
-COLUMNS = ["bench", "corner", "word", "event_ns", "phase_ns", "count", "stored", "error", "read_errors", "result"]
+COLUMNS = ["bench", "corner", "word", "event_ns", "phase_ns", "count", "stored", "error", "read_errors", "result",
+           "commit"]
+SOURCE = "# corners {corners}: measure/sweep_table.py from {source} (commit {commit})"
 PER_WORD = ["event_ns", "phase_ns", "count", "stored", "error"]
 
 
@@ -69,18 +74,62 @@ def gather(run_folder):
     return [row for folder in folders for row in rows_of(folder)]
 
 
-def write(rows, table, source, commit):
+def kept_rows(table, corners):
+    """Rows of an earlier table at corners other than the given ones, and the lines naming their runs.
+
+    A table written before rows named their commit gives its run and commit in its first line.
+    """
+    lines = Path(table).read_text().splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    kept = [row for row in csv.DictReader(line for line in lines if not line.startswith("#"))
+            if row["corner"] not in corners]
+    if not kept:
+        return [], []
+    sources = [line for line in comments if line.startswith("# corners ")
+               and set(line.removeprefix("# corners ").split(":", 1)[0].split(",")) - set(corners)]
+    if not sources:
+        old = re.match(r"# Written by measure/sweep_table.py from (.*) \(commit (\w+)\)", comments[0] if comments else "")
+        if not old:
+            raise TableError(f"{table} names no run for its rows")
+        kept_corners = ",".join(sorted({row["corner"] for row in kept}))
+        sources = [SOURCE.format(corners=kept_corners, source=old[1], commit=old[2])]
+        for row in kept:
+            row["commit"] = row.get("commit") or old[2]
+    if any(not row.get("commit") for row in kept):
+        raise TableError(f"{table} holds a row with no commit")
+    return kept, sources
+
+
+def write(rows, table, sources):
     with open(table, "w", newline="") as stream:
-        stream.write(f"# Written by measure/sweep_table.py from {source} (commit {commit}); do not edit.\n")
+        stream.write("# Written by measure/sweep_table.py; do not edit. Each corner's rows come from the run named here.\n")
+        for line in sources:
+            stream.write(line + "\n")
         writer = csv.DictWriter(stream, COLUMNS)
         writer.writeheader()
         writer.writerows(rows)
 
 
-if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
+def main(arguments):
+    keep = "--keep" in arguments
+    arguments = [argument for argument in arguments if argument != "--keep"]
+    if len(arguments) not in (2, 3):
         sys.exit(__doc__)
+    folder, table = arguments[0], arguments[1]
+    commit = arguments[2] if len(arguments) == 3 else "unknown"
+    rows = gather(folder)
+    for row in rows:
+        row["commit"] = commit
+    corners = sorted({row["corner"] for row in rows})
+    sources = [SOURCE.format(corners=",".join(corners), source=folder, commit=commit)]
+    if keep and Path(table).is_file():
+        kept, earlier = kept_rows(table, corners)
+        rows, sources = kept + rows, earlier + sources
+    write(rows, table, sources)
+
+
+if __name__ == "__main__":
     try:
-        write(gather(sys.argv[1]), sys.argv[2], sys.argv[1], sys.argv[3] if len(sys.argv) == 4 else "unknown")
-    except (TableError, OSError) as error:
+        main(sys.argv[1:])
+    except (TableError, OSError, KeyError) as error:
         sys.exit(f"sweep table failed: {error}")
