@@ -106,6 +106,8 @@ sweep: rtl layout
 	-$(SIGNOFF) sim benches/sweep.toml $(SWEEP_BENCHES)
 	$(PYTHON) -m measure.sweep_table "$$(ls -d build/signoff/sweep.sim.*)" doc/capture_sweep.csv \
 	  "$$(git rev-parse --short HEAD)"
+	$(PYTHON) -m measure.aperture doc/capture_sweep.csv
+	$(PYTHON) -m measure.plots --sweep doc/capture_sweep.csv --out doc
 
 # dg_trim through the kit's OpenROAD flow, into build/flow
 flow:
