@@ -186,6 +186,10 @@ ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
 # where the instrument holds the latch within 0.5 mV of its trip point. A relative tolerance of
 # 5e-4 carries all eight through, and with KLU the deck takes less CPU time than before.
 OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT
+# With the capture deck's solver, seven of the twenty sweep runs at ss, ff, sf and fs stopped
+# with "timestep too small" (commit 24b1f66), among them both phase runs at ss at 222 ns. The
+# sweep runs outside CI and takes the offset deck's tighter tolerance.
+SWEEP_SOLVER = OFFSET_SOLVER
 
 
 def inputs(sources):
@@ -196,7 +200,7 @@ def inputs(sources):
             + "\n" + rule + "*  Stored pattern, asleep at the start\n" + rule + "\n")
 
 
-def deck(title, sources, words_gray, control, extra_ic=""):
+def deck(title, sources, words_gray, control, extra_ic="", solver=None):
     text = HEADER.format(title=title,
                          events=" ".join(f"EVT{word}" for word in range(16)),
                          gray=" ".join(f"G{bit}" for bit in range(8)),
@@ -204,7 +208,7 @@ def deck(title, sources, words_gray, control, extra_ic=""):
                          loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS))
     text += inputs(sources) + preload(words_gray)
     text += ".ic v(xdut.vddp)=0\n" + extra_ic
-    text += "\n" + SOLVER + "\n" + control + "\n.end\n"
+    text += "\n" + (solver or SOLVER) + "\n" + control + "\n.end\n"
     return text
 
 
@@ -278,7 +282,7 @@ def sweep_start():
     return cross, start - COUNT, 128 - int(round((cross - start) / COUNT)) - 1
 
 
-def capture_run(name, title, events, slip=0.0, preload_gray=None):
+def capture_run(name, title, events, slip=0.0, preload_gray=None, solver=None):
     """A capture run with the given event times, reads throughout and a read-back of every word.
 
     The counter starts shortly before READY_BY and runs to the end, one edge in every sense window.
@@ -317,7 +321,7 @@ def capture_run(name, title, events, slip=0.0, preload_gray=None):
 
     inner = [("vddp", "xdut.vddp"), ("pre_n", "xdut.xcore.pre_n"), ("sae", "xdut.xcore.sae")]
     inner += [(f"wbl{column}", f"xdut.xcore.xcol{column}.wbl") for column in range(8)]
-    text = deck(title, sources, preload_gray, control(stop, f"{name}.dat", inner))
+    text = deck(title, sources, preload_gray, control(stop, f"{name}.dat", inner), solver=solver)
     case = {"data": f"{name}.dat", "period_ns": PERIOD, "readback_start_ns": back_start - 0.5,
             "undefined_before_ns": UNDEFINED_BEFORE, "undefined_after_ns": UNDEFINED_AFTER,
             "preload_gray": preload_gray, "stop_ns": stop}
@@ -815,15 +819,16 @@ def sweep():
     # 32 phases across one count, centred on the G edge into count 128, as two runs of sixteen
     for half, name in enumerate(("sweep_phase_even", "sweep_phase_odd")):
         events = [cross - COUNT / 2 + (2 * word + half + 0.5) * COUNT / 32 for word in range(16)]
-        capture_run(name, f"capture sweep of the Dongram macro, {name[12:]} phases", events)
+        capture_run(name, f"capture sweep of the Dongram macro, {name[12:]} phases", events,
+                    solver=SWEEP_SOLVER)
 
     # a flat wavefront: sixteen events at once, in the middle of count 127
     capture_run("sweep_burst", "capture sweep of the Dongram macro, sixteen events at once",
-              [cross - COUNT / 2] * 16)
+              [cross - COUNT / 2] * 16, solver=SWEEP_SOLVER)
 
     # one event a count, at sixteen successive counts from 127, in the middle of each
     capture_run("sweep_counts", "capture sweep of the Dongram macro, sixteen successive counts",
-              [cross - COUNT / 2 + word * COUNT for word in range(16)])
+              [cross - COUNT / 2 + word * COUNT for word in range(16)], solver=SWEEP_SOLVER)
 
     # G edges slip 1 ns further from RCLK at every RCLK period, so sixteen periods step the
     # G-to-RCLK phase across the count and a half; one event a period, in the middle of a count
@@ -831,7 +836,8 @@ def sweep():
     edges = phase_edges(start, cross + 40 * PERIOD, slip)
     first = next(index for index, edge in enumerate(edges) if edge >= cross)
     events = [(edges[index] + edges[index + 1]) / 2 for index in range(first, first + 32, 2)]
-    capture_run("sweep_gphase", "capture sweep of the Dongram macro, G phase stepped", events, slip)
+    capture_run("sweep_gphase", "capture sweep of the Dongram macro, G phase stepped", events, slip,
+                solver=SWEEP_SOLVER)
 
 
 SWEEP_NAMES = ["sweep_phase_even", "sweep_phase_odd", "sweep_burst", "sweep_counts", "sweep_gphase"]

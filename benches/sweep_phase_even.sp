@@ -220,7 +220,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.sb15)=0
 .ic v(xdut.vddp)=0
 
-.option method=gear klu
+.option method=gear klu reltol=5e-4
 .option rshunt=1e12
 
 .control
