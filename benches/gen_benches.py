@@ -185,11 +185,13 @@ ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
 # Two offset samples still stopped with rshunt, 1.2 ns after the RCLK edge of a trip-point read,
 # where the instrument holds the latch within 0.5 mV of its trip point. A relative tolerance of
 # 5e-4 carries all eight through, and with KLU the deck takes less CPU time than before.
-OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT
-# With the capture deck's solver, seven of the twenty sweep runs at ss, ff, sf and fs stopped
+# With the CAL dummy at 0.26 um, sample 6 stopped there again; 10 aF from every node to ground
+# besides carries it through in less CPU time than a tolerance of 3e-4 or a 0.5 ns step limit.
+OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT + ".option cshunt=1e-17\n"
+# With the capture deck's solver, five of the twenty sweep runs at ss, ff, sf and fs stopped
 # with "timestep too small" (commit 24b1f66), among them both phase runs at ss at 222 ns. The
-# sweep runs outside CI and takes the offset deck's tighter tolerance.
-SWEEP_SOLVER = OFFSET_SOLVER
+# sweep runs outside CI and takes a tighter tolerance.
+SWEEP_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT
 
 
 def inputs(sources):

@@ -236,6 +236,7 @@ Rg7 G7_in G7 1k
 
 .option method=gear klu reltol=5e-4
 .option rshunt=1e12
+.option cshunt=1e-17
 
 .control
 save v(VDD) v(VDDP) v(RCLK) v(READY) v(xcore.sae) v(xcore.t7) v(xcore.t8) v(VPRE0) v(VPRE1) v(VPRE2)

@@ -55,7 +55,7 @@ XMB4  PB   ST      VDDP VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
 * turn-off charge of the eight CAL switches on T8, which leaves the taps
 * higher at SAE than in a read.
 XMC   RBL  CALSW_N T8   VDDP sg13_lv_pmos w=0.15u l=0.13u  $ same as the precharge device, equal turn-off charge
-XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.155u $ centres the trim residuals at tt on schematics; +4.1 mV on the extracted column
+XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.26u  $ centres the trim residuals at tt on the extracted column, CAL gates joined on poly
 
 * tap balancing capacitor
 * TAPIN must carry the capacitance of RBL, so that both inputs take the

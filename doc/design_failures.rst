@@ -343,10 +343,30 @@ joining the gates of XMC and XMCD runs 0.235 um from the RBL strap, so at the op
 switch the search sees RBL higher than a read does. A trial drawing joined the two gates on poly
 with the contact beyond the RBL strap, which cut the coupling to 0.088 fF (DRC clean, LVS matched),
 but the residuals then centred at -3.90 mV (seven samples at tt, offset bench on the trial drawing;
-the eighth stopped with "timestep too small" at 421 ns). The extracted column therefore holds a
-second offset of about -4 mV besides this coupling. Not fixed yet (pending row residual_centre): the
-next step is the trial drawing with XMCD lengthened to about 0.23 um, and a search for the second
-offset.
+the eighth stopped with "timestep too small" at 421 ns). The coupling that the strap gave the
+search had hidden a low offset of about -4 mV in the rest of the extraction, so the CAL dummy
+XMCD, whose gate couples the CALSW_N edge into RBL, makes it up on the poly-joined drawing. Three
+lengths were tried with signoff sim of the offset bench, eight samples at tt, on trial drawings
+made from commit 24b1f66:
+
+======== ================ ============== ================ ======================================
+XMCD, um Residual centre  Residuals, mV  Worst a sample   Note
+======== ================ ============== ================ ======================================
+0.23     -1.74 mV         -6.60 to 3.40  4.60 to 6.60 mV  64 residuals
+0.29     +1.52 mV         -5.11 to 6.39  3.90 to 6.39 mV  64 residuals
+0.26     -0.23 mV         -5.60 to 5.41  4.18 to 5.60 mV  56 residuals; sample 6 stopped at 441.2 ns
+======== ================ ============== ================ ======================================
+
+The centre moves by about 54 mV per um of XMCD, and at 0.26 um the residuals are centred on TM
+with the worst near the half-step floor of 5 mV. The drawn precharge device and XMCD moved 0.105
+and 0.105 um towards the well edge to make room for the longer gate (DRC clean, LVS matched).
+Sample 6 stopped 1.2 ns after the RCLK edge of a trip-point read, as in section 6.8. On that
+sample alone, a relative tolerance of 3e-4 (13.0 CPU minutes), a 0.5 ns step limit (12.1) and
+10 aF from every node to ground besides rshunt and 5e-4 (11.7) each ran it through with a worst
+residual of 3.38 to 3.41 mV, while the default solver in place of KLU stopped at 441.2 ns again.
+The offset deck now sets the 10 aF as well, and with it all eight samples of the same drawing
+run through: 64 residuals centred at -0.06 mV, from -5.60 to +5.41 mV, worst 3.39 to 5.60 mV a
+sample (signoff sim of the offset bench at tt on the sources of the commit that made this change).
 
 8. One-shot and arm
 ===================
@@ -378,3 +398,54 @@ armed event.
 
 Sixteen arm latches on ARM slowed its rise to 3.2 ns (blk_power with sixteen one-shot loads). ARM
 pull-ups of 3 um bring it back under 1 ns.
+
+9. Model, trim logic and flow
+=============================
+
+9.1 Step collapse in the model's reference deck
+-----------------------------------------------
+
+The model bench's reference deck, a short read run of the whole read path on the extracted column,
+stopped at sf with "timestep too small" on a node of a cell's read stack. A relative tolerance of
+5e-4, as in the offset deck, carries it through at every corner.
+
+9.2 No operating point for the latch noise
+------------------------------------------
+
+A .noise run needs a DC operating point, and with SAE high the latch's tap input floats, so the
+latch has none at its decision bias. A run with SAE held at half the supply gave about
+1.4 uV/sqrt(Hz), which no latch of this size makes, and a run with SAE high and both inputs held
+gave 0.76 uV/sqrt(Hz): in that steady state the input pair sits in triode with its drains at
+0.1 V and almost no gain. The latch noise deck now holds the state at the start of a decision,
+outputs at VDDP and the pair's drains 0.2 V below it, and reads the drain currents through a
+transresistance, which gives 7.6 nV/sqrt(Hz) at tt, close to 4kT gamma / gm of the pair.
+
+9.3 A slow detailed route
+-------------------------
+
+The first floorplan of dg_trim (40 % core utilisation, placement density 0.60) took 290 s of CPU
+time through the flow, 234 s of it in one detailed-route pass that cleared a congested corner.
+35 % and 0.50 take about 115 s with no violation.
+
+9.4 Figures named twice
+-----------------------
+
+The flow script first printed its figures as flow.setup_slack_ns and so on, and signoff judged
+the three rows as not measured. signoff adds the bench name to each printed figure itself, so
+the script prints setup_slack_ns, hold_slack_ns and route_violations.
+
+9.5 Unknown test of a part-select in Icarus
+-------------------------------------------
+
+In Icarus 13, $isunknown of an indexed part-select inside a function returned 1 for a known value,
+so the reset test counted known outputs as unknown. The testbench copies the value into a
+variable first.
+
+9.6 Step collapse in the capture sweep
+--------------------------------------
+
+With the capture deck's solver, five of the twenty sweep runs at ss, ff, sf and fs stopped with
+"timestep too small" (signoff sim of benches/sweep.toml on commit 24b1f66): both phase runs at ss
+at 222.0 ns, the successive-count run at ss at 29.7 ns and at ff at 180.8 ns, and the
+simultaneous run at fs at 201.5 ns. The sweep runs outside CI, so its decks take the offset deck's
+relative tolerance of 5e-4 (commit adf0040). SWEEP_RERUN

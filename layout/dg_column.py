@@ -41,7 +41,7 @@ SIZES = {
     "sa.MDN":    (0.50, 0.13, 1),    # XMD1 XMD2 XMB1 XMB2
     "sa.MDP":    (2.00, 0.13, 1),    # XMD3 XMD4 XMB3 XMB4
     "sa.MC":     (0.15, 0.13, 1),    # XMC
-    "sa.MCD":    (0.15, 0.155, 1),   # XMCD
+    "sa.MCD":    (0.15, 0.26, 1),    # XMCD
     "sa.MTS":    (0.30, 0.13, 1),    # XMTS
     "sa.MRD":    (0.15, 0.13, 1),    # XMRD
     "sa.MCT":    (2.00, 0.80, 2),    # XMCT
@@ -639,8 +639,8 @@ def sense_latch(yb, y_tap, y_t8):
     label("m4", "D", X_D, 0.1)
 
     # precharge, CAL switch and its dummy on RBL, in their own well
-    pre = mos("pmos", "pre.MP", 0.975, y_pre)
-    mcd = mos("pmos", "sa.MCD", 2.055, y_pre)
+    pre = mos("pmos", "pre.MP", 0.87, y_pre)
+    mcd = mos("pmos", "sa.MCD", 1.95, y_pre)
     mc = mos("pmos", "sa.MC", 3.16, y_pre)
     rect("m1", pre.sd[1].left, y_pre + 0.02, mc.sd[0].right, y_pre + 0.28)
     via("m1", X_RBL_SA, y_pre + 0.15, "x", "y")
@@ -653,17 +653,23 @@ def sense_latch(yb, y_tap, y_t8):
     vwire("m4", X_T8, y_t8 - 0.145, y_pre - 0.005, 0.20)
     gate_to(pre, y_pre + 1.06, pad=True)
     stack(pre.gates[0].center().x, y_pre + 1.06, "m3", below="x", above="x")
+    # CAL switch gates joined on poly above the devices, contact beyond the
+    # RBL strap: a Metal1 strap beside it coupled 0.26 fF into RBL
+    y_cal = y_pre + 0.64
+    x_cal = mc.gates[0].right + 0.085
     for device in (mcd, mc):
-        gate_to(device, y_pre + 0.62)
-    hwire("m1", mcd.gates[0].center().x - 0.13, mc.gates[0].center().x + 0.13, y_pre + 0.62, 0.21)
-    stack(3.05, y_pre + 0.62, "m3", below="x", above="x")
+        gate = device.gates[0]
+        rect("poly", gate.left, gate.top, gate.right, y_cal + 0.065)
+    rect("poly", mcd.gates[0].left, y_cal - 0.065, x_cal, y_cal + 0.065)
+    poly_contact(x_cal, y_cal, pad=True)
+    stack(x_cal, y_cal, "m3", below="x", above="x")
     tap("ntap1", 4.30, y_pre - 0.24, 1.0, 0.78)
     vwire("m1", 4.80, y_pre + 0.30, y_pre + 1.605, 0.30)
     stack(4.80, y_pre + 1.50, "m3", below="y", above="x")
     rect("nwell", 0.69, y_pre - 0.55, 5.54, y_pre + 0.85)
 
     # global lines
-    lines = {"SAE": (y_sae0, u + 0.64), "CALSW_N": (y_pre + 0.62,), "PRE_N": (y_pre + 1.06,),
+    lines = {"SAE": (y_sae0, u + 0.64), "CALSW_N": (y_pre + 0.64,), "PRE_N": (y_pre + 1.06,),
              "VDDP": (y_rail, y_pre + 1.50)}
     for net, ys in lines.items():
         for y in ys:
