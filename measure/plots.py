@@ -5,12 +5,14 @@
 
 Usage: python3 -m measure.plots [--sweep CSV] [--offset FOLDER] [--wake FOLDER] [--access CSV] --out DIR
 --offset is a bench folder holding one run folder a mismatch sample (spec/offset of a run),
---wake one run folder of the wake bench, --access a CSV of corner, temp_c, access_ns, source.
+--wake one run folder of the wake bench, --access the output folder of a signoff run or sim that
+holds model and read runs.
 """
 
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -119,18 +121,46 @@ def wake(run_folder, path):
 #  Read access against corner and temperature
 # --------------------------------------------------------------------------
 
-def access(table, path):
-    rows = list(csv.DictReader(line for line in open(table) if not line.startswith("#")))
-    if not rows:
-        raise PlotError(f"{table} holds no row")
+def corner_temperatures(limits):
+    with open(limits, "rb") as stream:
+        corners = tomllib.load(stream)["corner"]
+    return {corner["name"]: corner["temp"] for corner in corners}
+
+
+def access_points(run_folder, temperatures):
+    """(corner, temperature, access, source) of the model bench and the read bench of one run."""
+    spec = Path(run_folder) / "spec"
+    points = []
+    for log in sorted(spec.glob("model/*/command.log")):
+        corner = log.parent.name
+        figures = figures_of(log)
+        if "access_ns" not in figures or "reference_access_ns" not in figures:
+            raise PlotError(f"{log} lacks the model or the reference access")
+        points.append((corner, temperatures[corner], figures["reference_access_ns"], "extracted, model bench"))
+        points.append((corner, temperatures[corner], figures["access_ns"], "model"))
+    for log in sorted(spec.glob("read/*/post.log")):
+        corner, _, temperature = log.parent.name.partition("_temp_")
+        figures = figures_of(log)
+        if "access_ns" not in figures:
+            raise PlotError(f"{log} lacks the access time")
+        points.append((corner, float(temperature or temperatures[corner]), figures["access_ns"],
+                       "extracted, read bench"))
+    if not points:
+        raise PlotError(f"no model or read run under {spec}")
+    return points
+
+
+def access(run_folder, path, limits="signoff/dongram.limits.toml"):
+    points = access_points(run_folder, corner_temperatures(limits))
+    order = ["ff", "tt", "fs", "sf", "ss"]
     figure, axes = plt.subplots(figsize=SIZE)
-    corners = sorted({row["corner"] for row in rows})
-    for source in sorted({row["source"] for row in rows}):
-        mine = [row for row in rows if row["source"] == source]
-        axes.plot([corners.index(row["corner"]) + 0.08 * (float(row["temp_c"]) > 30) for row in mine],
-                  [float(row["access_ns"]) for row in mine], "o", markersize=4, label=source)
+    for marker, source in zip("os^", sorted({point[3] for point in points})):
+        mine = [point for point in points if point[3] == source]
+        axes.plot([order.index(point[0]) + point[1] / 400 for point in mine], [point[2] for point in mine],
+                  marker, markersize=4, linestyle="none", label=source)
     axes.axhline(4.0, color="tab:red", linewidth=0.8)
-    axes.set_xticks(range(len(corners)), corners)
+    labels = [f"{corner}, {corner_temperatures(limits)[corner]:g} C" for corner in order]
+    axes.set_xticks(range(len(order)), labels, fontsize=7)
     axes.set_ylabel("RCLK to valid Q (ns)")
     axes.legend(fontsize=7)
     finish(figure, path)
@@ -151,5 +181,5 @@ if __name__ == "__main__":
         for source, draw, name in jobs:
             if source:
                 draw(source, out / name)
-    except (PlotError, OSError, KeyError, ValueError) as error:
+    except (PlotError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"plot failed: {error}")

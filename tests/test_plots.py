@@ -42,3 +42,28 @@ def test_capture_plot_fails_on_a_table_of_failed_runs(tmp_path):
                      "sweep_burst,ss,,,,,,,,failed: timestep too small\n")
     with pytest.raises(plots.PlotError):
         plots.capture_error(table, tmp_path / "capture.png")
+
+
+def access_folder(tmp_path, drop_reference=False):
+    for corner, model, reference in (("tt", 1.9, 1.8), ("ss", 3.1, 3.0)):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"access_ns = {model}"] + ([] if drop_reference else [f"reference_access_ns = {reference}"])
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    folder = tmp_path / "spec" / "read" / "ss_temp_85"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("access_ns = 3.03\n")
+    return tmp_path
+
+
+def test_access_points_name_corner_temperature_and_source(tmp_path):
+    points = plots.access_points(access_folder(tmp_path), {"tt": 27, "ss": -20})
+    assert ("ss", -20, 3.0, "extracted, model bench") in points
+    assert ("tt", 27, 1.9, "model") in points
+    assert ("ss", 85.0, 3.03, "extracted, read bench") in points
+    assert len(points) == 5
+
+
+def test_access_points_fail_without_the_reference(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.access_points(access_folder(tmp_path, drop_reference=True), {"tt": 27, "ss": -20})
