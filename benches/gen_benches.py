@@ -189,9 +189,11 @@ ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
 # besides carries it through in less CPU time than a tolerance of 3e-4 or a 0.5 ns step limit.
 OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT + ".option cshunt=1e-17\n"
 # With the capture deck's solver, five of the twenty sweep runs at ss, ff, sf and fs stopped
-# with "timestep too small" (commit 24b1f66), among them both phase runs at ss at 222 ns. The
-# sweep runs outside CI and takes a tighter tolerance.
-SWEEP_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT
+# with "timestep too small" (commit 24b1f66), among them both phase runs at ss at 222 ns. A
+# relative tolerance of 5e-4 carried four through, but the successive-count run at ss still
+# stopped at 29.7 ns on the VDDP ramp, where the arm deck had stopped with rshunt; 10 aF from
+# every node to ground in place of rshunt carries it through. The sweep runs outside CI.
+SWEEP_SOLVER = ".option method=gear klu reltol=5e-4\n.option cshunt=1e-17\n"
 
 
 def inputs(sources):
