@@ -193,7 +193,11 @@ OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT + ".option cshun
 # relative tolerance of 5e-4 carried four through, but the successive-count run at ss still
 # stopped at 29.7 ns on the VDDP ramp, where the arm deck had stopped with rshunt; 10 aF from
 # every node to ground in place of rshunt carries it through. The sweep runs outside CI.
-SWEEP_SOLVER = ".option method=gear klu reltol=5e-4\n.option cshunt=1e-17\n"
+# The sequence run at ss stopped at the same point on the drawing of commit a01422a, and runs
+# through with the same options (in 19.4 CPU minutes at ss and 21.2 at ff, against 11.2 at ff
+# without them), with READY and the release levels within 0.01 % of the run without them.
+RAMP_SOLVER = ".option method=gear klu reltol=5e-4\n.option cshunt=1e-17\n"
+SWEEP_SOLVER = RAMP_SOLVER
 
 
 def inputs(sources):
@@ -495,7 +499,7 @@ def sequence():
         sources[f"G{bit}"] = logic_pwl(initial, toggles)
 
     text = deck("wake sequence bench of the Dongram macro", sources, preload_gray,
-                control(stop, "sequence.dat", WAKE_INNER, max_step=WAKE_MAX_STEP))
+                control(stop, "sequence.dat", WAKE_INNER, max_step=WAKE_MAX_STEP), solver=RAMP_SOLVER)
     case = {"data": "sequence.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 2,
             "releases": 4, "events": [{"word": word} for word in sorted(events)],
             "min_reads": len(first_reads) + len(last_reads), "stop_ns": stop}

@@ -448,4 +448,20 @@ With the capture deck's solver, five of the twenty sweep runs at ss, ff, sf and 
 "timestep too small" (signoff sim of benches/sweep.toml on commit 24b1f66): both phase runs at ss
 at 222.0 ns, the successive-count run at ss at 29.7 ns and at ff at 180.8 ns, and the
 simultaneous run at fs at 201.5 ns. The sweep runs outside CI, so its decks take the offset deck's
-relative tolerance of 5e-4 (commit adf0040). SWEEP_RERUN
+relative tolerance of 5e-4 (commit adf0040), which carried four of them through. The
+successive-count run at ss stopped again at 29.7 ns on the VDDP ramp, as the arm deck had with
+rshunt, and runs through with 10 aF from every node to ground in place of rshunt (commit
+0f9c19a), in 16.2 CPU minutes.
+
+9.7 Step collapse in the sequence run at ss
+-------------------------------------------
+
+In the .ci/run of commit 0f9c19a, the first with the CAL switch gates joined on poly and the
+longer CAL dummy, the sequence run at ss stopped at 29.7 ns on the VDDP ramp with "timestep too
+small", at the time where the successive-count sweep run at ss had stopped, and the four wake
+rows judged on it went unmeasured; every other run of that CI run ran through. On the same deck,
+10 aF from every node to ground in place of rshunt stopped at 28 ns with the default tolerance
+and ran through with a relative tolerance of 5e-4, at ss and at ff. The sequence deck takes
+those options, which double its CPU time (19.4 minutes at ss, 21.2 at ff, against 11.2 at ff
+before), and gives READY 0.005 ns and the VDDP release level 0.001 % from the run without them at
+ff.

@@ -5,8 +5,9 @@
 
 Usage: python3 -m measure.sweep_table RUN_FOLDER TABLE [COMMIT] [--keep]
 RUN_FOLDER is the output of `signoff sim benches/sweep.toml ...`, which holds spec/BENCH/CORNER.
-Every row names the commit of its run. With --keep, the rows of TABLE at corners that RUN_FOLDER
-does not hold stay in the table, with their commits and the header line that names their run.
+Every row names the commit of its run. With --keep, the rows of TABLE from runs (a bench at a
+corner) that RUN_FOLDER does not hold stay in the table, with their commits and the header line
+that names their run folder.
 """
 
 import csv
@@ -16,7 +17,7 @@ from pathlib import Path
 
 COLUMNS = ["bench", "corner", "word", "event_ns", "phase_ns", "count", "stored", "error", "read_errors", "result",
            "commit"]
-SOURCE = "# corners {corners}: measure/sweep_table.py from {source} (commit {commit})"
+SOURCE = "# {runs}: measure/sweep_table.py from {source} (commit {commit})"
 PER_WORD = ["event_ns", "phase_ns", "count", "stored", "error"]
 
 
@@ -74,27 +75,43 @@ def gather(run_folder):
     return [row for folder in folders for row in rows_of(folder)]
 
 
-def kept_rows(table, corners):
-    """Rows of an earlier table at corners other than the given ones, and the lines naming their runs.
+def run_key(row):
+    return f"{row['bench']}/{row['corner']}"
 
-    A table written before rows named their commit gives its run and commit in its first line.
+
+def source_line(runs, source, commit):
+    return SOURCE.format(runs=" ".join(sorted(runs)), source=source, commit=commit)
+
+
+def kept_rows(table, runs):
+    """Rows of an earlier table from runs other than the given ones, and the lines naming their runs.
+
+    A run is a bench at a corner. A table written before rows named their commit gives its run
+    folder and commit in its first line.
     """
     lines = Path(table).read_text().splitlines()
     comments = [line for line in lines if line.startswith("#")]
     kept = [row for row in csv.DictReader(line for line in lines if not line.startswith("#"))
-            if row["corner"] not in corners]
-    if not kept:
-        return [], []
-    sources = [line for line in comments if line.startswith("# corners ")
-               and set(line.removeprefix("# corners ").split(":", 1)[0].split(",")) - set(corners)]
-    if not sources:
-        old = re.match(r"# Written by measure/sweep_table.py from (.*) \(commit (\w+)\)", comments[0] if comments else "")
-        if not old:
-            raise TableError(f"{table} names no run for its rows")
-        kept_corners = ",".join(sorted({row["corner"] for row in kept}))
-        sources = [SOURCE.format(corners=kept_corners, source=old[1], commit=old[2])]
+            if run_key(row) not in runs]
+    kept_runs = {run_key(row) for row in kept}
+    sources, listed = [], set()
+    for line in comments:
+        match = re.match(r"# ((?:\S+/\S+ ?)+): (measure/sweep_table\.py from .*)$", line)
+        if match:
+            remaining = [run for run in match[1].split() if run in kept_runs]
+            if remaining:
+                sources.append(f"# {' '.join(remaining)}: {match[2]}")
+                listed |= set(remaining)
+    old = re.match(r"# Written by measure/sweep_table.py from (.*) \(commit (\w+)\)", comments[0] if comments else "")
+    if old:
+        unlisted = kept_runs - listed
+        if unlisted:
+            sources.append(source_line(unlisted, old[1], old[2]))
+            listed |= unlisted
         for row in kept:
             row["commit"] = row.get("commit") or old[2]
+    if kept_runs - listed:
+        raise TableError(f"{table} names no run for {', '.join(sorted(kept_runs - listed))}")
     if any(not row.get("commit") for row in kept):
         raise TableError(f"{table} holds a row with no commit")
     return kept, sources
@@ -102,7 +119,8 @@ def kept_rows(table, corners):
 
 def write(rows, table, sources):
     with open(table, "w", newline="") as stream:
-        stream.write("# Written by measure/sweep_table.py; do not edit. Each corner's rows come from the run named here.\n")
+        stream.write("# Written by measure/sweep_table.py; do not edit. The rows of each run (a bench at a\n"
+                     "# corner) come from the run folder and commit named below.\n")
         for line in sources:
             stream.write(line + "\n")
         writer = csv.DictWriter(stream, COLUMNS)
@@ -120,10 +138,10 @@ def main(arguments):
     rows = gather(folder)
     for row in rows:
         row["commit"] = commit
-    corners = sorted({row["corner"] for row in rows})
-    sources = [SOURCE.format(corners=",".join(corners), source=folder, commit=commit)]
+    runs = {run_key(row) for row in rows}
+    sources = [source_line(runs, folder, commit)]
     if keep and Path(table).is_file():
-        kept, earlier = kept_rows(table, corners)
+        kept, earlier = kept_rows(table, runs)
         rows, sources = kept + rows, earlier + sources
     write(rows, table, sources)
 

@@ -95,21 +95,22 @@ def test_empty_run_folder_fails(tmp_path):
         sweep_table.gather(tmp_path)
 
 
-def test_table_rows_name_their_commit_and_keep_other_corners(tmp_path):
-    first = run_folder(tmp_path / "first", {("sweep_burst", "tt"): post_log()})
+def table_rows(table):
+    return list(csv.DictReader(line for line in table.read_text().splitlines() if not line.startswith("#")))
+
+
+def test_table_rows_name_their_commit_and_keep_other_runs(tmp_path):
+    first = run_folder(tmp_path / "first", {("sweep_burst", "tt"): post_log(), ("sweep_counts", "tt"): None})
     table = tmp_path / "table.csv"
     sweep_table.main([str(first), str(table), "aaaaaaa"])
-    second = run_folder(tmp_path / "second", {("sweep_burst", "ss"): post_log(), ("sweep_burst", "tt"): None})
+    second = run_folder(tmp_path / "second", {("sweep_counts", "tt"): post_log(), ("sweep_burst", "ss"): None})
     sweep_table.main([str(second), str(table), "bbbbbbb", "--keep"])
-    rows = list(csv.DictReader(line for line in table.read_text().splitlines() if not line.startswith("#")))
-    # tt is in the second run, failed, so it replaces the first run's tt rows
-    assert {(row["corner"], row["commit"]) for row in rows} == {("ss", "bbbbbbb"), ("tt", "bbbbbbb")}
-    third = run_folder(tmp_path / "third", {("sweep_burst", "ff"): post_log()})
-    sweep_table.main([str(third), str(table), "ccccccc", "--keep"])
+    runs = {(row["bench"], row["corner"], row["commit"]) for row in table_rows(table)}
+    assert runs == {("sweep_burst", "tt", "aaaaaaa"), ("sweep_counts", "tt", "bbbbbbb"),
+                    ("sweep_burst", "ss", "bbbbbbb")}
     text = table.read_text()
-    rows = list(csv.DictReader(line for line in text.splitlines() if not line.startswith("#")))
-    assert {row["corner"]: row["commit"] for row in rows} == {"ss": "bbbbbbb", "tt": "bbbbbbb", "ff": "ccccccc"}
-    assert "# corners ss,tt:" in text and "# corners ff:" in text and "aaaaaaa" not in text
+    assert "# sweep_burst/tt: measure/sweep_table.py from" in text and "(commit aaaaaaa)" in text
+    assert "# sweep_burst/ss sweep_counts/tt: measure/sweep_table.py from" in text
 
 
 def test_keep_takes_the_commit_of_a_table_without_a_commit_column(tmp_path):
@@ -120,6 +121,14 @@ def test_keep_takes_the_commit_of_a_table_without_a_commit_column(tmp_path):
     folder = run_folder(tmp_path / "run", {("sweep_burst", "ss"): post_log()})
     sweep_table.main([str(folder), str(table), "bbbbbbb", "--keep"])
     text = table.read_text()
-    rows = list(csv.DictReader(line for line in text.splitlines() if not line.startswith("#")))
-    assert [row["commit"] for row in rows if row["corner"] == "tt"] == ["1234567"]
-    assert "# corners tt: measure/sweep_table.py from some/run (commit 1234567)" in text
+    assert [row["commit"] for row in table_rows(table) if row["corner"] == "tt"] == ["1234567"]
+    assert "# sweep_burst/tt: measure/sweep_table.py from some/run (commit 1234567)" in text
+
+
+def test_keep_fails_on_rows_that_name_no_run(tmp_path):
+    table = tmp_path / "table.csv"
+    table.write_text("# no source line\nbench,corner,word,event_ns,phase_ns,count,stored,error,read_errors,result,commit\n"
+                     "sweep_burst,tt,0,1.0,1.0,127,127,0,0,within one count,1234567\n")
+    folder = run_folder(tmp_path / "run", {("sweep_burst", "ss"): post_log()})
+    with pytest.raises(sweep_table.TableError):
+        sweep_table.main([str(folder), str(table), "bbbbbbb", "--keep"])
