@@ -72,7 +72,7 @@ MODEL_RECORDS    := model/records
 MODEL_SOURCES    := model/dongram_model.sv rtl/dg_trim.sv
 MODEL_LIBRARIES  := -y model $(foreach dir,$(subst :, ,$(MODEL_LIBRARY)),-y $(dir)) -Y .sv
 OFFSET_SAMPLES   := 1000
-OFFSET_SIGMA_MV  := 9.65
+OFFSET_SIGMA_MV  := 11.13
 PHASE_STEP_NS    := 0.05
 
 model-records:

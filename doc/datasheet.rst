@@ -64,7 +64,7 @@ bits to binary, and always-on output gates drive Q.
 Q keeps the previous read for a hold time after RCLK rises and is invalid from then until the
 access time, because bits of the XOR tree can swing to the other rail and back while the levels
 below them settle. The shortest hold is 1.14 ns, at ff (capture bench on the extracted column, CI
-run of commit 184ad9f); tt gives 1.54 ns, sf 2.05 ns, fs 1.95 ns and ss 2.55 ns.
+run of section 8); tt gives 1.54 ns, sf 2.05 ns, fs 1.95 ns and ss 2.55 ns.
 
 A read returns undefined data for a word whose event rises from 3 ns before to 2 ns after the RCLK
 edge. The window comes from the write pulse, which closes at most 2.03 ns after the event
@@ -107,13 +107,19 @@ Search                                      4 cycles       CAL falls
 Bitline restore                             1 cycle        READY rises
 =========================================== ============== ==========================================
 
-READY comes 201.8 to 242.9 ns after EN rises over the five corners (wake bench on the extracted column, CI
-run of commit 184ad9f), 60 ns sooner than with the four ladder cycles of the first cut. READY is
+READY comes 201.8 to 242.9 ns after EN rises over the five corners (wake bench on the extracted
+column, CI run of section 8), 60 ns sooner than with the four ladder cycles of the first cut. READY is
 taken from ARM through a Schmitt trigger in dg_power whose threshold lies above the trip of the
 one-shots' arm latches, so when READY rises every one-shot is already armed. An event from
 about 1 ns before READY on may therefore already be captured, earlier ones are ignored, and
 every event after READY is captured (arm bench at ss and ff, events stepped in 0.5 ns steps from
 about 4.4 ns before to 3 ns after READY).
+
+The following plot shows a wake-up at tt from the wake bench of the same CI run: EN, VDDP, ISO,
+RESET_N and READY, each offset for clarity (measure/plots.py).
+
+.. image:: wake_up.png
+   :width: 70 %
 
 3.4 Power-down
 --------------
@@ -144,7 +150,7 @@ are in the results table of the README, each with the run that made it.
 ==================================================== ================ =================
 Parameter                                            Value            Checked by
 ==================================================== ================ =================
-RCLK frequency                                       at most 50 MHz   every macro bench
+RCLK frequency                                       10 to 50 MHz     macro benches, logic bench
 RCLK to valid Q (ss, 1.08 V, -20 and 85 C)           at most 4 ns     read bench
 Q hold after RCLK rising                             at least 1.14 ns capture bench
 RADDR setup to RCLK rising                           at least 1 ns    every macro bench
@@ -154,6 +160,17 @@ Stored code against the count at the event           within 1 count   capture be
 Read of a word, event 3 ns before to 2 ns after RCLK undefined        capture bench
 EN rising to READY                                   at most 1 us     wake bench
 ==================================================== ================ =================
+
+The lowest RCLK frequency follows from the wake-up. The search takes up to 8.5 cycles after the
+release delay, so READY comes within 1 us of EN down to about 10 MHz, where the logic bench runs
+its slowest wake-ups.
+
+The following plot gives the read access at each corner and temperature of the CI run: the read
+bench at ss at both temperature ends, and the model bench's reference run on the extracted column
+and its model at the temperature of each corner (measure/plots.py). The red line is the 4 ns limit.
+
+.. image:: read_access.png
+   :width: 70 %
 
 5. Area
 =======
@@ -171,7 +188,10 @@ between VSS and VDD shields that separate it from WBL, WBLB and the next slice.
    :width: 100 %
 
 The rest of the macro is not drawn. The following table gives an estimate of its area from the
-device lists of the blocks at the drawn pitch, so the macro figure is an estimate, not a layout.
+device lists of the blocks at the drawn pitch, and for the trim logic from its cells as the
+OpenROAD flow placed them (3,896 um2 after repair, section 12) at 60 % utilisation inside the
+macro, so the macro figure is an estimate, not a layout. The flow's own 130.6 by 130.6 um die
+holds the platform's power ring, which the macro would not repeat.
 
 =========================================== ============
 Part                                        Area, um2
@@ -183,8 +203,9 @@ Read timing                                 about 250
 Ladder                                      about 650
 Gray-to-binary converter                    about 450
 Power switch, mostly the 30 pF decap        about 4,400
-Routing and the trim logic, about 20 %      about 2,600
-Macro, estimate (about 130 by 125 um)       about 16,000
+Trim logic, placed cells at 60 %            about 6,500
+Routing between the blocks, about 15 %      about 3,000
+Macro, estimate (about 150 by 155 um)       about 23,000
 =========================================== ============
 
 6. Blocks
@@ -219,56 +240,75 @@ resistors (17 in the ladder, 2 in the release chain) and one cap_cmim capacitor.
 
 Every macro bench is a plain ngspice deck written by benches/gen_benches.py and measured by a Python
 script in measure/. Every one simulates the column slice extracted from its drawing and every other
-block from its schematic, one thread a run, with Gear steps, KLU in every deck, a relative tolerance
-of 5e-4 in the offset deck, and 1 Tohm from every node to ground (10 aF in the arm deck; design
-failures 6.8). The following table gives each bench with its corners and its time in the CI run
-named in section 8, where eight runs ran at once on eight cores, so the minutes of a run are close
-to its CPU minutes.
+block from its schematic, one thread a run, with Gear steps, KLU in every deck and 1 Tohm from
+every node to ground, except where a deck stopped with a collapsed step (design failures 6.8, 9.6
+and 9.7): the offset deck adds a relative tolerance of 5e-4 and 10 aF from every node, the arm
+deck takes 10 aF in place of 1 Tohm, and the sequence and sweep decks take both the tolerance and
+10 aF in place of 1 Tohm. The command benches model, logic and flow are Python scripts in
+benches/cmd/. The following table gives each bench with its corners and its time in the CI run
+named in section 8, where up to eight runs ran at once on eight cores, so the minutes of a run
+are close to its CPU minutes.
 
 ============ ======================= ===== ============= ===================================================
 Bench        Corners                 Runs  Minutes a run Checks
 ============ ======================= ===== ============= ===================================================
-capture      tt, ss, ff, sf, fs      5     16.7 to 18.8  Sixteen captures across a count boundary with reads
-                                                         running, then a read-back of every word
-sequence     ss, ff                  2     17.6 to 18.4  Two wake-ups, EN low for 2, 4, 20, 50 and 150 ns,
+sequence     ss, ff                  2     14.2 to 15.0  Two wake-ups, EN low for 2, 4, 20, 50 and 150 ns,
                                                          events during the searches and 0.5 ns before EN
                                                          falls
-pattern      tt, sf                  2     16.6 to 17.0  One-hot and one-cold Gray codes in every column
-power        tt                      1     16.0          Reads at 50 MHz with one capture a word
-offset       tt, 8 mismatch samples  8     13.7 to 14.3  The real search with G counting, then each column's
+capture      tt, ss, ff, sf, fs      5     11.2 to 12.4  Sixteen captures across a count boundary with reads
+                                                         running, then a read-back of every word
+pattern      tt, sf                  2     11.3 to 11.6  One-hot and one-cold Gray codes in every column
+power        tt                      1     10.4          Reads at 50 MHz with one capture a word
+offset       tt, 8 mismatch samples  8     8.2 to 8.6    The real search with G counting, then each column's
                                                          trip point in eight reads
-read         ss at -20 and 85 C      2     9.0 to 10.0   Eight reads that move every Q bit both ways
-wake         tt, ss, ff, sf, fs      5     4.4 to 5.5    EN rising to READY, the codes, a stored pattern and
+read         ss at -20 and 85 C      2     5.4 to 6.1    Eight reads that move every Q bit both ways
+wake         tt, ss, ff, sf, fs      5     2.9 to 3.7    EN rising to READY, the codes, a stored pattern and
                                                          Q low until the first read
-arm          ss, ff, sf              3     3.3 to 3.4    Events stepped across READY in 0.5 ns steps, then
+model        tt, ss, ff, sf, fs      5     2.3 to 3.2    Block runs for the model's parameters, the model in
+                                                         Icarus and a reference read run (section 10)
+arm          ss, ff, sf              3     1.9 to 2.1    Events stepped across READY in 0.5 ns steps, then
                                                          sixteen events at once
-pdown        ff                      1     0.5           Asleep from the start with a stored pattern
-blk_g2b      tt, ss, ff, sf, fs      5     0.3           Every Gray code through the converter, kit gates
-                                                         driving and loading it
-column       tt, ss, ff, sf, fs      5     2.0 to 2.2    dg_column.toml: a pattern through the extracted
+blk_rtime    tt, ss, ff, sf, fs      5     1.3 to 1.5    RCLK to SAE of dg_rtime (sense_enable row)
+column       tt, ss, ff, sf, fs      5     0.9           dg_column.toml: a pattern through the extracted
                                                          column's driver, latch and tap selector
+flow         its own slow and fast   1     0.8           dg_trim through the OpenROAD flow on two threads
+                                                         (section 12)
+pdown        ff                      1     0.3           Asleep from the start with a stored pattern
+blk_g2b      tt, ss, ff, sf, fs      5     0.1           Every Gray code through the converter, kit gates
+                                                         driving and loading it
+logic        none (Icarus)           1     under 0.1     The logic bench and the reset test of dg_trim
 ============ ======================= ===== ============= ===================================================
 
-The benches took 353 minutes of run time in all, eight runs at a time. The whole CI run, with the
-Python tests, the drawing, DRC, LVS, extraction and both planted faults, took 52.5 minutes of wall
-time on a clean clone, within the 60 minutes that a landing allows but over the plan's aim of 30
-minutes, so ci_time stays in the pending list. The CI run of commit 92ce2a8 took 56.5 minutes with
-the offset deck on the default solver. Its other runs, on the same decks, took 5 to 12 % longer than
-here, so part of the difference lies in the machine. The first cut's CI took 77.3 minutes with every
-block from schematics.
+The benches took about 250 minutes of run time in all, up to eight runs at a time. The whole CI
+run, with the Python tests, the drawing, DRC, LVS, extraction and the four planted faults (234 s
+for the three of dongram.toml), took 41.6 minutes of wall time on a clean clone, within the 60
+minutes that a landing allows but over the plan's aim of 30 minutes, so ci_time stays in the
+pending list. The two sequence runs, the longest, started 22 minutes into the run, once cores
+were free, and ended 36 minutes in, before the planted faults. The same decks ran about 1.5
+times slower in the CI runs of 2026-12-21 (capture 16.7 to 18.8 minutes a run in the CI run of
+commit 184ad9f, 52.5 minutes in all), so part of the difference lies in the machine. The first
+cut's CI took 77.3 minutes with every block from schematics.
 
 8. Results
 ==========
 
 The figures of every row are in the results table of the README. They come from the CI run:
-.ci/run of commit 184ad9f in a clean clone with an empty HOME on 2026-12-21, whose last line was
-SIGNOFF OPEN, with the column extracted from its drawing in every macro run. The main ones are a
-read access of 3.029 ns at ss (limit 4 ns), READY 242.9 ns after EN at ss (limit 1000 ns),
-a worst residual trip-point error of 6.90 to 8.89 mV over eight mismatch samples at tt
-(limit 12 mV),
-149.6 nA asleep at ff (limit 400 nA) and 134.4 uW active at tt (limit 450 uW). The model and
-its agreement with the transistors, from runs outside that CI run, are in section 10. Design
-review R10, a trim at one supply used at the other, is in section 3.3.
+.ci/run of commit c91b0b8 in a clean clone with an empty HOME on 2026-12-22, whose last line was
+SIGNOFF PASS, with the column extracted from its drawing in every macro run. The main ones are a
+read access of 3.024 ns at ss (limit 4 ns), READY 242.9 ns after EN at ss (limit 1000 ns),
+a worst residual trip-point error of 3.39 to 5.60 mV over eight mismatch samples at tt
+(limit 12 mV), 149.6 nA asleep at ff (limit 400 nA) and 134.5 uW active at tt (limit 450 uW).
+The model agrees with the transistors within 2.3 to 4.0 % at every corner (section 10), the trim
+logic passes its bench, reset test and flow (section 12), and the capture sweep outside CI is in
+section 11. Design review R10, a trim at one supply used at the other, is in section 3.3.
+
+The following plot gives, for every column of the eight mismatch samples of the CI run, the latch
+offset (trip point less its tap at the middle code) and the residual after the search (trip point
+less TM), from measure/plots.py.
+The 64 residuals are centred at -0.06 mV and lie from -5.60 to +5.41 mV, within one tap step.
+
+.. image:: offset_trim.png
+   :width: 70 %
 
 9. Crossings
 ============
@@ -531,7 +571,7 @@ offset_mv            latch deck: the offset of the same fit, latch trip less sel
 t_sr_ns              latch deck: latch output to D, slowest strobe
 release_ns           output deck: dg_power waking from EN, EN to RESET_N
 t_g2b_ns, t_out_ns   output deck: dg_g2b between Gray codes on D, D to B and B to Q into 10 fF
-noise_mv             noise deck: integrated noise of TAPIN and RBL, added (section 10.3)
+noise_mv             noise decks: noise of TAPIN, RBL and the latch itself, added (section 10.3)
 vdd_v                the corner's supply
 offset_budget_mv     12, the limit of the residual_offset row
 ==================== ========================================================================
@@ -547,36 +587,47 @@ reference, which the model_agreement row holds within 15 % at every corner.
 10.3 Noise estimate
 -------------------
 
-ngspice has no periodic noise analysis, so noise_mv is an estimate. The noise deck takes one
-extracted column at code 8 in reset, with the tap sample switch and the precharge conducting,
-and integrates the noise of TAPIN and of RBL from 10 MHz to 100 GHz in a .noise run without KLU.
-Slower noise stays through a read as an offset. The two add as independent terms and enter each
-latch's trip point as a seeded Gaussian term. The latch's own input-referred noise is not in the
-estimate, because with SAE high TAPIN floats and the latch has no DC operating point for a .noise
-run. The same deck checks that the rppd resistors make noise: the ladder alone gives at 1 MHz the
-thermal density of its own output resistance, within a factor of 2 (1.00 of it at tt).
+ngspice has no periodic noise analysis, so noise_mv is an estimate, made of three terms that add
+as independent and enter each latch's trip point as a seeded Gaussian term.
+
+- Tap and bitline. The noise deck takes one extracted column at code 8 in reset, with the tap
+  sample switch and the precharge conducting, and integrates the noise of TAPIN and of RBL from
+  10 MHz to 100 GHz in a .noise run without KLU. Slower noise stays through a read as an offset.
+  The same deck checks that the rppd resistors make noise: the ladder alone gives at 1 MHz the
+  thermal density of its own output resistance, within a factor of 2 (1.00 of it at tt).
+- The latch itself. A second deck holds the latch of the same column in the integration phase of
+  a decision: SAE high, both inputs at T8 from ideal sources, both outputs at VDDP as at the start
+  of a decision, and the drains of the input pair 0.2 V below VDDP, part way down their fall of
+  about one threshold before the cross-coupled pair conducts. A transresistance reads each drain
+  current, and .noise gives the density of their difference referred to TAPIN: 7.6 nV/sqrt(Hz)
+  at tt with 70 uA in each side, as 4kT gamma / gm of the two input devices predicts. A decision
+  that integrates over a window T weighs this density by sinc^2(pi f T); the bench takes T as the
+  latch fit's t0, which gives 0.34 mV rms at tt. The regeneration phase adds the noise of the
+  cross-coupled pair divided by the gain of the integration, which the estimate leaves out.
 
 10.4 Results
 ------------
 
-The following table gives the model bench at each corner (signoff sim of the model bench on
-commit 275d682, the column extracted from its drawing, two runs at a time on two cores, with the
-ladder and latch models of the logic work). The model is 2.7 to 4.0 % slower than the
-transistors, within the 15 % of model_agreement at every corner, and the reference at ss agrees
-with the read bench's 3.013 and 3.029 ns. The latch fit leaves 1.8 to 12.3 ps rms over its eight
-strobes, and the latch offset at code 8 is -11.3 to -20.0 mV. The bitline of a stored 1 has fallen
-far below its tap by SAE, so the slowest bits are those that read a 0.
+The following table gives the model bench at each corner in the CI run, with the column extracted
+from its drawing. The model is 2.3 to 4.0 % slower than the transistors, within the 15 % of
+model_agreement at every corner, and the reference at ss agrees with the read bench's 3.008 and
+3.024 ns. The latch fit leaves 1.8 to 12.3 ps rms over its eight strobes, and the latch offset at
+code 8 is -11.1 to -20.0 mV. The bitline of a stored 1 has fallen far below its tap by SAE, so the
+slowest bits are those that read a 0. The latch's own noise is 0.29 to 0.42 mV of the 0.82 to
+1.00 mV noise term, from 7.6 to 9.6 nV/sqrt(Hz) over t0. The CPU minutes are those of the
+bench's own ngspice and Icarus runs.
 
-=========== ========= ========= ====== ========== ======= ====== ====== ====== ===== =======
-Corner      Model, ns Reference Error  RCLK to    t0, ns  tau,   dV 1,  dV 0,  Noise CPU
-                      ns                SAE, ns           ps     mV     mV     mV    minutes
-=========== ========= ========= ====== ========== ======= ====== ====== ====== ===== =======
-tt          1.927     1.861     3.55 % 0.832      0.249   29.4   593.8  184.3  0.83  4.35
-ss          3.096     3.004     3.08 % 1.380      0.366   64.9   550.9  172.3  0.77  5.57
-ff          1.399     1.358     3.03 % 0.604      0.188   19.9   632.1  190.6  0.91  3.56
-sf          2.478     2.413     2.69 % 1.128      0.318   41.8   543.5  171.2  0.77  4.50
-fs          2.475     2.380     3.98 % 1.052      0.322   43.6   552.4  161.1  0.92  5.03
-=========== ========= ========= ====== ========== ======= ====== ====== ====== ===== =======
+====== ========= ========= ====== ======= ====== ====== ====== ====== ======= ====== =======
+Corner Model, ns Reference Error  RCLK to t0, ns tau,   dV 1,  dV 0,  Latch   Noise, CPU
+                 ns               SAE, ns        ps     mV     mV     noise,  mV     minutes
+                                                                      mV
+====== ========= ========= ====== ======= ====== ====== ====== ====== ======= ====== =======
+tt     1.927     1.860     3.60 % 0.832   0.249  29.5   596.5  184.1  0.34    0.90   2.68
+ss     3.092     3.003     2.95 % 1.380   0.366  65.1   553.4  172.0  0.29    0.82   3.15
+ff     1.395     1.364     2.28 % 0.601   0.188  19.9   634.9  196.1  0.42    1.00   2.24
+sf     2.477     2.413     2.64 % 1.128   0.318  41.9   546.1  171.0  0.30    0.82   2.67
+fs     2.475     2.380     3.98 % 1.052   0.322  43.6   554.8  160.9  0.38    0.99   2.99
+====== ========= ========= ====== ======= ====== ====== ====== ====== ======= ====== =======
 
 10.5 Planted fault
 ------------------
@@ -591,19 +642,112 @@ access from 3.096 to 4.378 ns, past the 4 ns of read_access as well. The referen
 run stopped at its second read with "timestep too small" on a cell's read stack node, so no
 error figure came from it. blk_rtime of the same copy gives 2.636 ns at ss, and sense_enable
 misses its 2 ns. Without the patch blk_rtime gives 0.820 ns at tt, 1.352 ns at ss, 0.603 ns at
-ff, 1.118 ns at sf and 1.027 ns at fs (signoff sim of commit 275d682), so the row is met. Signoff's own faults check, which plants the patch and
-runs the row at every corner, has not been run on this fault yet.
+ff, 1.118 ns at sf and 1.027 ns at fs (signoff sim of commit 275d682), so the row is met. In the
+CI run, signoff's faults check planted the patch in a copy and ran the row at every corner:
+sense_enable gave 1.134 to 2.636 ns and missed its 2 ns at two corners, ss worst.
 
 10.6 Long records
 -----------------
 
 ``make model-records`` runs the model at tt from model/parameters_tt.txt, the parameter file of
-the tt run of section 10.4, and writes model/records/. The residual trip-point error is taken over
-1000 wake-ups with the noise term on, each a new sample of the eight latch offsets with a sigma of
-9.65 mV, the spread of the 64 raw trip errors (trip less tap at code 8) of the eight offset
-samples of the CI run of commit 184ad9f, whose mean is -16.8 mV. The worst residual over the 1000
-samples is 7.72 mV and the mean of each sample's worst is 4.87 mV, none over 12 mV. The model
-knows no kick or search error, so it stays within half a step plus the noise, while the eight
-transistor samples of the same CI run reach 6.90 to 8.89 mV. Events stepped by 50 ps across one
+the tt model run of the CI run, and writes model/records/. The residual trip-point error is taken
+over 1000 wake-ups with the noise term on, each a new sample of the eight latch offsets with a
+sigma of 11.13 mV, the standard deviation of the 64 raw trip errors (trip less tap at code 8) of
+the eight offset samples of the same CI run, whose mean is -14.3 mV. The worst residual over the
+1000 samples is 7.29 mV and the mean of each sample's worst is 4.87 mV, none over 12 mV. The model
+knows no kick or search error, so its residuals lie within half a step plus the noise, and over
+8000 columns the noise term reaches further than over the 64 columns of the eight transistor
+samples of the same CI run, whose worst residuals are 3.39 to 5.60 mV. Events stepped by 50 ps across one
 count store the count at the event or the next one, the next one for the 33 of 200 phases that lie
 within the write latency of the next G edge.
+
+11. Capture sweep
+=================
+
+The capture sweep runs outside CI through ``make sweep``, five runs a corner on the extracted
+column, each with reads at 50 MHz throughout and a read-back of all sixteen words. Two runs place
+the sixteen events at 32 phases across one count, a 0.3125 ns step centred on the G edge into
+count 128. One fires all sixteen events at once in the middle of count 127, one places them at
+sixteen successive counts from 127, and one lets every G edge slip 1 ns further from RCLK at each
+RCLK period, so the G-to-RCLK phase steps across the count and a half within one run with an
+event in every period. measure/sweep.py prints each word's event time, its phase after the last
+G edge, the count at the event and the stored code, and measure/sweep_table.py gathers them into
+doc/capture_sweep.csv, one row a word and one row for a run that gave no figures, each row with
+the commit of its run. measure/aperture.py reads the step of each corner from the table.
+
+The table holds the runs of several signoff sim runs of benches/sweep.toml, which its header
+names run by run. The tt runs come from commit 6556801, and the runs at ss, ff, sf and fs from
+commit 24b1f66, with the same circuit and decks. Five of those twenty stopped with "timestep too
+small" (design failures 9.6) and were run again on decks with a tighter tolerance: both phase
+runs at ss, the successive-count run at ff and the simultaneous run at fs on commit adf0040, and
+the successive-count run at ss on commit 0f9c19a, whose decks take 10 aF from every node in place
+of rshunt. The later commits change the decks' solver options and, in a01422a, the CAL
+dummy of the latch and its drawing, which act only on the search at wake-up, not on a capture.
+
+The following plot gives the stored code less the count at the event against the event's phase
+in its count, for every word of every run in the table.
+
+.. image:: capture_error.png
+   :width: 70 %
+
+Every word of every run stored the count at its event or the next one, and no read during the
+captures or in the read-back returned a wrong word. The sixteen simultaneous events stored the
+count at the event at every corner, and so did the events at sixteen successive counts and those
+at every G-to-RCLK phase.
+
+A word stores the count at its event until the event lies within the sampling delay of the next G
+edge, and the next count after that. This aperture is what a time-stamp user sees. The following
+table gives, for each corner, the latest phase that stored the count at the event and the earliest
+that stored the next one, from the two phase runs. The step lies between them.
+
+======== ======================= ==================================================
+Corner   Step of the stored code Events that store the next count
+======== ======================= ==================================================
+tt       8.28 to 8.59 ns         the last 1.41 to 1.72 ns of a count
+ss       7.96 to 8.28 ns         the last 1.72 to 2.04 ns
+ff       8.59 to 8.90 ns         the last 1.10 to 1.41 ns
+sf       8.28 to 8.59 ns         the last 1.41 to 1.72 ns
+fs       7.96 to 8.28 ns         the last 1.72 to 2.04 ns
+======== ======================= ==================================================
+
+Over the corners the step lies between 7.96 and 8.90 ns, so the sampling delay after an event is
+1.10 to 2.04 ns, an uncertainty of at most 0.94 ns that a user cannot calibrate out, besides the
+count's own 10 ns. Within a corner every word stepped between the same two phases, so the spread
+over words is below the sweep's 0.31 ns step. The write latency of the model bench at tt, event
+to write wordline closed, is 1.69 ns, inside the tt interval. Every phase run stepped once: no
+word stored the count at its event at a phase later than one that stored the next.
+
+12. Trim logic
+==============
+
+dg_trim is checked on its own in three ways, besides running in every macro bench through
+d_cosim.
+
+The logic bench (tests/rtl/tb_trim_logic.sv, run by the command bench logic) places the RTL
+among the model's ladder and eight latches with RBL at T8, as in the search. It runs RCLK at 50
+and 10 MHz with the sleep and release delays of section 3.4, a 0.5 mV sweep of the latch offsets
+over one step, offsets at both ends of the trim range and past them (saturated codes expected),
+30 wake-ups with seeded random offsets of up to 120 mV at 1.08, 1.2 and 1.32 V, with the noise
+term off, four wake-ups with 1 mV rms noise where a code may end one off, and EN low pulses of 2
+and 20 ns at each strobe of the search and of 4, 20, 50 and 150 ns around READY. It counts wrong
+codes, early or missing READY and wrong CAL sequences as logic.failures. The reset test
+(tests/rtl/tb_trim_reset.sv) checks every output of dg_trim and of its co-simulation wrapper for
+unknown levels after reset, as logic.unknown_outputs.
+
+The flow script benches/cmd/flow.py takes dg_trim through the kit's stock OpenROAD flow (ORFS,
+platform ihp-sg13g2): synthesis, a 130.6 by 130.6 um die with the platform's power ring, placement
+at 35 % utilisation, a clock tree, repair at the slow and fast Liberty corners and detailed route.
+The routed design is extracted with the platform's OpenRCX rules and timed by OpenSTA at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate. RCLK is constrained at 20 ns,
+D arrives 0.5 to 4 ns after RCLK rises, outputs are due 4 ns before the next rise, and RESET_N is
+asynchronous. The flow uses two threads.
+
+In the CI run the logic bench judged 872 codes over 104 wake-ups, 131 of them past the upper end
+of the trim range and 157 past the lower end, with no wrong code, no READY or CAL error and no
+error of the bench itself, so logic.failures is 0 (logic_bench). The reset test found no unknown
+output (logic_reset). The flow bench of the same run routed dg_trim with no route or antenna
+violation (logic_route) and timed it with a worst setup slack of 4.876 ns at the slow corner and a
+worst hold slack of 0.125 ns at the fast one (logic_setup_slack, logic_hold_slack), in 55.2 s
+of CPU time. The planted fault tests/faults/trim_keep_inverted.patch inverts the keep rule of the
+search; signoff's faults check of the CI run planted it in a copy, where logic_bench counted all
+872 judged codes as failures.

@@ -15,7 +15,7 @@ worked step by step through the plan before it was accepted, and no requirement 
 
 The following table lists each finding with the case that showed it, its severity, the fix and the
 run that covers it. Status gives where the covering run stands now. "CI run" is the .ci/run of
-commit 184ad9f in a clean clone with an empty HOME on 2026-12-21, which simulates the column slice
+commit c91b0b8 in a clean clone with an empty HOME on 2026-12-22, which simulates the column slice
 extracted from its drawing and every other block from its schematic. "First-cut CI run" is the
 .ci/run of commit 9c0c09d on 2026-12-20, with every block from schematics. The figures of the
 failing cases were worked from the plan's own figures and were not simulated; a block bench named
@@ -39,8 +39,8 @@ in a status is a schematic run made with signoff sim while designing.
        RBL above the tap, so the trip ends within half a step of TM.
      - Icarus search test over one step of model offsets in 0.5 mV steps (tests/rtl); offset
        bench at tt with eight samples
-     - Met. The search test passes in Icarus; the offset bench gives a worst residual of 6.90 to
-       8.89 mV over eight samples against 12 mV (CI run)
+     - Met. The search test passes in Icarus; the offset bench gives a worst residual of 3.39 to
+       5.60 mV over eight samples against 12 mV (CI run)
    * - R2
      - Sixteen events 0.625 ns apart keep three or four write wordlines open at once, and a
        driver sized for one cell lets WBL rise by several hundred millivolts.
@@ -49,7 +49,8 @@ in a status is a schematic run made with signoff sim while designing.
        sf, 1.08 V, -20 C), pulse width set with sixteen concurrent writes.
      - capture bench at every corner; sixteen_writes row at sf; blk_write at every corner; the
        sweep's simultaneous case
-     - Met. Capture error at most 1 count at every corner (CI run); sixteen simultaneous writes at sf, 0 counts (CI run, R14); blk_write at or under 94 mV at every corner and at the crossings (schematic, while designing). The sweep is not built yet (pending)
+     - Met. Capture error at most 1 count at every corner (CI run); sixteen simultaneous writes at sf, 0 counts (CI run, R14); blk_write at or under 94 mV at every corner and at the crossings (schematic, while designing). The sweep's simultaneous runs stored the count at the event in all sixteen words at every corner
+       (doc/capture_sweep.csv, datasheet section 11)
    * - R3
      - The search strobed two ladder nodes, while a read strobes a floating RBL, so kickback and
        VDDP droop differ by 5 to 27 mV between search and read.
@@ -90,13 +91,14 @@ in a status is a schematic run made with signoff sim while designing.
        span of about 340 ns, read pulses only while the search or reads run, and the CPU time
        of every bench recorded.
      - bench table of the datasheet
-     - Open. CI took 56.5 minutes against 30 (pending row ci_time), down from 77.3 minutes in the first-cut CI run; the times are in the bench table of the datasheet
+     - Open. CI took 41.6 minutes against 30 (pending row ci_time), down from 77.3 minutes in the
+       first-cut CI run; the times are in the bench table of the datasheet
    * - R8
      - A header wide enough for 10 mV of drop leaves little of the 70 nA asleep budget.
      - minor
      - A thick-oxide header sized with a 30 pF decap.
      - pdown bench at ff; droop_mv of the power bench; blk_power
-     - Met. 148.8 nA asleep at ff against 400 nA (CI run); the droop is in the results table
+     - Met. 149.6 nA asleep at ff against 400 nA (CI run); the droop is in the results table
    * - R9
      - Q showed the last search decisions after READY.
      - minor
@@ -115,7 +117,8 @@ in a status is a schematic run made with signoff sim while designing.
      - Such a read is undefined for an event from 3 ns before to 2 ns after the read edge, one
        window in the datasheet and the capture measure, and in the model.
      - capture bench, reads during the captures (capture_reads row)
-     - Met. Reads during the captures return the word's content at every corner (CI run); reads within the undefined window are not checked. The model is not built yet (pending)
+     - Met. Reads during the captures return the word's content at every corner (CI run); reads within the undefined window are not checked. The model returns X for such a read
+       (model/dongram_model.sv, its testbench in the model bench)
    * - R12
      - The wake bench checked neither the trim nor retention at the corners.
      - minor
@@ -128,7 +131,7 @@ in a status is a schematic run made with signoff sim while designing.
      - minor
      - Rebudgeted to 0.3 and 0.85 ns, a 3.45 ns target.
      - read bench at ss, -20 and 85 C
-     - Met. Read access 3.013 and 3.029 ns at ss, -20 and 85 C, against 4 ns (CI run)
+     - Met. Read access 3.008 and 3.024 ns at ss, -20 and 85 C, against 4 ns (CI run)
    * - S1
      - The counter runs during the search. With G0 edges in the sense window, 15 mV of coupling
        and +14 mV of latch offset, the search keeps code 8 and the trip ends at TM + 19 mV.
@@ -155,8 +158,11 @@ in a status is a schematic run made with signoff sim while designing.
        column at sf (sixteen_writes row). The capture bench's G edges now follow RCLK by 0.3 ns,
        which lands them between precharge-off and SAE at every corner (capture_window row). The
        full sweep stays outside CI.
-     - sixteen_writes at sf; capture_window at every corner; the sweep (not built)
-     - Met. sixteen_writes 0 counts at sf and capture_window 100 % at every corner (CI run). The sweep is not built yet (pending)
+     - sixteen_writes at sf; capture_window at every corner; the sweep
+     - Met. sixteen_writes 0 counts at sf and capture_window 100 % at every corner (CI run).
+       The sweep ran its five runs at every corner on the extracted column (doc/capture_sweep.csv,
+       datasheet section 11): every word of every run within one count, and the stored code
+       steps to the next count 1.10 to 2.04 ns before the count ends over the corners
    * - R15
      - ARM took 1.1 to 1.9 ns from 50 to 90 %, so an event just after READY latched a mid-level
        ARM into the one-shot's dynamic arm node.
@@ -172,7 +178,10 @@ in a status is a schematic run made with signoff sim while designing.
      - Model access built from RCLK to SAE, the latch, SR latch, converter and output, and a
        model fault sized so that a transistor row fails too.
      - the model and its fault
-     - Open. The model is not built yet (pending)
+     - Met. The model's access is built from those terms (model/dongram_model.sv). The planted
+       fault rtime_replica_cap draws the SAE replica capacitor 4 um long, the project row
+       sense_enable on blk_rtime catches it (CI run), and the model's access moves with it from
+       3.096 to 4.378 ns at ss (model bench on a patched copy, datasheet section 10.5)
    * - R17
      - Gating the read clock at EN falling would skip a strobe of the search on a 3 ns EN pulse
        while the search kept its state.
@@ -197,7 +206,8 @@ in a status is a schematic run made with signoff sim while designing.
      - minor
      - The model bench prints it so.
      - the model bench
-     - Open. The model is not built yet (pending)
+     - Met. model.access_error_pct is the absolute difference as a share of the reference
+       (benches/cmd/model.py); 2.28 to 3.98 % at the five corners in the CI run
    * - R20
      - A crossing kept as a row needs a corner that every corner-less locked row then runs at.
      - minor
@@ -210,13 +220,15 @@ in a status is a schematic run made with signoff sim while designing.
      - minor
      - KLU is set in each transient deck, not in the configuration.
      - every macro deck
-     - Done. Every macro deck sets KLU (gen_benches.py); no .noise run is in the project yet
+     - Done. Every macro deck sets KLU (gen_benches.py); the two noise decks of the model bench
+       run .noise without it
    * - R22
      - With a seeded noise term a latch offset within 1 mV of a tap boundary ends one code off.
      - minor
      - The logic bench runs its code checks with the noise term off.
      - the logic bench
-     - Open. The logic bench is not built yet (pending)
+     - Met. The code checks run with the noise term off, saturated codes are expected past both
+       ends, and only the four wake-ups with noise allow a code one off; logic.failures 0 (CI run)
    * - R23
      - Once dg_column.spice loses its wire estimates a schematic run lacks the column's wire loads.
      - minor
@@ -253,12 +265,14 @@ which run on the extracted column.
      - The offset measure took VPRE and TM at SAE, after VDDP had dropped under the read pulse,
        while the floating RBL kept the level of the clock edge; both are now taken at the clock
        edge. XMCD set to 0.155 um. Offset bench, seed 17 and the default draw, schematics
-       (commit b3230c1), then the default draw on the extracted column (CI run).
+       (commit b3230c1), then the default draw on the extracted column. On the drawn column the
+       CAL switch gates are joined on poly, away from RBL, and XMCD is 0.26 um long (design
+       failures 7.6).
      - Schematics: seed 17 from -5.83 to +5.15 mV, centred at +0.17 mV, worst 4.32 to 5.83 mV;
-       default draw (six samples) centred at +0.11 mV, worst 3.66 to 5.36 mV. Extracted column:
-       eight samples give residuals from -1.11 to +8.89 mV, centred at +4.07 mV, worst 6.90 to
-       8.89 mV. The drawn CAL switch line couples 0.26 fF into RBL; not centred yet (pending row
-       residual_centre)
+       default draw (six samples) centred at +0.11 mV, worst 3.66 to 5.36 mV. Extracted column,
+       first drawing (CI run of commit 184ad9f): centred at +4.07 mV, worst 6.90 to 8.89 mV.
+       Drawing with the CAL gates on poly and XMCD at 0.26 um (CI run): 64 residuals centred at
+       -0.06 mV, from -5.60 to +5.41 mV, worst 3.39 to 5.60 mV
    * - 3
      - Kickback. A read of 0 dipped RBL by 235 to 270 mV within 1 ns of SAE, and during the
        search the kick difference (about 40 mV at fs) reversed the input, with two crossings at

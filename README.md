@@ -30,31 +30,32 @@ benches are plain ngspice decks measured by Python.
 ## Results
 
 The following table gives every row of the specification and the project's own function rows.
-Every figure comes from the CI run: `.ci/run` of commit 184ad9f in a clean clone with an empty HOME
-on 2026-12-21, whose last line was SIGNOFF OPEN (every failed item is in `signoff/pending`). In
-that run every macro bench simulates the column slice extracted from its drawing (dg_column, with
-its sixteen cells, write driver, precharge, tap selector and latch, and their wire capacitance) and
-every other block from its schematic; signoff's own table calls such a mixed netlist a schematic.
-For capture, read_access and residual_offset the schematic figure stands beside it, from signoff
-sim runs of commit 07d5b1c, before the column was drawn and before the latch got its tap sample
-switch. The model_agreement and sense_enable figures come from signoff sim runs outside that CI
-run (datasheet section 10). The planted faults were caught in
-the same run: a wrong net in the Gray-to-binary tree (converter_codes) and a latch input finger
-wired to the wrong side in the drawing (LVS of dg_column).
+Every figure comes from the CI run: `.ci/run` of commit c91b0b8 in a clean clone with an empty HOME
+on 2026-12-22, whose last line was SIGNOFF PASS for both configurations. The one open item, the
+plan's 30-minute aim for the CI run (ci_time), is in `signoff/pending`. In that run every macro bench simulates the column slice extracted from its
+drawing (dg_column, with its sixteen cells, write driver, precharge, tap selector and latch, and
+their wire capacitance) and every other block from its schematic; signoff's own table calls such a
+mixed netlist a schematic. For capture, read_access and residual_offset the schematic figure stands
+beside it, from signoff sim runs of commit 07d5b1c, before the column was drawn and before the
+latch got its tap sample switch. model_agreement compares the real-number model with a read run of
+the extracted column at each corner (datasheet section 10). The four planted faults were caught in
+the same run by signoff's faults check: a wrong net in the Gray-to-binary tree (converter_codes), a
+latch input finger wired to the wrong side in the drawing (LVS of dg_column), the keep rule of the
+trim search inverted (logic_bench) and the SAE replica capacitor drawn too long (sense_enable).
 
 | Row | Figure | Limit | Result, extracted column | Schematic, 07d5b1c | Where | Status |
 |---|---|---|---|---|---|---|
 | capture_typical | stored code against the count at the event, at tt | at most 1 count | 1 count | 1 count | tt | met |
 | capture | the same at every corner, reads running | at most 1 count | 1 count at every corner | 1 count at every corner | tt, ss, ff, sf, fs | met |
 | capture_span | first event to last read-back valid | at most 500 ns | 325.80 to 327.54 ns |  | ss worst | met |
-| read_access | RCLK to valid binary Q | at most 4 ns | 3.013 and 3.029 ns | 2.900 and 2.908 ns | ss, 1.08 V, -20 and 85 C | met |
+| read_access | RCLK to valid binary Q | at most 4 ns | 3.008 and 3.024 ns | 2.900 and 2.908 ns | ss, 1.08 V, -20 and 85 C | met |
 | wake_up | EN rising to READY | at most 1000 ns | 201.8 to 242.9 ns |  | ss worst | met |
 | wake_up_fast (stretch) | EN rising to READY | at most 500 ns | 242.9 ns |  | ss worst | met |
-| residual_offset | worst trip-point error after trim | at most 12 mV | 6.90 to 8.89 mV, eight samples | 7.39 to 8.29 mV, eight samples | tt, 8 mismatch samples | met |
-| offset_before_trim (stretch) | worst trip-point error at the middle code | no limit | 24.2 to 37.6 mV, eight samples |  | tt, 8 mismatch samples | reported |
+| residual_offset | worst trip-point error after trim | at most 12 mV | 3.39 to 5.60 mV, eight samples | 7.39 to 8.29 mV, eight samples | tt, 8 mismatch samples | met |
+| offset_before_trim (stretch) | worst trip-point error at the middle code | no limit | 18.3 to 42.2 mV, eight samples |  | tt, 8 mismatch samples | reported |
 | power_down | supply current asleep | at most 400 nA | 149.6 nA |  | ff, 1.32 V, 85 C | met |
 | power_down_low (stretch) | supply current asleep | at most 250 nA | 149.6 nA |  | ff, 1.32 V, 85 C | met |
-| active_power | reads at 50 MHz with captures | at most 450 uW | 134.4 uW (VDDP droop 14.7 mV) |  | tt | met |
+| active_power | reads at 50 MHz with captures | at most 450 uW | 134.5 uW (VDDP droop 14.7 mV) |  | tt | met |
 | capture_reads | reads during the captures returned wrong | at most 0 | 0 |  | every corner | met |
 | capture_window | read cycles with a G edge between precharge-off and SAE | at least 90 % | 100 % |  | every corner | met |
 | capture_pattern | one-hot and one-cold codes read back wrong | at most 0 | 0 bits |  | tt, sf | met |
@@ -64,32 +65,35 @@ wired to the wrong side in the drawing (LVS of dg_column).
 | wake_event | word captured just before EN falls | at most 1 count | 1 count |  | ss, ff | met |
 | wake_q_low | Q high between EN falling and the first read | at most 0 | 0 |  | ss, ff | met |
 | converter_codes | Gray codes turned into a wrong binary code | at most 0 | 0 |  | every corner (blk_g2b) | met |
-| sense_enable | RCLK to SAE of blk_rtime | at most 2 ns | 0.603 to 1.352 ns |  | tt, ss, ff, sf, fs (signoff sim) | met |
+| sense_enable | RCLK to SAE of blk_rtime | at most 2 ns | 0.603 to 1.352 ns |  | tt, ss, ff, sf, fs | met |
 | power_down_retention | storage nodes off their rail asleep | at most 0 | 0 |  | ff | met |
 | arm_order | words written part-way or missed, events from about 5 ns before to 2 ns after READY | at most 0 | 0 |  | ss, ff | met |
 | sixteen_writes | stored code against the count, sixteen words at once | at most 1 count | 0 counts |  | sf | met |
-| model_agreement | model read access against extracted transistors | at most 15 % | 2.69 to 3.98 %, model 1.399 to 3.096 ns against 1.358 to 3.004 ns |  | tt, ss, ff, sf, fs (signoff sim, datasheet 10.4) | met |
-| logic_bench | self-checking bench of the search around the model | at most 0 | not measured |  |  | pending: no logic bench yet |
-| logic_reset | outputs unknown after reset in Icarus | at most 0 | not measured |  |  | pending: no command bench yet |
+| model_agreement | model read access against extracted transistors | at most 15 % | 2.28 to 3.98 %, model 1.395 to 3.092 ns against 1.364 to 3.003 ns |  | tt, ss, ff, sf, fs | met, model |
+| logic_bench | self-checking bench of the search around the model | at most 0 | 0 failures |  | Icarus, RTL with the model's ladder and latches | met |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 |  | Icarus, RTL | met |
 | logic_setup_slack | setup slack, slow and fast, 5 % derate | at least 0 ns | 4.876 ns, routed |  | slow (code[3] to its output) | met |
 | logic_hold_slack | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.125 ns, routed |  | fast (code[19] to itself) | met |
 | logic_route | route and antenna violations | at most 0 | 0 |  | one route | met |
+
+Outside CI, `make sweep` ran the capture sweep on the extracted column at every corner, five runs
+a corner: every one of the 400 stored codes lay within one count of the count at its event, and
+the stored code steps to the next count 1.10 to 2.04 ns before the count ends over the corners
+(`doc/capture_sweep.csv`, which names the run of each row, and datasheet section 11).
 
 The trim logic is taken through the kit's stock OpenROAD flow (ORFS with the platform ihp-sg13g2)
 by `benches/cmd/flow.py`, the command bench flow. It is synthesised, placed on a 130.6 by 130.6 um
 die (a core of 8,622 um2 inside the platform's power ring, 3,896 um2 of cells after repair), given a
 clock tree and routed in detail. The routed design is then extracted with the platform's OpenRCX
 rules and timed by OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-with a 5 % derate on every cell and net delay. The three flow rows come from
-`signoff sim signoff/dongram.toml flow` on the sources of the commit that added the flow. That run
-took 118 s of CPU time and 97 s of wall time on two threads, and two earlier runs of the same
-sources gave the same three figures.
+with a 5 % derate on every cell and net delay. The three flow rows come from the flow bench of
+the CI run, which took 55.2 s of CPU time and 49.3 s of wall time on two threads.
 
 The drawn column slice has its own configuration, `signoff/dg_column.toml`, whose locked row
 column_pattern writes both levels into all sixteen cells through the column's own driver and reads
 each back through its own latch: 0 bit errors at tt, ss, ff, sf and fs. It passes DRC (no
 violation) and LVS (195 devices and 66 ports match) in the same CI run, and is
-10.90 by 75.50 um, 822.95 um2. The macro's area, about 16,000 um2, is an estimate (datasheet
+10.90 by 75.50 um, 822.95 um2. The macro's area, about 23,000 um2, is an estimate (datasheet
 section 5).
 
 ## Tools
@@ -121,6 +125,26 @@ the trim logic through the OpenROAD flow in `build/flow` and prints its slack an
 model's long records at tt into `model/records/`. `make sweep` runs the capture sweep at every
 corner and writes `doc/capture_sweep.csv`. `make benches` rewrites the generated macro decks from
 `benches/gen_benches.py`. `.ci/run` installs what is missing, then calls `make deps` and `make test`.
+
+Most targets print nothing until their runs end, so the following table gives the time each takes
+on eight cores. The minutes come from the CI run named above, where the bench table of the
+datasheet (section 7) gives every run, unless the row says otherwise; a run's wall time there is
+close to its CPU time. The same decks ran about 1.5 times slower in the CI runs of 2026-12-21, so
+the minutes depend on the machine.
+
+| Target | CPU minutes | Wall minutes | Runs |
+|---|---|---|---|
+| `make typical` | 11 | 11, plus about 1 for the Python packages on a fresh clone | capture at tt |
+| `make wake` | 17 | 4 | wake at five corners |
+| `make corners` | about 150 | about 60, one bench after another | capture, pattern, read, wake, sequence, pdown and power at their corners |
+| `make mismatch` | 67 | 9 | offset, eight samples |
+| `make layout`, `make extract` | under 0.1 | under 0.1 | drawing and extraction of dg_column |
+| `make model-check` | 14 | 3 | model bench at five corners |
+| `make model-records` | under 0.1 | under 0.1 | model records at tt, in Icarus |
+| `make flow` | 1 | 1 | dg_trim through OpenROAD on two threads |
+| `make crossings` | about 340 | 63, beside other runs | eleven block benches at six crossings, timed on 2026-12-21 on a run that also held blk_kick and column |
+| `make sweep` | 16 for the successive-count run at ss, the one run timed on its own | about 70 for the twenty runs at ss, ff, sf and fs, beside other work | five capture runs at five corners (section 11 of the datasheet); only the successive-count run at ss was timed on its own |
+| `make test` | about 250 | 41.6 | pytest and `signoff run` of both configurations (CI) |
 
 ## Contents
 
