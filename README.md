@@ -156,7 +156,7 @@ the minutes depend on the machine.
 | benches/ | Macro decks, their case files and generator; block benches in benches/blk; command benches in benches/cmd |
 | flow/ | ORFS configuration, constraints and post-route timing script of dg_trim |
 | model/ | Real-number model of the macro, its testbenches, the tt parameter file and the long records |
-| measure/ | Waveform measurements run after each macro deck |
+| measure/ | Waveform measurements run after each macro deck, the sweep table and aperture, and the datasheet plots |
 | tests/ | pytest tests, Icarus testbenches, test cases and planted faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Datasheet, design review findings and design failures |
+| doc/ | Datasheet, design review findings, design failures, the capture sweep table and the plots |
