@@ -103,8 +103,8 @@ at the corners of `signoff/dongram.limits.toml` and judges each figure, and only
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. Besides it the project uses ngspice 45 with the IHP SG13G2 PDK under
 `$PDK_ROOT`, Icarus Verilog 13 (also through ngspice's d_cosim), Magic and KLayout through
-`signoff` for extraction, DRC and LVS, and Python 3 with NumPy, pytest and the KLayout module that
-draws the column. The trim logic goes through the OpenROAD flow scripts at `$FLOW_HOME`, which
+`signoff` for extraction, DRC and LVS, and Python 3 with NumPy, matplotlib, pytest and the KLayout
+module that draws the column. The trim logic goes through the OpenROAD flow scripts at `$FLOW_HOME`, which
 run Yosys and OpenROAD.
 
 ## Use
@@ -123,7 +123,8 @@ block bench where the supply, temperature and passive ranges cross (outside CI).
 the trim logic through the OpenROAD flow in `build/flow` and prints its slack and violations.
 `make model-check` runs the model bench at every corner, and `make model-records` writes the
 model's long records at tt into `model/records/`. `make sweep` runs the capture sweep at every
-corner and writes `doc/capture_sweep.csv`. `make benches` rewrites the generated macro decks from
+corner, writes `doc/capture_sweep.csv`, prints the capture aperture of each corner and redraws
+`doc/capture_error.png`. `make benches` rewrites the generated macro decks from
 `benches/gen_benches.py`. `.ci/run` installs what is missing, then calls `make deps` and `make test`.
 
 Most targets print nothing until their runs end, so the following table gives the time each takes
