@@ -283,13 +283,13 @@ The benches took about 250 minutes of run time in all, up to eight runs at a tim
 run, with the Python tests, the drawing, DRC, LVS, extraction and the four planted faults (234 s
 for the three of dongram.toml), took 41.6 minutes of wall time on a clean clone, within the 60
 minutes that a landing allows but over the plan's aim of 30 minutes, so ci_time stays in the
-pending list. A further .ci/run of commit e40ca25, which changes only the docs, the plots and the
-model's records, gave every figure to the printed digit in 36.7 minutes. The two sequence runs,
-the longest, started 22 minutes into the run, once cores
-were free, and ended 36 minutes in, before the planted faults. The same decks ran about 1.5
-times slower in the CI runs of 2026-12-21 (capture 16.7 to 18.8 minutes a run in the CI run of
-commit 184ad9f, 52.5 minutes in all), so part of the difference lies in the machine. The first
-cut's CI took 77.3 minutes with every block from schematics.
+pending list. A further .ci/run of commit e40ca25, which changes only the docs, the plots, the
+model's records and their offset sigma in the Makefile, gave every figure to the printed digit in
+36.7 minutes. The two sequence runs, the longest, started 22 minutes into the run of c91b0b8,
+once cores were free, and ended 36 minutes in, before the planted faults. The same decks ran
+about 1.5 times slower in the CI runs of 2026-12-21 (capture 16.7 to 18.8 minutes a run in the CI
+run of commit 184ad9f, 52.5 minutes in all), so part of the difference lies in the machine. The
+first cut's CI took 77.3 minutes with every block from schematics.
 
 8. Results
 ==========
