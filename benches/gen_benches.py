@@ -179,6 +179,8 @@ def preload(words_gray):
 # under 1 nA over the whole macro asleep.
 SHUNT = ".option rshunt=1e12\n"
 SOLVER = ".option method=gear klu\n" + SHUNT
+TIGHT = ".option method=gear klu reltol=5e-4\n"
+FLOOR = ".option cshunt=1e-17\n"
 # The arm deck alone stopped with rshunt, at 24.5 ns on the VDDP ramp at sf, and runs through at
 # ss, ff and sf with 10 aF from every node to ground (cshunt) in its place.
 ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
@@ -187,7 +189,7 @@ ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
 # 5e-4 carries all eight through, and with KLU the deck takes less CPU time than before.
 # With the CAL dummy at 0.26 um, sample 6 stopped there again; 10 aF from every node to ground
 # besides carries it through in less CPU time than a tolerance of 3e-4 or a 0.5 ns step limit.
-OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT + ".option cshunt=1e-17\n"
+OFFSET_SOLVER = TIGHT + SHUNT + FLOOR
 # With the capture deck's solver, five of the twenty sweep runs at ss, ff, sf and fs stopped
 # with "timestep too small" (commit 24b1f66), among them both phase runs at ss at 222 ns. A
 # relative tolerance of 5e-4 carried four through, but the successive-count run at ss still
@@ -196,8 +198,7 @@ OFFSET_SOLVER = ".option method=gear klu reltol=5e-4\n" + SHUNT + ".option cshun
 # The sequence run at ss stopped at the same point on the drawing of commit a01422a, and runs
 # through with the same options (in 19.4 CPU minutes at ss and 21.2 at ff, against 11.2 at ff
 # without them), with READY and the release levels within 0.01 % of the run without them.
-RAMP_SOLVER = ".option method=gear klu reltol=5e-4\n.option cshunt=1e-17\n"
-SWEEP_SOLVER = RAMP_SOLVER
+RAMP_SOLVER = TIGHT + FLOOR
 
 
 def inputs(sources):
@@ -828,15 +829,15 @@ def sweep():
     for half, name in enumerate(("sweep_phase_even", "sweep_phase_odd")):
         events = [cross - COUNT / 2 + (2 * word + half + 0.5) * COUNT / 32 for word in range(16)]
         capture_run(name, f"capture sweep of the Dongram macro, {name[12:]} phases", events,
-                    solver=SWEEP_SOLVER)
+                    solver=RAMP_SOLVER)
 
     # a flat wavefront: sixteen events at once, in the middle of count 127
     capture_run("sweep_burst", "capture sweep of the Dongram macro, sixteen events at once",
-              [cross - COUNT / 2] * 16, solver=SWEEP_SOLVER)
+              [cross - COUNT / 2] * 16, solver=RAMP_SOLVER)
 
     # one event a count, at sixteen successive counts from 127, in the middle of each
     capture_run("sweep_counts", "capture sweep of the Dongram macro, sixteen successive counts",
-              [cross - COUNT / 2 + word * COUNT for word in range(16)], solver=SWEEP_SOLVER)
+              [cross - COUNT / 2 + word * COUNT for word in range(16)], solver=RAMP_SOLVER)
 
     # G edges slip 1 ns further from RCLK at every RCLK period, so sixteen periods step the
     # G-to-RCLK phase across the count and a half; one event a period, in the middle of a count
@@ -845,7 +846,7 @@ def sweep():
     first = next(index for index, edge in enumerate(edges) if edge >= cross)
     events = [(edges[index] + edges[index + 1]) / 2 for index in range(first, first + 32, 2)]
     capture_run("sweep_gphase", "capture sweep of the Dongram macro, G phase stepped", events, slip,
-                solver=SWEEP_SOLVER)
+                solver=RAMP_SOLVER)
 
 
 SWEEP_NAMES = ["sweep_phase_even", "sweep_phase_odd", "sweep_burst", "sweep_counts", "sweep_gphase"]

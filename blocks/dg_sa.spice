@@ -53,7 +53,8 @@ XMB4  PB   ST      VDDP VDDP sg13_lv_pmos w=2u   l=0.13u   $ series pull-up
 * that a rising RWL couples into RBL in a read, so the search sees the read
 * level. Its length also makes up for what only the search has, the
 * turn-off charge of the eight CAL switches on T8, which leaves the taps
-* higher at SAE than in a read.
+* higher at SAE than in a read, and on the drawn column a low offset of
+* about 4 mV that the extraction holds besides.
 XMC   RBL  CALSW_N T8   VDDP sg13_lv_pmos w=0.15u l=0.13u  $ same as the precharge device, equal turn-off charge
 XMCD  RBL  CALSW_N RBL  VDDP sg13_lv_pmos w=0.15u l=0.26u  $ centres the trim residuals at tt on the extracted column, CAL gates joined on poly
 

@@ -639,6 +639,8 @@ def sense_latch(yb, y_tap, y_t8):
     label("m4", "D", X_D, 0.1)
 
     # precharge, CAL switch and its dummy on RBL, in their own well
+    # the precharge device and XMCD sit 0.105 um towards the well edge, so that
+    # the 0.26 um XMCD gate keeps the 0.21 um Activ space to XMC
     pre = mos("pmos", "pre.MP", 0.87, y_pre)
     mcd = mos("pmos", "sa.MCD", 1.95, y_pre)
     mc = mos("pmos", "sa.MC", 3.16, y_pre)

@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import gen_benches  # noqa: E402
 from benches.gen_benches import toggles_of, wrap  # noqa: E402
 from measure.gray import to_binary, to_gray  # noqa: E402
 from measure.wave import MeasureError, load, settle_time  # noqa: E402
@@ -50,10 +51,10 @@ EN_RISE = 1.0
 OFFSET_BUDGET_MV = 12.0
 
 RULE = "* " + "=" * 74
-SOLVER = ".option method=gear klu\n.option rshunt=1e12\n"
+SOLVER = gen_benches.SOLVER
 # The reference run at sf stopped at its first read with a collapsed step on the read stack of
 # an extracted cell. A relative tolerance of 5e-4, as in the offset deck, carries it through.
-REFERENCE_SOLVER = ".option method=gear klu reltol=5e-4\n.option rshunt=1e12\n"
+REFERENCE_SOLVER = gen_benches.TIGHT + gen_benches.SHUNT
 
 PARAMETERS = ["t_rclk_sae_ns", "t0_ns", "tau_ns", "dv_one_mv", "dv_zero_mv", "t_sr_ns", "t_g2b_ns",
               "t_out_ns", "vdd_v", "offset_mv", "offset_budget_mv", "write_latency_ns", "release_ns", "noise_mv"]
