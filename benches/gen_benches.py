@@ -196,8 +196,8 @@ OFFSET_SOLVER = TIGHT + SHUNT + FLOOR
 # stopped at 29.7 ns on the VDDP ramp, where the arm deck had stopped with rshunt; 10 aF from
 # every node to ground in place of rshunt carries it through. The sweep runs outside CI.
 # The sequence run at ss stopped at the same point on the drawing of commit a01422a, and runs
-# through with the same options (in 19.4 CPU minutes at ss and 21.2 at ff, against 11.2 at ff
-# without them), with READY and the release levels within 0.01 % of the run without them.
+# through with the same options (15.0 minutes at ff against 11.2 without them), with READY and
+# the release level at ff within 0.01 % of the run without them.
 RAMP_SOLVER = TIGHT + FLOOR
 
 

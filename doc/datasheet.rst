@@ -176,22 +176,24 @@ and its model at the temperature of each corner (measure/plots.py). The red line
 =======
 
 The column slice dg_column is drawn by layout/dg_column.py from the kit's PCells and is 10.90 by
-75.50 um, 822.95 um2 (signoff run of signoff/dg_column.toml, DRC clean and LVS matched). From the
+75.50 um, 822.95 um2 (signoff run of signoff/dg_column.toml in the CI run of section 8, DRC clean
+and LVS matched). From the
 bottom it holds the tap selector, the sense latch with its CAL switch and the precharge device, the
 sixteen cells and the write driver. Word lines, tap lines and the read controls cross the slice on
 Metal3, so eight slices abut side by side, which a DRC run of eight abutted slices showed clean
 (a scratch configuration outside CI, run on the slice of this datasheet).
 The latch input pair is drawn in ABBA order with a dummy at each end, and RBL runs on Metal2
-between VSS and VDD shields that separate it from WBL, WBLB and the next slice.
+between VSS and VDD shields that separate it from WBL, WBLB and the next slice. The picture below
+is drawn by layout/plot.py from the drawing of commit a01422a, the one in the CI run.
 
 .. image:: dg_column.png
    :width: 100 %
 
 The rest of the macro is not drawn. The following table gives an estimate of its area from the
-device lists of the blocks at the drawn pitch, and for the trim logic from its cells as the
-OpenROAD flow placed them (3,896 um2 after repair, section 12) at 60 % utilisation inside the
-macro, so the macro figure is an estimate, not a layout. The flow's own 130.6 by 130.6 um die
-holds the platform's power ring, which the macro would not repeat.
+device lists of the blocks at the drawn pitch, and for the trim logic from its cells as the OpenROAD
+flow placed them (3,896 um2 after repair in the flow bench of the CI run, section 12) at 60 %
+utilisation inside the macro, so the macro figure is an estimate, not a layout. The flow's own 130.6
+by 130.6 um die holds the platform's power ring, which the macro would not repeat.
 
 =========================================== ============
 Part                                        Area, um2
@@ -590,7 +592,8 @@ reference, which the model_agreement row holds within 15 % at every corner.
 -------------------
 
 ngspice has no periodic noise analysis, so noise_mv is an estimate, made of three terms that add
-as independent and enter each latch's trip point as a seeded Gaussian term.
+as independent and enter each latch's trip point as a seeded Gaussian term. The figures of this
+section come from the model bench of the CI run of section 8, on the extracted column.
 
 - Tap and bitline. The noise deck takes one extracted column at code 8 in reset, with the tap
   sample switch and the precharge conducting, and integrates the noise of TAPIN and of RBL from
@@ -715,8 +718,9 @@ fs       7.96 to 8.28 ns         the last 1.72 to 2.04 ns
 Over the corners the step lies between 7.96 and 8.90 ns, so the sampling delay after an event is
 1.10 to 2.04 ns, an uncertainty of at most 0.94 ns that a user cannot calibrate out, besides the
 count's own 10 ns. Within a corner every word stepped between the same two phases, so the spread
-over words is below the sweep's 0.31 ns step. The write latency of the model bench at tt, event
-to write wordline closed, is 1.69 ns, inside the tt interval. Every phase run stepped once: no
+over words is below the sweep's 0.31 ns step. The write latency of the model bench at tt in the CI
+run of section 8, event to write wordline closed on the schematic one-shot, is 1.69 ns, inside the
+tt interval. Every phase run stepped once: no
 word stored the count at its event at a phase later than one that stored the next.
 
 12. Trim logic

@@ -357,16 +357,17 @@ XMCD, um Residual centre  Residuals, mV  Worst a sample   Note
 0.26     -0.23 mV         -5.60 to 5.41  4.18 to 5.60 mV  56 residuals; sample 6 stopped at 441.2 ns
 ======== ================ ============== ================ ======================================
 
-The centre moves by about 54 mV per um of XMCD, and at 0.26 um the residuals are centred on TM
-with the worst near the half-step floor of 5 mV. The drawn precharge device and XMCD moved 0.105
-and 0.105 um towards the well edge to make room for the longer gate (DRC clean, LVS matched).
-Sample 6 stopped 1.2 ns after the RCLK edge of a trip-point read, as in section 6.8. On that
-sample alone, a relative tolerance of 3e-4 (13.0 CPU minutes), a 0.5 ns step limit (12.1) and
-10 aF from every node to ground besides rshunt and 5e-4 (11.7) each ran it through with a worst
-residual of 3.38 to 3.41 mV, while the default solver in place of KLU stopped at 441.2 ns again.
-The offset deck now sets the 10 aF as well, and with it all eight samples of the same drawing
-run through: 64 residuals centred at -0.06 mV, from -5.60 to +5.41 mV, worst 3.39 to 5.60 mV a
-sample (signoff sim of the offset bench at tt on the sources of the commit that made this change).
+The centre moves by about 54 mV per um of XMCD, and at 0.26 um the residuals are centred on TM with
+the worst near the half-step floor of 5 mV. The drawn precharge device and XMCD moved 0.105 and
+0.105 um towards the well edge to make room for the longer gate (DRC clean, LVS matched). Sample 6
+stopped 1.2 ns after the RCLK edge of a trip-point read, as in section 6.8. On that sample alone,
+run by hand in ngspice on the deck and extracted netlist of that run, a relative tolerance of 3e-4
+(13.0 CPU minutes), a 0.5 ns step limit (12.1) and 10 aF from every node to ground besides rshunt
+and 5e-4 (11.7) each ran it through with a worst residual of 3.38 to 3.41 mV, while the default
+solver in place of KLU stopped at 441.2 ns again. The offset deck now sets the 10 aF as well, and
+with it all eight samples of the same drawing run through: 64 residuals centred at -0.06 mV, from
+-5.60 to +5.41 mV, worst 3.39 to 5.60 mV a sample (signoff sim of the offset bench at tt on the
+sources of the commit that made this change).
 
 8. One-shot and arm
 ===================
@@ -413,12 +414,13 @@ stopped at sf with "timestep too small" on a node of a cell's read stack. A rela
 ------------------------------------------
 
 A .noise run needs a DC operating point, and with SAE high the latch's tap input floats, so the
-latch has none at its decision bias. A run with SAE held at half the supply gave about
-1.4 uV/sqrt(Hz), which no latch of this size makes, and a run with SAE high and both inputs held
-gave 0.76 uV/sqrt(Hz): in that steady state the input pair sits in triode with its drains at
-0.1 V and almost no gain. The latch noise deck now holds the state at the start of a decision,
-outputs at VDDP and the pair's drains 0.2 V below it, and reads the drain currents through a
-transresistance, which gives 7.6 nV/sqrt(Hz) at tt, close to 4kT gamma / gm of the pair.
+latch has none at its decision bias. A run with SAE held at half the supply gave about 1.4
+uV/sqrt(Hz), which no latch of this size makes, and a trial deck with SAE high and both inputs held,
+run by hand in ngspice at tt on the extracted column, gave 0.76 uV/sqrt(Hz): in that steady state
+the input pair sits in triode with its drains at 0.1 V and almost no gain. The latch noise deck now
+holds the state at the start of a decision, outputs at VDDP and the pair's drains 0.2 V below it,
+and reads the drain currents through a transresistance, which gives 7.6 nV/sqrt(Hz) at tt (model
+bench of the .ci/run of commit c91b0b8), close to 4kT gamma / gm of the pair.
 
 9.3 A slow detailed route
 -------------------------
@@ -456,12 +458,12 @@ rshunt, and runs through with 10 aF from every node to ground in place of rshunt
 9.7 Step collapse in the sequence run at ss
 -------------------------------------------
 
-In the .ci/run of commit 0f9c19a, the first with the CAL switch gates joined on poly and the
-longer CAL dummy, the sequence run at ss stopped at 29.7 ns on the VDDP ramp with "timestep too
-small", at the time where the successive-count sweep run at ss had stopped, and the four wake
-rows judged on it went unmeasured; every other run of that CI run ran through. On the same deck,
-10 aF from every node to ground in place of rshunt stopped at 28 ns with the default tolerance
-and ran through with a relative tolerance of 5e-4, at ss and at ff. The sequence deck takes
-those options, which double its CPU time (19.4 minutes at ss, 21.2 at ff, against 11.2 at ff
-before), and gives READY 0.005 ns and the VDDP release level 0.001 % from the run without them at
-ff.
+In the .ci/run of commit 0f9c19a, the first with the CAL switch gates joined on poly and the longer
+CAL dummy, the sequence run at ss stopped at 29.7 ns on the VDDP ramp with "timestep too small", at
+the time where the successive-count sweep run at ss had stopped, and the four wake rows judged on it
+went unmeasured; every other run of that CI run ran through. On the same deck and extracted netlist,
+run by hand in ngspice, 10 aF from every node to ground in place of rshunt stopped at 28 ns with the
+default tolerance and ran through with a relative tolerance of 5e-4, at ss and at ff. The sequence
+deck takes those options. They make it slower: 14.2 minutes at ss and 15.0 at ff in the CI run of
+c91b0b8, against 11.2 at ff without them in the CI run of 0f9c19a. At ff they move READY by
+0.005 ns and the VDDP release level by 0.001 %.

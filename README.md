@@ -82,12 +82,9 @@ the stored code steps to the next count 1.10 to 2.04 ns before the count ends ov
 (`doc/capture_sweep.csv`, which names the run of each row, and datasheet section 11).
 
 The trim logic is taken through the kit's stock OpenROAD flow (ORFS with the platform ihp-sg13g2)
-by `benches/cmd/flow.py`, the command bench flow. It is synthesised, placed on a 130.6 by 130.6 um
-die (a core of 8,622 um2 inside the platform's power ring, 3,896 um2 of cells after repair), given a
-clock tree and routed in detail. The routed design is then extracted with the platform's OpenRCX
-rules and timed by OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-with a 5 % derate on every cell and net delay. The three flow rows come from the flow bench of
-the CI run, which took 55.2 s of CPU time and 49.3 s of wall time on two threads.
+by `benches/cmd/flow.py`, the command bench flow, routed and timed at the slow and fast Liberty
+corners with a 5 % derate (datasheet section 12). In the CI run it took 55.2 s of CPU time and
+49.3 s of wall time on two threads.
 
 The drawn column slice has its own configuration, `signoff/dg_column.toml`, whose locked row
 column_pattern writes both levels into all sixteen cells through the column's own driver and reads
