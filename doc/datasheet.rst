@@ -287,7 +287,10 @@ for the three of dongram.toml), took 41.6 minutes of wall time on a clean clone,
 minutes that a landing allows but over the plan's aim of 30 minutes, so ci_time stays in the
 pending list. A further .ci/run of commit e40ca25, which changes only the docs, the plots, the
 model's records and their offset sigma in the Makefile, gave every figure to the printed digit in
-36.7 minutes. The two sequence runs, the longest, started 22 minutes into the run of c91b0b8,
+36.7 minutes, and the .ci/run of commit 2d7fdf7, which adds only comments and shares the solver
+options of the decks as constants (every deck byte for byte the same), gave them again in 39.9
+minutes of wall time and about 230 run-minutes, with 210 pytest tests passed and SIGNOFF PASS for
+both configurations. The two sequence runs, the longest, started 22 minutes into the run of c91b0b8,
 once cores were free, and ended 36 minutes in, before the planted faults. The same decks ran
 about 1.5 times slower in the CI runs of 2026-12-21 (capture 16.7 to 18.8 minutes a run in the CI
 run of commit 184ad9f, 52.5 minutes in all), so part of the difference lies in the machine. The
