@@ -91,8 +91,8 @@ in a status is a schematic run made with signoff sim while designing.
        span of about 340 ns, read pulses only while the search or reads run, and the CPU time
        of every bench recorded.
      - bench table of the datasheet
-     - Open. CI took 41.6, 36.7 and 39.9 minutes against 30 (pending row ci_time), down from 77.3 minutes in the
-       first-cut CI run; the times are in the bench table of the datasheet
+     - Open. CI took 41.6, 36.7 and 39.9 minutes against 30 (pending row ci_time), down from
+       77.3 minutes in the first-cut CI run; the times are in the bench table of the datasheet
    * - R8
      - A header wide enough for 10 mV of drop leaves little of the 70 nA asleep budget.
      - minor
