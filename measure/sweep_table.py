@@ -5,7 +5,8 @@
 
 Usage: python3 -m measure.sweep_table RUN_FOLDER TABLE [COMMIT] [--keep]
 RUN_FOLDER is the output of `signoff sim benches/sweep.toml ...`, which holds spec/BENCH/CORNER.
-Every row names the commit of its run. With --keep, the rows of TABLE from runs (a bench at a
+Every row names the commit of its run, and the header names each run folder from the project's root
+(from the build folder, for a run made in another clone). With --keep, the rows of TABLE from runs (a bench at a
 corner) that RUN_FOLDER does not hold stay in the table, with their commits and the header line
 that names their run folder.
 """
@@ -17,6 +18,7 @@ from pathlib import Path
 
 COLUMNS = ["bench", "corner", "word", "event_ns", "phase_ns", "count", "stored", "error", "read_errors", "result",
            "commit"]
+ROOT = Path(__file__).resolve().parent.parent
 SOURCE = "# {runs}: measure/sweep_table.py from {source} (commit {commit})"
 PER_WORD = ["event_ns", "phase_ns", "count", "stored", "error"]
 
@@ -79,8 +81,21 @@ def run_key(row):
     return f"{row['bench']}/{row['corner']}"
 
 
+def relative(folder):
+    """A run folder named from the project's root; one in another clone from its build folder."""
+    path = Path(folder)
+    if not path.is_absolute():
+        return path.as_posix()
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        if "build" not in path.parts:
+            raise TableError(f"run folder {folder} lies outside any build folder") from None
+        return Path(*path.parts[path.parts.index("build"):]).as_posix()
+
+
 def source_line(runs, source, commit):
-    return SOURCE.format(runs=" ".join(sorted(runs)), source=source, commit=commit)
+    return SOURCE.format(runs=" ".join(sorted(runs)), source=relative(source), commit=commit)
 
 
 def kept_rows(table, runs):
@@ -99,9 +114,12 @@ def kept_rows(table, runs):
         match = re.match(r"# ((?:\S+/\S+ ?)+): (measure/sweep_table\.py from .*)$", line)
         if match:
             remaining = [run for run in match[1].split() if run in kept_runs]
-            if remaining:
-                sources.append(f"# {' '.join(remaining)}: {match[2]}")
+            named = re.match(r"measure/sweep_table\.py from (.*) \(commit (\w+)\)$", match[2])
+            if remaining and named:
+                sources.append(source_line(remaining, named[1], named[2]))
                 listed |= set(remaining)
+            elif remaining:
+                raise TableError(f"unparsed run line: {line!r}")
     old = re.match(r"# Written by measure/sweep_table.py from (.*) \(commit (\w+)\)", comments[0] if comments else "")
     if old:
         unlisted = kept_runs - listed

@@ -56,6 +56,7 @@ def post_log(errors=None, drop=None):
 
 
 def run_folder(tmp_path, logs):
+    tmp_path = tmp_path / "build" / "signoff" / "sweep.sim.run"
     for (bench, corner), text in logs.items():
         folder = tmp_path / "spec" / bench / corner
         folder.mkdir(parents=True)
@@ -93,6 +94,26 @@ def test_garbled_figure_line_fails(tmp_path):
 def test_empty_run_folder_fails(tmp_path):
     with pytest.raises(sweep_table.TableError):
         sweep_table.gather(tmp_path)
+
+
+def test_run_folders_are_named_from_the_project(tmp_path):
+    assert sweep_table.relative(sweep_table.ROOT / "build" / "signoff" / "sweep.sim.x") == "build/signoff/sweep.sim.x"
+    assert sweep_table.relative(tmp_path / "clone" / "build" / "signoff" / "run") == "build/signoff/run"
+    assert sweep_table.relative("build/signoff/run") == "build/signoff/run"
+    with pytest.raises(sweep_table.TableError):
+        sweep_table.relative(tmp_path / "elsewhere")
+
+
+def test_table_header_holds_no_absolute_path(tmp_path):
+    folder = run_folder(tmp_path, {("sweep_burst", "tt"): post_log()})
+    table = tmp_path / "table.csv"
+    sweep_table.main([str(folder), str(table), "aaaaaaa"])
+    table.write_text(table.read_text().replace("from build/", f"from {tmp_path}/other/build/"))
+    sweep_table.main([str(run_folder(tmp_path / "second", {("sweep_counts", "tt"): post_log()})), str(table),
+                      "bbbbbbb", "--keep"])
+    header = [line for line in table.read_text().splitlines() if line.startswith("#")]
+    assert len(header) == 4 and not any(str(tmp_path) in line for line in header)
+    assert "# sweep_burst/tt: measure/sweep_table.py from build/signoff/sweep.sim.run (commit aaaaaaa)" in header
 
 
 def table_rows(table):
