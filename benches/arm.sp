@@ -253,73 +253,12 @@ Rg7 G7_in G7 1k
 + v(xcore.xcol6.s15)=0 v(xcore.xcol6.sb15)={vdd} v(xcore.xcol7.s15)=0 v(xcore.xcol7.sb15)={vdd}
 .ic v(VDDP)=0
 
-.option method=gear klu
-.option cshunt=1e-17
-.option trtol=1
+.option method=gear trtol=1
 
 .control
-save v(vdd) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4) v(evt5) v(evt6) v(evt7)
-+ v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15) v(g0) v(g1) v(g2) v(g3)
-+ v(g4) v(g5) v(g6) v(g7) v(xcore.wwl0) v(xcore.wwl1) v(xcore.wwl2) v(xcore.wwl3) v(xcore.wwl4)
-+ v(xcore.wwl5) v(xcore.wwl6) v(xcore.wwl7) v(xcore.wwl8) v(xcore.wwl9) v(xcore.wwl10)
-+ v(xcore.wwl11) v(xcore.wwl12) v(xcore.wwl13) v(xcore.wwl14) v(xcore.wwl15) v(xcore.xcol0.s0)
-+ v(xcore.xcol0.sb0) v(xcore.xcol1.s0) v(xcore.xcol1.sb0) v(xcore.xcol2.s0) v(xcore.xcol2.sb0)
-+ v(xcore.xcol3.s0) v(xcore.xcol3.sb0) v(xcore.xcol4.s0) v(xcore.xcol4.sb0) v(xcore.xcol5.s0)
-+ v(xcore.xcol5.sb0) v(xcore.xcol6.s0) v(xcore.xcol6.sb0) v(xcore.xcol7.s0) v(xcore.xcol7.sb0)
-+ v(xcore.xcol0.s1) v(xcore.xcol0.sb1) v(xcore.xcol1.s1) v(xcore.xcol1.sb1) v(xcore.xcol2.s1)
-+ v(xcore.xcol2.sb1) v(xcore.xcol3.s1) v(xcore.xcol3.sb1) v(xcore.xcol4.s1) v(xcore.xcol4.sb1)
-+ v(xcore.xcol5.s1) v(xcore.xcol5.sb1) v(xcore.xcol6.s1) v(xcore.xcol6.sb1) v(xcore.xcol7.s1)
-+ v(xcore.xcol7.sb1) v(xcore.xcol0.s2) v(xcore.xcol0.sb2) v(xcore.xcol1.s2) v(xcore.xcol1.sb2)
-+ v(xcore.xcol2.s2) v(xcore.xcol2.sb2) v(xcore.xcol3.s2) v(xcore.xcol3.sb2) v(xcore.xcol4.s2)
-+ v(xcore.xcol4.sb2) v(xcore.xcol5.s2) v(xcore.xcol5.sb2) v(xcore.xcol6.s2) v(xcore.xcol6.sb2)
-+ v(xcore.xcol7.s2) v(xcore.xcol7.sb2) v(xcore.xcol0.s3) v(xcore.xcol0.sb3) v(xcore.xcol1.s3)
-+ v(xcore.xcol1.sb3) v(xcore.xcol2.s3) v(xcore.xcol2.sb3) v(xcore.xcol3.s3) v(xcore.xcol3.sb3)
-+ v(xcore.xcol4.s3) v(xcore.xcol4.sb3) v(xcore.xcol5.s3) v(xcore.xcol5.sb3) v(xcore.xcol6.s3)
-+ v(xcore.xcol6.sb3) v(xcore.xcol7.s3) v(xcore.xcol7.sb3) v(xcore.xcol0.s4) v(xcore.xcol0.sb4)
-+ v(xcore.xcol1.s4) v(xcore.xcol1.sb4) v(xcore.xcol2.s4) v(xcore.xcol2.sb4) v(xcore.xcol3.s4)
-+ v(xcore.xcol3.sb4) v(xcore.xcol4.s4) v(xcore.xcol4.sb4) v(xcore.xcol5.s4) v(xcore.xcol5.sb4)
-+ v(xcore.xcol6.s4) v(xcore.xcol6.sb4) v(xcore.xcol7.s4) v(xcore.xcol7.sb4) v(xcore.xcol0.s5)
-+ v(xcore.xcol0.sb5) v(xcore.xcol1.s5) v(xcore.xcol1.sb5) v(xcore.xcol2.s5) v(xcore.xcol2.sb5)
-+ v(xcore.xcol3.s5) v(xcore.xcol3.sb5) v(xcore.xcol4.s5) v(xcore.xcol4.sb5) v(xcore.xcol5.s5)
-+ v(xcore.xcol5.sb5) v(xcore.xcol6.s5) v(xcore.xcol6.sb5) v(xcore.xcol7.s5) v(xcore.xcol7.sb5)
-+ v(xcore.xcol0.s6) v(xcore.xcol0.sb6) v(xcore.xcol1.s6) v(xcore.xcol1.sb6) v(xcore.xcol2.s6)
-+ v(xcore.xcol2.sb6) v(xcore.xcol3.s6) v(xcore.xcol3.sb6) v(xcore.xcol4.s6) v(xcore.xcol4.sb6)
-+ v(xcore.xcol5.s6) v(xcore.xcol5.sb6) v(xcore.xcol6.s6) v(xcore.xcol6.sb6) v(xcore.xcol7.s6)
-+ v(xcore.xcol7.sb6) v(xcore.xcol0.s7) v(xcore.xcol0.sb7) v(xcore.xcol1.s7) v(xcore.xcol1.sb7)
-+ v(xcore.xcol2.s7) v(xcore.xcol2.sb7) v(xcore.xcol3.s7) v(xcore.xcol3.sb7) v(xcore.xcol4.s7)
-+ v(xcore.xcol4.sb7) v(xcore.xcol5.s7) v(xcore.xcol5.sb7) v(xcore.xcol6.s7) v(xcore.xcol6.sb7)
-+ v(xcore.xcol7.s7) v(xcore.xcol7.sb7) v(xcore.xcol0.s8) v(xcore.xcol0.sb8) v(xcore.xcol1.s8)
-+ v(xcore.xcol1.sb8) v(xcore.xcol2.s8) v(xcore.xcol2.sb8) v(xcore.xcol3.s8) v(xcore.xcol3.sb8)
-+ v(xcore.xcol4.s8) v(xcore.xcol4.sb8) v(xcore.xcol5.s8) v(xcore.xcol5.sb8) v(xcore.xcol6.s8)
-+ v(xcore.xcol6.sb8) v(xcore.xcol7.s8) v(xcore.xcol7.sb8) v(xcore.xcol0.s9) v(xcore.xcol0.sb9)
-+ v(xcore.xcol1.s9) v(xcore.xcol1.sb9) v(xcore.xcol2.s9) v(xcore.xcol2.sb9) v(xcore.xcol3.s9)
-+ v(xcore.xcol3.sb9) v(xcore.xcol4.s9) v(xcore.xcol4.sb9) v(xcore.xcol5.s9) v(xcore.xcol5.sb9)
-+ v(xcore.xcol6.s9) v(xcore.xcol6.sb9) v(xcore.xcol7.s9) v(xcore.xcol7.sb9) v(xcore.xcol0.s10)
-+ v(xcore.xcol0.sb10) v(xcore.xcol1.s10) v(xcore.xcol1.sb10) v(xcore.xcol2.s10) v(xcore.xcol2.sb10)
-+ v(xcore.xcol3.s10) v(xcore.xcol3.sb10) v(xcore.xcol4.s10) v(xcore.xcol4.sb10) v(xcore.xcol5.s10)
-+ v(xcore.xcol5.sb10) v(xcore.xcol6.s10) v(xcore.xcol6.sb10) v(xcore.xcol7.s10) v(xcore.xcol7.sb10)
-+ v(xcore.xcol0.s11) v(xcore.xcol0.sb11) v(xcore.xcol1.s11) v(xcore.xcol1.sb11) v(xcore.xcol2.s11)
-+ v(xcore.xcol2.sb11) v(xcore.xcol3.s11) v(xcore.xcol3.sb11) v(xcore.xcol4.s11) v(xcore.xcol4.sb11)
-+ v(xcore.xcol5.s11) v(xcore.xcol5.sb11) v(xcore.xcol6.s11) v(xcore.xcol6.sb11) v(xcore.xcol7.s11)
-+ v(xcore.xcol7.sb11) v(xcore.xcol0.s12) v(xcore.xcol0.sb12) v(xcore.xcol1.s12) v(xcore.xcol1.sb12)
-+ v(xcore.xcol2.s12) v(xcore.xcol2.sb12) v(xcore.xcol3.s12) v(xcore.xcol3.sb12) v(xcore.xcol4.s12)
-+ v(xcore.xcol4.sb12) v(xcore.xcol5.s12) v(xcore.xcol5.sb12) v(xcore.xcol6.s12) v(xcore.xcol6.sb12)
-+ v(xcore.xcol7.s12) v(xcore.xcol7.sb12) v(xcore.xcol0.s13) v(xcore.xcol0.sb13) v(xcore.xcol1.s13)
-+ v(xcore.xcol1.sb13) v(xcore.xcol2.s13) v(xcore.xcol2.sb13) v(xcore.xcol3.s13) v(xcore.xcol3.sb13)
-+ v(xcore.xcol4.s13) v(xcore.xcol4.sb13) v(xcore.xcol5.s13) v(xcore.xcol5.sb13) v(xcore.xcol6.s13)
-+ v(xcore.xcol6.sb13) v(xcore.xcol7.s13) v(xcore.xcol7.sb13) v(xcore.xcol0.s14) v(xcore.xcol0.sb14)
-+ v(xcore.xcol1.s14) v(xcore.xcol1.sb14) v(xcore.xcol2.s14) v(xcore.xcol2.sb14) v(xcore.xcol3.s14)
-+ v(xcore.xcol3.sb14) v(xcore.xcol4.s14) v(xcore.xcol4.sb14) v(xcore.xcol5.s14) v(xcore.xcol5.sb14)
-+ v(xcore.xcol6.s14) v(xcore.xcol6.sb14) v(xcore.xcol7.s14) v(xcore.xcol7.sb14) v(xcore.xcol0.s15)
-+ v(xcore.xcol0.sb15) v(xcore.xcol1.s15) v(xcore.xcol1.sb15) v(xcore.xcol2.s15) v(xcore.xcol2.sb15)
-+ v(xcore.xcol3.s15) v(xcore.xcol3.sb15) v(xcore.xcol4.s15) v(xcore.xcol4.sb15) v(xcore.xcol5.s15)
-+ v(xcore.xcol5.sb15) v(xcore.xcol6.s15) v(xcore.xcol6.sb15) v(xcore.xcol7.s15) v(xcore.xcol7.sb15)
-tran 0.5n 176.5n 0 1.0n
-set wr_singlescale
-set wr_vecnames
-wrdata arm.dat v(vdd) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4) v(evt5)
-+ v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15) v(g0) v(g1)
-+ v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(xcore.wwl0) v(xcore.wwl1) v(xcore.wwl2) v(xcore.wwl3)
+save v(vdd) v(vddp) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4) v(evt5) v(evt6)
++ v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15) v(g0) v(g1) v(g2)
++ v(g3) v(g4) v(g5) v(g6) v(g7) v(xcore.wwl0) v(xcore.wwl1) v(xcore.wwl2) v(xcore.wwl3)
 + v(xcore.wwl4) v(xcore.wwl5) v(xcore.wwl6) v(xcore.wwl7) v(xcore.wwl8) v(xcore.wwl9) v(xcore.wwl10)
 + v(xcore.wwl11) v(xcore.wwl12) v(xcore.wwl13) v(xcore.wwl14) v(xcore.wwl15) v(xcore.xcol0.s0)
 + v(xcore.xcol0.sb0) v(xcore.xcol1.s0) v(xcore.xcol1.sb0) v(xcore.xcol2.s0) v(xcore.xcol2.sb0)
@@ -373,5 +312,65 @@ wrdata arm.dat v(vdd) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(
 + v(xcore.xcol0.sb15) v(xcore.xcol1.s15) v(xcore.xcol1.sb15) v(xcore.xcol2.s15) v(xcore.xcol2.sb15)
 + v(xcore.xcol3.s15) v(xcore.xcol3.sb15) v(xcore.xcol4.s15) v(xcore.xcol4.sb15) v(xcore.xcol5.s15)
 + v(xcore.xcol5.sb15) v(xcore.xcol6.s15) v(xcore.xcol6.sb15) v(xcore.xcol7.s15) v(xcore.xcol7.sb15)
+tran 0.5n 176.5n 0 2.0n
+set wr_singlescale
+set wr_vecnames
+wrdata arm.dat v(vdd) v(vddp) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
++ v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15)
++ v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(xcore.wwl0) v(xcore.wwl1) v(xcore.wwl2)
++ v(xcore.wwl3) v(xcore.wwl4) v(xcore.wwl5) v(xcore.wwl6) v(xcore.wwl7) v(xcore.wwl8) v(xcore.wwl9)
++ v(xcore.wwl10) v(xcore.wwl11) v(xcore.wwl12) v(xcore.wwl13) v(xcore.wwl14) v(xcore.wwl15)
++ v(xcore.xcol0.s0) v(xcore.xcol0.sb0) v(xcore.xcol1.s0) v(xcore.xcol1.sb0) v(xcore.xcol2.s0)
++ v(xcore.xcol2.sb0) v(xcore.xcol3.s0) v(xcore.xcol3.sb0) v(xcore.xcol4.s0) v(xcore.xcol4.sb0)
++ v(xcore.xcol5.s0) v(xcore.xcol5.sb0) v(xcore.xcol6.s0) v(xcore.xcol6.sb0) v(xcore.xcol7.s0)
++ v(xcore.xcol7.sb0) v(xcore.xcol0.s1) v(xcore.xcol0.sb1) v(xcore.xcol1.s1) v(xcore.xcol1.sb1)
++ v(xcore.xcol2.s1) v(xcore.xcol2.sb1) v(xcore.xcol3.s1) v(xcore.xcol3.sb1) v(xcore.xcol4.s1)
++ v(xcore.xcol4.sb1) v(xcore.xcol5.s1) v(xcore.xcol5.sb1) v(xcore.xcol6.s1) v(xcore.xcol6.sb1)
++ v(xcore.xcol7.s1) v(xcore.xcol7.sb1) v(xcore.xcol0.s2) v(xcore.xcol0.sb2) v(xcore.xcol1.s2)
++ v(xcore.xcol1.sb2) v(xcore.xcol2.s2) v(xcore.xcol2.sb2) v(xcore.xcol3.s2) v(xcore.xcol3.sb2)
++ v(xcore.xcol4.s2) v(xcore.xcol4.sb2) v(xcore.xcol5.s2) v(xcore.xcol5.sb2) v(xcore.xcol6.s2)
++ v(xcore.xcol6.sb2) v(xcore.xcol7.s2) v(xcore.xcol7.sb2) v(xcore.xcol0.s3) v(xcore.xcol0.sb3)
++ v(xcore.xcol1.s3) v(xcore.xcol1.sb3) v(xcore.xcol2.s3) v(xcore.xcol2.sb3) v(xcore.xcol3.s3)
++ v(xcore.xcol3.sb3) v(xcore.xcol4.s3) v(xcore.xcol4.sb3) v(xcore.xcol5.s3) v(xcore.xcol5.sb3)
++ v(xcore.xcol6.s3) v(xcore.xcol6.sb3) v(xcore.xcol7.s3) v(xcore.xcol7.sb3) v(xcore.xcol0.s4)
++ v(xcore.xcol0.sb4) v(xcore.xcol1.s4) v(xcore.xcol1.sb4) v(xcore.xcol2.s4) v(xcore.xcol2.sb4)
++ v(xcore.xcol3.s4) v(xcore.xcol3.sb4) v(xcore.xcol4.s4) v(xcore.xcol4.sb4) v(xcore.xcol5.s4)
++ v(xcore.xcol5.sb4) v(xcore.xcol6.s4) v(xcore.xcol6.sb4) v(xcore.xcol7.s4) v(xcore.xcol7.sb4)
++ v(xcore.xcol0.s5) v(xcore.xcol0.sb5) v(xcore.xcol1.s5) v(xcore.xcol1.sb5) v(xcore.xcol2.s5)
++ v(xcore.xcol2.sb5) v(xcore.xcol3.s5) v(xcore.xcol3.sb5) v(xcore.xcol4.s5) v(xcore.xcol4.sb5)
++ v(xcore.xcol5.s5) v(xcore.xcol5.sb5) v(xcore.xcol6.s5) v(xcore.xcol6.sb5) v(xcore.xcol7.s5)
++ v(xcore.xcol7.sb5) v(xcore.xcol0.s6) v(xcore.xcol0.sb6) v(xcore.xcol1.s6) v(xcore.xcol1.sb6)
++ v(xcore.xcol2.s6) v(xcore.xcol2.sb6) v(xcore.xcol3.s6) v(xcore.xcol3.sb6) v(xcore.xcol4.s6)
++ v(xcore.xcol4.sb6) v(xcore.xcol5.s6) v(xcore.xcol5.sb6) v(xcore.xcol6.s6) v(xcore.xcol6.sb6)
++ v(xcore.xcol7.s6) v(xcore.xcol7.sb6) v(xcore.xcol0.s7) v(xcore.xcol0.sb7) v(xcore.xcol1.s7)
++ v(xcore.xcol1.sb7) v(xcore.xcol2.s7) v(xcore.xcol2.sb7) v(xcore.xcol3.s7) v(xcore.xcol3.sb7)
++ v(xcore.xcol4.s7) v(xcore.xcol4.sb7) v(xcore.xcol5.s7) v(xcore.xcol5.sb7) v(xcore.xcol6.s7)
++ v(xcore.xcol6.sb7) v(xcore.xcol7.s7) v(xcore.xcol7.sb7) v(xcore.xcol0.s8) v(xcore.xcol0.sb8)
++ v(xcore.xcol1.s8) v(xcore.xcol1.sb8) v(xcore.xcol2.s8) v(xcore.xcol2.sb8) v(xcore.xcol3.s8)
++ v(xcore.xcol3.sb8) v(xcore.xcol4.s8) v(xcore.xcol4.sb8) v(xcore.xcol5.s8) v(xcore.xcol5.sb8)
++ v(xcore.xcol6.s8) v(xcore.xcol6.sb8) v(xcore.xcol7.s8) v(xcore.xcol7.sb8) v(xcore.xcol0.s9)
++ v(xcore.xcol0.sb9) v(xcore.xcol1.s9) v(xcore.xcol1.sb9) v(xcore.xcol2.s9) v(xcore.xcol2.sb9)
++ v(xcore.xcol3.s9) v(xcore.xcol3.sb9) v(xcore.xcol4.s9) v(xcore.xcol4.sb9) v(xcore.xcol5.s9)
++ v(xcore.xcol5.sb9) v(xcore.xcol6.s9) v(xcore.xcol6.sb9) v(xcore.xcol7.s9) v(xcore.xcol7.sb9)
++ v(xcore.xcol0.s10) v(xcore.xcol0.sb10) v(xcore.xcol1.s10) v(xcore.xcol1.sb10) v(xcore.xcol2.s10)
++ v(xcore.xcol2.sb10) v(xcore.xcol3.s10) v(xcore.xcol3.sb10) v(xcore.xcol4.s10) v(xcore.xcol4.sb10)
++ v(xcore.xcol5.s10) v(xcore.xcol5.sb10) v(xcore.xcol6.s10) v(xcore.xcol6.sb10) v(xcore.xcol7.s10)
++ v(xcore.xcol7.sb10) v(xcore.xcol0.s11) v(xcore.xcol0.sb11) v(xcore.xcol1.s11) v(xcore.xcol1.sb11)
++ v(xcore.xcol2.s11) v(xcore.xcol2.sb11) v(xcore.xcol3.s11) v(xcore.xcol3.sb11) v(xcore.xcol4.s11)
++ v(xcore.xcol4.sb11) v(xcore.xcol5.s11) v(xcore.xcol5.sb11) v(xcore.xcol6.s11) v(xcore.xcol6.sb11)
++ v(xcore.xcol7.s11) v(xcore.xcol7.sb11) v(xcore.xcol0.s12) v(xcore.xcol0.sb12) v(xcore.xcol1.s12)
++ v(xcore.xcol1.sb12) v(xcore.xcol2.s12) v(xcore.xcol2.sb12) v(xcore.xcol3.s12) v(xcore.xcol3.sb12)
++ v(xcore.xcol4.s12) v(xcore.xcol4.sb12) v(xcore.xcol5.s12) v(xcore.xcol5.sb12) v(xcore.xcol6.s12)
++ v(xcore.xcol6.sb12) v(xcore.xcol7.s12) v(xcore.xcol7.sb12) v(xcore.xcol0.s13) v(xcore.xcol0.sb13)
++ v(xcore.xcol1.s13) v(xcore.xcol1.sb13) v(xcore.xcol2.s13) v(xcore.xcol2.sb13) v(xcore.xcol3.s13)
++ v(xcore.xcol3.sb13) v(xcore.xcol4.s13) v(xcore.xcol4.sb13) v(xcore.xcol5.s13) v(xcore.xcol5.sb13)
++ v(xcore.xcol6.s13) v(xcore.xcol6.sb13) v(xcore.xcol7.s13) v(xcore.xcol7.sb13) v(xcore.xcol0.s14)
++ v(xcore.xcol0.sb14) v(xcore.xcol1.s14) v(xcore.xcol1.sb14) v(xcore.xcol2.s14) v(xcore.xcol2.sb14)
++ v(xcore.xcol3.s14) v(xcore.xcol3.sb14) v(xcore.xcol4.s14) v(xcore.xcol4.sb14) v(xcore.xcol5.s14)
++ v(xcore.xcol5.sb14) v(xcore.xcol6.s14) v(xcore.xcol6.sb14) v(xcore.xcol7.s14) v(xcore.xcol7.sb14)
++ v(xcore.xcol0.s15) v(xcore.xcol0.sb15) v(xcore.xcol1.s15) v(xcore.xcol1.sb15) v(xcore.xcol2.s15)
++ v(xcore.xcol2.sb15) v(xcore.xcol3.s15) v(xcore.xcol3.sb15) v(xcore.xcol4.s15) v(xcore.xcol4.sb15)
++ v(xcore.xcol5.s15) v(xcore.xcol5.sb15) v(xcore.xcol6.s15) v(xcore.xcol6.sb15) v(xcore.xcol7.s15)
++ v(xcore.xcol7.sb15)
 .endc
 .end

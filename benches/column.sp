@@ -7,7 +7,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .csparam vdd={vdd}
-.option klu
+
+* Gear steps without KLU, as in the macro decks
+.option method=gear
 
 * Each pass writes one word every 3 ns through the column's own driver,
 * then reads the sixteen words every 10 ns at code 1000 (T8 selected).
@@ -291,7 +293,7 @@ save v(d) v(sae) v(xdut.rbl) v(xdut.tap) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut
 + v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7) v(xdut.s8)
 + v(xdut.s9) v(xdut.s10) v(xdut.s11) v(xdut.s12) v(xdut.s13)
 + v(xdut.s14) v(xdut.s15)
-tran 50p 416n
+tran 50p 416n 0 0.2n
 
 * storage nodes at the end of each write phase
 meas tran q0 find v(xdut.s0) at=47.5n

@@ -37,7 +37,6 @@ GRAY_START = READY_BY - 40.0  # the capture bench's counter starts here
 UNDEFINED_BEFORE = 3.0   # a word's event this long before a read of it makes the read undefined
 UNDEFINED_AFTER = 2.0    # and so does one this long after the read edge
 MAX_STEP = 2.0           # longest simulator step, ns; quiet stretches need no finer grid
-WAKE_MAX_STEP = 1.0      # the wake run at ss stops with a collapsed step at 2 ns, not at 1 ns
 
 PINS = (["EN", "RCLK"] + [f"A{bit}" for bit in range(4)] + [f"EVT{word}" for word in range(16)]
         + [f"G{bit}" for bit in range(8)])
@@ -165,40 +164,12 @@ def preload(words_gray):
     return "\n".join(lines) + "\n"
 
 
-# Gear steps throughout: trapezoidal steps ring on the supply current and stall on the VDDP ramp.
-# KLU solves the macro in about 18 % less CPU time with the same results. It stays out of the
-# configuration's options, because it breaks .noise.
-# d_cosim tightens trtol to 1. Raising it to 4 (set xtrtol) took 31 % off the read deck at tt, but
-# the step collapsed on the VDDP ramp of the capture deck at ss and of the offset deck, so it stays.
-# With the column extracted, the step collapsed ("timestep too small", a singular matrix at the
-# internal gate node of a PSP device) in five of the 36 macro runs, at latch decisions and on the
-# VDDP ramp, and which runs failed changed with the stop time of a deck. 10 aF from every node to
-# ground (cshunt) only moved the failures, and so did a lower pivot threshold or a larger gmin.
-# 1 Tohm from every node to ground (rshunt) carries every failed run through, and the wake run at
-# tt gives the same figures to the printed digit. It draws about 1 pA from a node at the supply,
-# under 1 nA over the whole macro asleep.
-SHUNT = ".option rshunt=1e12\n"
-SOLVER = ".option method=gear klu\n" + SHUNT
-TIGHT = ".option method=gear klu reltol=5e-4\n"
-FLOOR = ".option cshunt=1e-17\n"
-# The arm deck alone stopped with rshunt, at 24.5 ns on the VDDP ramp at sf, and runs through at
-# ss, ff and sf with 10 aF from every node to ground (cshunt) in its place.
-ARM_SHUNT_SOLVER = ".option method=gear klu\n.option cshunt=1e-17\n"
-# Two offset samples still stopped with rshunt, 1.2 ns after the RCLK edge of a trip-point read,
-# where the instrument holds the latch within 0.5 mV of its trip point. A relative tolerance of
-# 5e-4 carries all eight through, and with KLU the deck takes less CPU time than before.
-# With the CAL dummy at 0.26 um, sample 6 stopped there again; 10 aF from every node to ground
-# besides carries it through in less CPU time than a tolerance of 3e-4 or a 0.5 ns step limit.
-OFFSET_SOLVER = TIGHT + SHUNT + FLOOR
-# With the capture deck's solver, five of the twenty sweep runs at ss, ff, sf and fs stopped
-# with "timestep too small" (commit 24b1f66), among them both phase runs at ss at 222 ns. A
-# relative tolerance of 5e-4 carried four through, but the successive-count run at ss still
-# stopped at 29.7 ns on the VDDP ramp, where the arm deck had stopped with rshunt; 10 aF from
-# every node to ground in place of rshunt carries it through. The sweep runs outside CI.
-# The sequence run at ss stopped at the same point on the drawing of commit a01422a, and runs
-# through with the same options (15.0 minutes at ff against 11.2 without them), with READY and
-# the release level at ff within 0.01 % of the run without them.
-RAMP_SOLVER = TIGHT + FLOOR
+# One solver set for every macro deck: Gear steps and a truncation tolerance of 1, which d_cosim
+# sets by itself and the arm deck, run without the logic, sets in the deck. Trapezoidal steps ring
+# on the supply current. KLU took about 20 % off the CPU time with the same figures, but its
+# factorisation gave way ("timestep too small") on the VDDP ramp of blk_enpulse and at two
+# trip-point reads of the offset deck, where the default solver ran through (design failures 6.9).
+SOLVER = ".option method=gear trtol=1\n"
 
 
 def inputs(sources):
@@ -209,7 +180,7 @@ def inputs(sources):
             + "\n" + rule + "*  Stored pattern, asleep at the start\n" + rule + "\n")
 
 
-def deck(title, sources, words_gray, control, extra_ic="", solver=None):
+def deck(title, sources, words_gray, control, extra_ic=""):
     text = HEADER.format(title=title,
                          events=" ".join(f"EVT{word}" for word in range(16)),
                          gray=" ".join(f"G{bit}" for bit in range(8)),
@@ -217,7 +188,7 @@ def deck(title, sources, words_gray, control, extra_ic="", solver=None):
                          loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS))
     text += inputs(sources) + preload(words_gray)
     text += ".ic v(xdut.vddp)=0\n" + extra_ic
-    text += "\n" + (solver or SOLVER) + "\n" + control + "\n.end\n"
+    text += "\n" + SOLVER + "\n" + control + "\n.end\n"
     return text
 
 
@@ -291,7 +262,7 @@ def sweep_start():
     return cross, start - COUNT, 128 - int(round((cross - start) / COUNT)) - 1
 
 
-def capture_run(name, title, events, slip=0.0, preload_gray=None, solver=None):
+def capture_run(name, title, events, slip=0.0, preload_gray=None):
     """A capture run with the given event times, reads throughout and a read-back of every word.
 
     The counter starts shortly before READY_BY and runs to the end, one edge in every sense window.
@@ -330,7 +301,7 @@ def capture_run(name, title, events, slip=0.0, preload_gray=None, solver=None):
 
     inner = [("vddp", "xdut.vddp"), ("pre_n", "xdut.xcore.pre_n"), ("sae", "xdut.xcore.sae")]
     inner += [(f"wbl{column}", f"xdut.xcore.xcol{column}.wbl") for column in range(8)]
-    text = deck(title, sources, preload_gray, control(stop, f"{name}.dat", inner), solver=solver)
+    text = deck(title, sources, preload_gray, control(stop, f"{name}.dat", inner))
     case = {"data": f"{name}.dat", "period_ns": PERIOD, "readback_start_ns": back_start - 0.5,
             "undefined_before_ns": UNDEFINED_BEFORE, "undefined_after_ns": UNDEFINED_AFTER,
             "preload_gray": preload_gray, "stop_ns": stop}
@@ -444,7 +415,7 @@ def wake():
         sources[pin] = held(0)
 
     text = deck("wake bench of the Dongram macro", sources, preload_gray,
-                control(stop, "wake.dat", WAKE_INNER, max_step=WAKE_MAX_STEP))
+                control(stop, "wake.dat", WAKE_INNER))
     case = {"data": "wake.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 1,
             "releases": 1, "events": [], "min_reads": 1, "stop_ns": stop}
     write("wake", text, case)
@@ -500,7 +471,7 @@ def sequence():
         sources[f"G{bit}"] = logic_pwl(initial, toggles)
 
     text = deck("wake sequence bench of the Dongram macro", sources, preload_gray,
-                control(stop, "sequence.dat", WAKE_INNER, max_step=WAKE_MAX_STEP), solver=RAMP_SOLVER)
+                control(stop, "sequence.dat", WAKE_INNER))
     case = {"data": "sequence.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 2,
             "releases": 4, "events": [{"word": word} for word in sorted(events)],
             "min_reads": len(first_reads) + len(last_reads), "stop_ns": stop}
@@ -656,7 +627,7 @@ def offset(supply=None, name="offset"):
                             "* keeps the trim level.\n"
                             f"Vdd VDD 0 PWL(0 {{vdd}} {SUPPLY_STEP:.1f}n {{vdd}} {SUPPLY_STEP + SUPPLY_RAMP:.1f}n {read:.2f})\n", 1)
     text += inputs(sources) + preload(preload_gray).replace("xdut.xcore.", "xcore.")
-    text += ".ic v(VDDP)=0\n\n" + OFFSET_SOLVER + "\n"
+    text += ".ic v(VDDP)=0\n\n" + SOLVER + "\n"
 
     # control loop: centre on TM before the first read, then one bit per read for every column
     saved = (["v(VDD)", "v(VDDP)", "v(RCLK)", "v(READY)", "v(xcore.sae)", "v(xcore.t7)", "v(xcore.t8)"]
@@ -744,11 +715,6 @@ ARM_COUNTS_TO_WAVE = 5       # the wavefront's count lies this many counts on, p
 ARM_WAVE_AFTER_EDGE = 0.25   # sixteen events this long after a G edge, so WBL moves while the wordlines open
 ARM_PRELOAD = [0x3F, 0x38, 0x1C, 0x3B]
 
-# The other macro decks run at trtol=1 because d_cosim sets it. Without the logic this deck
-# sets it itself and keeps the wake deck's 1 ns longest step; with either missing, its steps
-# collapsed on the VDDP ramp at ss.
-ARM_SOLVER = ".option trtol=1\n"
-ARM_MAX_STEP = 1.0
 
 
 def arm():
@@ -799,15 +765,15 @@ def arm():
             nodes.append(f"v({ARM_STORAGE.format(column=column, word=word, side='s')})={'{vdd}' if bit else '0'}")
             nodes.append(f"v({ARM_STORAGE.format(column=column, word=word, side='sb')})={'0' if bit else '{vdd}'}")
         text += wrap(".ic " + " ".join(nodes)) + "\n"
-    text += ".ic v(VDDP)=0\n\n" + ARM_SHUNT_SOLVER + ARM_SOLVER + "\n"
+    text += ".ic v(VDDP)=0\n\n" + SOLVER + "\n"
 
     storage = [ARM_STORAGE.format(column=column, word=word, side=side)
                for word in range(16) for column in range(8) for side in ("s", "sb")]
-    written = (["v(vdd)", "v(rdyi)", "v(arm)", "v(ready)"] + [f"v(evt{word})" for word in range(16)]
+    written = (["v(vdd)", "v(vddp)", "v(rdyi)", "v(arm)", "v(ready)"] + [f"v(evt{word})" for word in range(16)]
                + [f"v(g{bit})" for bit in range(8)] + [f"v(xcore.wwl{word})" for word in range(16)]
                + [f"v({node})" for node in storage])
     text += "\n".join([".control", wrap("save " + " ".join(written)),
-                       f"tran 0.5n {stop:.1f}n 0 {ARM_MAX_STEP}n",
+                       f"tran 0.5n {stop:.1f}n 0 {MAX_STEP}n",
                        "set wr_singlescale", "set wr_vecnames",
                        wrap("wrdata arm.dat " + " ".join(written)), ".endc"]) + "\n.end\n"
 
@@ -816,6 +782,89 @@ def arm():
             "wave_ns": wave, "before_wave_ns": before_wave, "cover_ns": [-3.0, 1.0], "step_ns": ARM_STEP,
             "rail": 0.1, "stop_ns": stop}
     write("arm", text, case)
+
+
+# --------------------------------------------------------------------------
+#  blk_enpulse: EN low pulses of many widths on dg_power
+# --------------------------------------------------------------------------
+
+ENPULSE_HEADER = """* blk_enpulse: dg_power sleep decision over EN low pulses of many widths
+* Written by benches/gen_benches.py; edit the generator, not this deck.
+
+.include $ROOT/blocks/dg_power.spice
+.include $ROOT/blocks/dg_oneshot.spice
+.include $ROOT/blocks/dg_g2b.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ==========================================================================
+*  Sequencer, the periphery that its outputs drive, and supply
+* ==========================================================================
+
+Vdd VDD 0 {{vdd}}
+Xdut EN RDYI QEN {binary} {data} READY ARM ISO RESET_N VDDP VDD 0 dg_power
+Xg2b {latched} {binary} ISO VDDP 0 dg_g2b
+{shots}
+* the ARM and ISO gates of the other one-shots, and the wire to them
+Cshots_arm ARM 0 {arm_ff}f
+Cshots_iso ISO 0 {iso_ff}f
+
+* ladder and periphery leakage on VDDP, and the trim logic not ready
+Rload VDDP 0 30k
+XRDYI RDYI VDD VDDP 0 sg13g2_inv_1
+XQEN  QEN  VDD VDDP 0 sg13g2_inv_1
+{latches}
+{loads}
+
+* ==========================================================================
+*  EN through 1 kOhm with 50 ps edges, awake at the start
+* ==========================================================================
+
+Ven EN_in 0 {en}
+Ren EN_in EN 1k
+
+{solver}"""
+
+ENPULSE_LONG_FALL = 10.0  # a full power-down first, the reference for every edge and the full delay, ns
+ENPULSE_LONG = 150.0
+ENPULSE_GAP = 100.0       # EN high after each pulse, past the slowest release
+ENPULSE_SHOTS = 4         # one-shots simulated whole; the others are their gate load
+ENPULSE_SHOT_ARM_FF = 1.0     # one one-shot's ARM input, the two switch diffusions, fF
+ENPULSE_SHOT_ISO_FF = 6.0     # one one-shot's ISO input, the clamp and driver gates, fF
+ENPULSE_WIRE_FF = 15.0        # ARM and ISO wires across the array, as in dg_core
+# 1 to 25 ns, with 0.1 ns steps from 4 to 6.5 ns, where the corners decide
+ENPULSE_WIDTHS = ([1.0, 2.0, 3.0] + [round(4.0 + 0.1 * step, 1) for step in range(26)]
+                  + [7.0, 7.5, 8.0, 9.0, 10.0, 12.0, 15.0, 20.0, 25.0])
+
+
+def blk_enpulse():
+    rise_long = ENPULSE_LONG_FALL + ENPULSE_LONG
+    toggles, pulses, time = [ENPULSE_LONG_FALL, rise_long], [], rise_long + ENPULSE_GAP
+    for width in ENPULSE_WIDTHS:
+        toggles += [time, time + width]
+        pulses.append({"fall_ns": time, "width_ns": width})
+        time += width + ENPULSE_GAP
+    stop = time
+
+    shots = "".join(f"Xshot{word} 0 ARM ISO WWL{word} VDDP 0 dg_oneshot\nCwwl{word} WWL{word} 0 6f\n"
+                    for word in range(ENPULSE_SHOTS))
+    others = 16 - ENPULSE_SHOTS
+    latches = "".join(f"XD{bit} D{bit} VDD VDDP 0 sg13g2_inv_1\n" for bit in range(8))
+    loads = "\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS)
+    text = ENPULSE_HEADER.format(binary=" ".join(f"B{bit}" for bit in range(8)),
+                                 data=" ".join(f"Q{bit}" for bit in range(8)),
+                                 latched=" ".join(f"D{bit}" for bit in range(8)),
+                                 shots=shots, latches=latches, loads=loads, en=logic_pwl(1, toggles),
+                                 arm_ff=f"{others * ENPULSE_SHOT_ARM_FF + ENPULSE_WIRE_FF:g}",
+                                 iso_ff=f"{others * ENPULSE_SHOT_ISO_FF + ENPULSE_WIRE_FF:g}", solver=SOLVER)
+    saved = ["v(vdd)", "v(en)", "v(iso)", "v(reset_n)", "v(vddp)", "v(xdut.sleep_ramp)", "v(xdut.release_ramp)"]
+    text += "\n".join([".control", "save " + " ".join(saved), f"tran 0.1n {stop:.1f}n 0 {MAX_STEP}n",
+                        "set wr_singlescale", "set wr_vecnames", "wrdata blk_enpulse.dat " + " ".join(saved),
+                        ".endc", ".end"]) + "\n"
+    case = {"data": "blk_enpulse.dat", "long_fall_ns": ENPULSE_LONG_FALL, "long_rise_ns": rise_long,
+            "pulses": pulses, "stop_ns": stop}
+    (OUT / "blk").mkdir(exist_ok=True)
+    (OUT / "blk" / "blk_enpulse.sp").write_text(text)
+    (OUT / "blk" / "blk_enpulse.json").write_text(json.dumps(case, indent=1) + "\n")
 
 
 # --------------------------------------------------------------------------
@@ -828,16 +877,15 @@ def sweep():
     # 32 phases across one count, centred on the G edge into count 128, as two runs of sixteen
     for half, name in enumerate(("sweep_phase_even", "sweep_phase_odd")):
         events = [cross - COUNT / 2 + (2 * word + half + 0.5) * COUNT / 32 for word in range(16)]
-        capture_run(name, f"capture sweep of the Dongram macro, {name[12:]} phases", events,
-                    solver=RAMP_SOLVER)
+        capture_run(name, f"capture sweep of the Dongram macro, {name[12:]} phases", events)
 
     # a flat wavefront: sixteen events at once, in the middle of count 127
     capture_run("sweep_burst", "capture sweep of the Dongram macro, sixteen events at once",
-              [cross - COUNT / 2] * 16, solver=RAMP_SOLVER)
+              [cross - COUNT / 2] * 16)
 
     # one event a count, at sixteen successive counts from 127, in the middle of each
     capture_run("sweep_counts", "capture sweep of the Dongram macro, sixteen successive counts",
-              [cross - COUNT / 2 + word * COUNT for word in range(16)], solver=RAMP_SOLVER)
+              [cross - COUNT / 2 + word * COUNT for word in range(16)])
 
     # G edges slip 1 ns further from RCLK at every RCLK period, so sixteen periods step the
     # G-to-RCLK phase across the count and a half; one event a period, in the middle of a count
@@ -845,8 +893,7 @@ def sweep():
     edges = phase_edges(start, cross + 40 * PERIOD, slip)
     first = next(index for index, edge in enumerate(edges) if edge >= cross)
     events = [(edges[index] + edges[index + 1]) / 2 for index in range(first, first + 32, 2)]
-    capture_run("sweep_gphase", "capture sweep of the Dongram macro, G phase stepped", events, slip,
-                solver=RAMP_SOLVER)
+    capture_run("sweep_gphase", "capture sweep of the Dongram macro, G phase stepped", events, slip)
 
 
 SWEEP_NAMES = ["sweep_phase_even", "sweep_phase_odd", "sweep_burst", "sweep_counts", "sweep_gphase"]
@@ -857,7 +904,7 @@ SWEEP_NAMES = ["sweep_phase_even", "sweep_phase_odd", "sweep_burst", "sweep_coun
 # --------------------------------------------------------------------------
 
 BENCH_NAMES = ["capture", "pattern", "read", "wake", "sequence", "pdown", "power", "offset", "offset_supply_up",
-               "offset_supply_down", "arm"]
+               "offset_supply_down", "arm", "blk_enpulse"]
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]

@@ -234,9 +234,7 @@ Rg7 G7_in G7 1k
 + v(xcore.xcol7.sb15)=0
 .ic v(VDDP)=0
 
-.option method=gear klu reltol=5e-4
-.option rshunt=1e12
-.option cshunt=1e-17
+.option method=gear trtol=1
 
 .control
 save v(VDD) v(VDDP) v(RCLK) v(READY) v(xcore.sae) v(xcore.t7) v(xcore.t8) v(VPRE0) v(VPRE1) v(VPRE2)

@@ -191,8 +191,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.sb15)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear klu
-.option rshunt=1e12
+.option method=gear trtol=1
 
 .control
 save v(vdd) v(xdut.vddp) i(vdd) v(xdut.xcore.xcol0.s0) v(xdut.xcore.xcol0.sb0)

@@ -74,7 +74,7 @@ Xshot15 EVT15 ARM ISO WWL15 VDDP VSS dg_oneshot
 Xrtime  RCLK CAL RDY PRE_N RWLEN CALSW_N SAE VDDP VSS dg_rtime
 Xrdec   A0 A1 A2 A3 RWLEN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDDP VSS dg_rdec
 Xladder VDDP VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dg_ladder
-Xg2b    D0 D1 D2 D3 D4 D5 D6 D7 B0 B1 B2 B3 B4 B5 B6 B7 VDDP VSS dg_g2b
+Xg2b    D0 D1 D2 D3 D4 D5 D6 D7 B0 B1 B2 B3 B4 B5 B6 B7 ISO VDDP VSS dg_g2b
 
 * wire estimates, outside the columns
 * The drawn slice is 10.9 um wide and 75 um tall, and its extraction holds every line that

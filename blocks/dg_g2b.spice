@@ -2,9 +2,24 @@
 *  dg_g2b.spice   Gray to binary prefix XOR tree
 * ==========================================================================
 
-.subckt dg_g2b G0 G1 G2 G3 G4 G5 G6 G7 B0 B1 B2 B3 B4 B5 B6 B7 VDDP VSS
+.subckt dg_g2b G0 G1 G2 G3 G4 G5 G6 G7 B0 B1 B2 B3 B4 B5 B6 B7 ISO VDDP VSS
 
 * Every XOR is a static AOI22 fed with both polarities of its inputs.
+
+* input clamps
+* Each G input is a sense latch's SR output, which has no reset. On the VDDP
+* ramp the eight latches rose balanced at mid-supply, drove the tree and the
+* Q gates through their crowbar region and resolved only near the top of the
+* ramp, where the simulator's step collapsed. ISO holds every input low until
+* the release, so the latches wake with D low.
+XMCL0     G0     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ wins over the latch's series pull-up at EN falling
+XMCL1     G1     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ as XMCL0
+XMCL2     G2     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ as XMCL0
+XMCL3     G3     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ as XMCL0
+XMCL4     G4     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ as XMCL0
+XMCL5     G5     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ as XMCL0
+XMCL6     G6     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ as XMCL0
+XMCL7     G7     ISO    VSS    VSS   sg13_lv_nmos  w=1.0u  l=0.13u  $ as XMCL0
 
 * input complements
 XMPIG0    G0N    G0     VDDP   VDDP  sg13_lv_pmos  w=0.9u  l=0.13u  $ one or two gates

@@ -14,30 +14,38 @@ XDECAP     VSS VDDP VSS VSS                      sg13_lv_nmos  w=1200u l=2u    n
 XDISCHARGE VDDP header_gate VSS VSS              sg13_hv_nmos  w=30u   l=0.45u ng=6   $ VDDP below 0.1 V in about 50 ns
 
 * --------------------------------------------------------------------------
-*  Sleep delay
+*  Sleep delay and decision
 * --------------------------------------------------------------------------
 
 * sleep_ramp charges through a resistor after EN falls, so ISO rises only
-* after the last write pulse has closed. ISO follows EN by 5.5 to 8.9 ns, and
-* the wordline of an event 0.2 ns before EN falls closes 4.2 ns or more
-* ahead of it (blk_power, ff). EN rising clears it at once.
+* after the last write pulse has closed.
 XSLEEPP    sleep_charge EN VDD VDD               sg13_lv_pmos  w=0.5u l=0.13u         $ on while asleep, resistor sets the rate
 XSLEEPR    sleep_charge sleep_ramp VSS           rppd          w=0.5u l=40u           $ 20 kohm, poly for a stable delay
 XSLEEPC    VDD sleep_ramp VDD VDD                sg13_lv_pmos  w=4u   l=4u            $ 0.2 pF, inverted over the ramp, unbiased asleep
-XSLEEPN    sleep_ramp EN VSS VSS                 sg13_lv_nmos  w=0.3u l=0.13u         $ narrow, off asleep
+XSLEEPN    sleep_ramp EN VSS VSS                 sg13_lv_nmos  w=0.3u l=3u            $ slow discharge holds a decision while the release ramp clears
 
-XHELDP     enable_held sleep_ramp VDD VDD        sg13_lv_pmos  w=0.5u l=0.5u          $ long, off asleep
-XHELDN     enable_held sleep_ramp VSS VSS        sg13_lv_nmos  w=0.5u l=0.13u         $ one hv gate and the release resistor
+* The decision is a Schmitt trigger, so it is either not taken or taken
+* in full. Once taken it holds until sleep_ramp has fallen back through the
+* lower threshold after EN rises, which outlasts the clearing of the
+* release ramp. An EN low pulse therefore either leaves the release
+* untouched or restarts the whole delay.
+XHOLDP1    hold_high sleep_ramp VDD VDD          sg13_lv_pmos  w=0.5u l=0.13u         $ stacked, off asleep
+XHOLDP2    enable_held sleep_ramp hold_high VDD  sg13_lv_pmos  w=0.5u l=0.13u         $ stacked, off asleep
+XHOLDP3    hold_high enable_held VSS VDD         sg13_lv_pmos  w=1u   l=0.13u         $ lower threshold near 0.31 VDD
+XHOLDN1    hold_low sleep_ramp VSS VSS           sg13_lv_nmos  w=1u   l=0.13u         $ wide, decision near 0.59 VDD
+XHOLDN2    enable_held sleep_ramp hold_low VSS   sg13_lv_nmos  w=1u   l=0.13u         $ as XHOLDN1, sinks the release resistor
+XHOLDN3    hold_low enable_held VDD VSS          sg13_lv_nmos  w=0.5u l=0.13u         $ off asleep
+
+XSLEEPIP   sleep enable_held VDD VDD             sg13_lv_pmos  w=1u   l=0.13u         $ drives the clear gate
+XSLEEPIN   sleep enable_held VSS VSS             sg13_lv_nmos  w=0.5u l=0.13u         $ off asleep
 
 * --------------------------------------------------------------------------
 *  Release delay
 * --------------------------------------------------------------------------
 
-* XCLEAR empties the ramp capacitor whenever the sleep delay has run, so
-* every EN rise restarts the full delay, also after a short EN low pulse.
 XRELEASER  enable_held release_ramp VSS          rppd          w=0.5u l=270u          $ 140 kohm, 46 ns at the fastest corner
 XRELEASEM  release_ramp VSS                      cap_cmim      w=18u  l=18u           $ 0.5 pF, no gate leakage while cleared
-XCLEAR     release_ramp sleep_ramp VSS VSS       sg13_lv_nmos  w=1u   l=0.13u         $ clears 0.5 pF in about 1 ns
+XCLEAR     release_ramp sleep VSS VSS            sg13_lv_nmos  w=2u   l=0.13u         $ 0.5 pF to a few millivolts within the hold
 
 XRAMPP     release_bar release_ramp VDD VDD      sg13_lv_pmos  w=0.5u l=0.13u         $ minimum, on asleep
 XRAMPN     release_bar release_ramp VSS VSS      sg13_lv_nmos  w=0.3u l=0.13u         $ narrow, off asleep

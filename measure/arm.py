@@ -92,8 +92,9 @@ def analyse(waves, case):
 
     # order of ARM and READY, and wordline pulses that stopped short of the rail
     arm_top = waves.crossings("arm", 0.9 * vdd, "rise")
+    arm_half = waves.crossings("arm", half, "rise")
     rdyi = waves.crossings("rdyi", half, "rise")
-    if len(arm_top) == 0 or len(rdyi) == 0:
+    if len(arm_top) == 0 or len(arm_half) == 0 or len(rdyi) == 0:
         raise MeasureError("ARM or RDYI never rose")
     runts = 0
     for word in range(16):
@@ -102,8 +103,17 @@ def analyse(waves, case):
                  for start, end in ((min(events.values()) - 0.5e-9, before_wave), (before_wave, stop))]
         runts += sum(0.1 * vdd < peak < 0.9 * vdd for peak in peaks)
 
+    # VDDP under the sixteen writes, against its level just before them
+    before = waves.mean(waves["vddp"], before_wave, wave)
+    inside = (waves.time >= wave) & (waves.time <= stop)
+    droop = before - float(waves["vddp"][inside].min())
+
+    captured = [offsets[word] for word in offsets if figures[f"word{word}_outcome"] == CAPTURED]
     return {"order_errors": corrupt + missed, "corrupt_words": corrupt, "missed_after_ready": missed,
             "simultaneous_error_counts": worst, "ready_after_rdyi_ns": (ready - float(rdyi[0])) * 1e9,
+            "arm_lead_ns": (ready - float(arm_half[0])) * 1e9,
+            "earliest_capture_ns": min(captured) * 1e9 if captured else 0.0,
+            "simultaneous_droop_mv": droop * 1e3,
             "arm_top_after_ready_ns": (float(arm_top[0]) - ready) * 1e9, "runt_pulses": runts,
             "first_offset_ns": min(offsets.values()) * 1e9, "last_offset_ns": max(offsets.values()) * 1e9,
             **figures}

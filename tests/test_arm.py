@@ -30,7 +30,7 @@ def count_at(when):
 
 
 def scenario(ready_delay=0.4e-9, ks=range(-6, 10), stored=None, partial=None, wave_error=None, wave_partial=None,
-             drop=None):
+             drop=None, droop=0.02):
     """READY a delay after RDYI, stepped events at RDYI + k * 0.5 ns, then sixteen events at once.
 
     By default a word captures its count when its event comes after READY and keeps its preload
@@ -73,6 +73,11 @@ def scenario(ready_delay=0.4e-9, ks=range(-6, 10), stored=None, partial=None, wa
         name = STORAGE.format(column=5, word=wave_partial, side="sb")
         builder.columns[name] = np.where(builder.time > WAVE + 2e-9, 0.5 * VDD, builder.columns[name])
 
+    vddp = np.full_like(builder.time, VDD)
+    dip = (builder.time > WAVE + 0.2e-9) & (builder.time < WAVE + 1.2e-9)
+    vddp[dip] = VDD - droop
+    builder.analog("vddp", vddp)
+
     case = {"storage": STORAGE, "preload_gray": PRELOAD,
             "steps": [{"word": word, "at_ns": when * 1e9} for word, when in steps.items()],
             "wave_ns": WAVE * 1e9, "before_wave_ns": WAVE * 1e9 - 2, "cover_ns": [-3.0, 1.0], "step_ns": 0.5,
@@ -92,6 +97,26 @@ def test_clean_run_has_no_errors_and_exact_offsets():
     assert figures["word6_offset_ns"] == pytest.approx(-0.4, abs=0.01)
     assert figures["word7_offset_ns"] == pytest.approx(0.1, abs=0.01)
     assert figures["word6_outcome"] == arm.KEPT and figures["word7_outcome"] == arm.CAPTURED
+    assert figures["arm_lead_ns"] == pytest.approx(0.2, abs=0.01)
+    assert figures["earliest_capture_ns"] == pytest.approx(0.1, abs=0.01)
+    assert figures["simultaneous_droop_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_capture_before_ready_gives_the_earliest_capture():
+    figures = arm.analyse(*scenario(stored={5: count_at(RDYI - 0.5e-9)}))
+    assert figures["earliest_capture_ns"] == pytest.approx(-0.9, abs=0.01)
+
+
+@pytest.mark.parametrize("droop", [0.005, 0.040])
+def test_droop_in_millivolts(droop):
+    assert arm.analyse(*scenario(droop=droop))["simultaneous_droop_mv"] == pytest.approx(droop * 1e3, abs=0.1)
+
+
+def test_missing_vddp_fails():
+    waves, case = scenario()
+    del waves.columns["vddp"]
+    with pytest.raises(MeasureError):
+        arm.analyse(waves, case)
 
 
 def test_event_after_ready_that_keeps_its_code_is_an_error():

@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-NAMES = ["capture", "pattern", "read", "wake", "pdown", "power", "offset", "sweep_phase_even", "sweep_phase_odd",
-         "sweep_burst", "sweep_counts", "sweep_gphase"]
+NAMES = ["capture", "pattern", "read", "wake", "sequence", "pdown", "power", "offset", "sweep_phase_even",
+         "sweep_phase_odd", "sweep_burst", "sweep_counts", "sweep_gphase", "blk/blk_enpulse"]
 
 
 @pytest.fixture(scope="module")

@@ -52,7 +52,8 @@ XDG5   G5  GS5  VDDP  VDDP  0  sg13g2_nand2_1
 XDG6   G6  GS6  VDDP  VDDP  0  sg13g2_nand2_1
 XDG7   G7  GS7  VDDP  VDDP  0  sg13g2_nand2_1
 
-XDUT   G0 G1 G2 G3 G4 G5 G6 G7 B0 B1 B2 B3 B4 B5 B6 B7 VDDP 0 dg_g2b
+* ISO low, as in a read
+XDUT   G0 G1 G2 G3 G4 G5 G6 G7 B0 B1 B2 B3 B4 B5 B6 B7 0 VDDP 0 dg_g2b
 
 * one NAND input on each output
 XLB0   Y0  B0  VDDP  VDDP  0  sg13g2_nand2_1

@@ -52,9 +52,6 @@ OFFSET_BUDGET_MV = 12.0
 
 RULE = "* " + "=" * 74
 SOLVER = gen_benches.SOLVER
-# The reference run at sf stopped at its first read with a collapsed step on the read stack of
-# an extracted cell. A relative tolerance of 5e-4, as in the offset deck, carries it through.
-REFERENCE_SOLVER = gen_benches.TIGHT + gen_benches.SHUNT
 
 PARAMETERS = ["t_rclk_sae_ns", "t0_ns", "tau_ns", "dv_one_mv", "dv_zero_mv", "t_sr_ns", "t_g2b_ns",
               "t_out_ns", "vdd_v", "offset_mv", "offset_budget_mv", "write_latency_ns", "release_ns", "noise_mv"]
@@ -313,7 +310,7 @@ def output_deck(header, netlist):
     outputs = " ".join(f"Q{bit}" for bit in range(8))
     text = deck_top("model output deck: release delay, converter and output gates", header, netlist)
     text += heading("Blocks") + "\nVdd VDD 0 {vdd}\n"
-    text += f"Xg2b {data} {binary} VDDP 0 dg_g2b\n"
+    text += f"Xg2b {data} {binary} ISO VDDP 0 dg_g2b\n"
     text += f"Xpower EN RDYI QEN {binary} {outputs} READY ARM ISO RESET_N VDDP VDD 0 dg_power\n\n"
     text += heading("Inputs and loads") + "\n"
     text += f"Ven EN_in 0 {pwl(0, [EN_RISE])}\nRen EN_in EN 1k\n"
@@ -563,7 +560,7 @@ def reference_deck(header, netlist):
     text += "\n" + heading("Stored words") + "\n"
     for column in range(8):
         text += storage_ic(f"xcore.xcol{column}", [code >> column & 1 for code in PRELOAD])
-    text += "\n" + REFERENCE_SOLVER + "\n"
+    text += "\n" + SOLVER + "\n"
     vectors = [("vdd", "vdd"), ("rclk", "rclk")] + [(f"a{bit}", f"a{bit}") for bit in range(4)]
     vectors += [(f"q{bit}", f"q{bit}") for bit in range(8)]
     text += control("reference.dat", REFERENCE_STOP, vectors, step=0.05, max_step=0.5) + ".end\n"
