@@ -253,7 +253,7 @@ Rg7 G7_in G7 1k
 + v(xcore.xcol6.s15)=0 v(xcore.xcol6.sb15)={vdd} v(xcore.xcol7.s15)=0 v(xcore.xcol7.sb15)={vdd}
 .ic v(VDDP)=0
 
-.option method=gear trtol=1
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
 
 .control
 save v(vdd) v(vddp) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4) v(evt5) v(evt6)
@@ -312,7 +312,7 @@ save v(vdd) v(vddp) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(ev
 + v(xcore.xcol0.sb15) v(xcore.xcol1.s15) v(xcore.xcol1.sb15) v(xcore.xcol2.s15) v(xcore.xcol2.sb15)
 + v(xcore.xcol3.s15) v(xcore.xcol3.sb15) v(xcore.xcol4.s15) v(xcore.xcol4.sb15) v(xcore.xcol5.s15)
 + v(xcore.xcol5.sb15) v(xcore.xcol6.s15) v(xcore.xcol6.sb15) v(xcore.xcol7.s15) v(xcore.xcol7.sb15)
-tran 0.5n 176.5n 0 2.0n
+tran 0.5n 176.5n 0 1.0n
 set wr_singlescale
 set wr_vecnames
 wrdata arm.dat v(vdd) v(vddp) v(rdyi) v(arm) v(ready) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)

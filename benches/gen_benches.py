@@ -36,7 +36,7 @@ READY_BY = 270.0         # latest READY at any corner (251 ns at ss), with one R
 GRAY_START = READY_BY - 40.0  # the capture bench's counter starts here
 UNDEFINED_BEFORE = 3.0   # a word's event this long before a read of it makes the read undefined
 UNDEFINED_AFTER = 2.0    # and so does one this long after the read edge
-MAX_STEP = 2.0           # longest simulator step, ns; quiet stretches need no finer grid
+MAX_STEP = 1.0           # longest simulator step, ns; a 2 ns step across the sleep decision collapses
 
 PINS = (["EN", "RCLK"] + [f"A{bit}" for bit in range(4)] + [f"EVT{word}" for word in range(16)]
         + [f"G{bit}" for bit in range(8)])
@@ -164,12 +164,17 @@ def preload(words_gray):
     return "\n".join(lines) + "\n"
 
 
-# One solver set for every macro deck: Gear steps and a truncation tolerance of 1, which d_cosim
-# sets by itself and the arm deck, run without the logic, sets in the deck. Trapezoidal steps ring
-# on the supply current. KLU took about 20 % off the CPU time with the same figures, but its
-# factorisation gave way ("timestep too small") on the VDDP ramp of blk_enpulse and at two
-# trip-point reads of the offset deck, where the default solver ran through (design failures 6.9).
-SOLVER = ".option method=gear trtol=1\n"
+# One solver set for every macro deck: Gear steps, a truncation tolerance of 1, which d_cosim sets
+# by itself and the arm deck, run without the logic, sets in the deck, a relative tolerance of
+# 5e-4, 10 aF from every node to ground, and steps of at most MAX_STEP. Trapezoidal steps ring on
+# the supply current. The step collapsed 1.26 ns after the RCLK edge of a trip-point read of the
+# offset deck, as the latches regenerate, on one or two of four samples with any of the other
+# settings tried (design failures 6.9), and ran through on all eight with the tighter tolerance. A
+# 2 ns step that lands on the flip of dg_power's sleep decision after EN rises left the arm deck
+# with no converging step at ff and sf; 1 ns steps run it through. KLU took about 20 % off the CPU
+# time with the same figures, but its factorisation gave way on the VDDP ramp of blk_enpulse and
+# at two trip-point reads of the offset deck, where the default solver ran through.
+SOLVER = ".option method=gear trtol=1 reltol=5e-4 cshunt=1e-17\n"
 
 
 def inputs(sources):

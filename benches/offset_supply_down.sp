@@ -234,7 +234,7 @@ Rg7 G7_in G7 1k
 + v(xcore.xcol7.sb15)=0
 .ic v(VDDP)=0
 
-.option method=gear trtol=1
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
 
 .control
 save v(VDD) v(VDDP) v(RCLK) v(READY) v(xcore.sae) v(xcore.t7) v(xcore.t8) v(VPRE0) v(VPRE1) v(VPRE2)
@@ -250,7 +250,7 @@ stop when time = 386.0n
 stop when time = 406.0n
 stop when time = 426.0n
 stop when time = 446.0n
-tran 0.5n 461.0n 0 2.0n
+tran 0.5n 461.0n 0 1.0n
 let last = length(time) - 1
 let half = v(VDD)[last] / 2
 let base = (v(xcore.t7)[last] + v(xcore.t8)[last]) / 2 - 64 * 0.5m

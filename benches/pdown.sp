@@ -191,7 +191,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.sb15)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear trtol=1
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
 
 .control
 save v(vdd) v(xdut.vddp) i(vdd) v(xdut.xcore.xcol0.s0) v(xdut.xcore.xcol0.sb0)
@@ -259,7 +259,7 @@ save v(vdd) v(xdut.vddp) i(vdd) v(xdut.xcore.xcol0.s0) v(xdut.xcore.xcol0.sb0)
 + v(xdut.xcore.xcol3.s15) v(xdut.xcore.xcol3.sb15) v(xdut.xcore.xcol4.s15) v(xdut.xcore.xcol4.sb15)
 + v(xdut.xcore.xcol5.s15) v(xdut.xcore.xcol5.sb15) v(xdut.xcore.xcol6.s15) v(xdut.xcore.xcol6.sb15)
 + v(xdut.xcore.xcol7.s15) v(xdut.xcore.xcol7.sb15)
-tran 1n 260.0n 0 2.0n
+tran 1n 260.0n 0 1.0n
 let vddp = v(xdut.vddp)
 set wr_singlescale
 set wr_vecnames

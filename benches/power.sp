@@ -216,14 +216,14 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.sb15)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear trtol=1
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
 
 .control
 save i(vdd) v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
 + v(evt5) v(evt6) v(evt7) v(evt8) v(evt9) v(evt10) v(evt11) v(evt12) v(evt13) v(evt14) v(evt15)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.vddp)
-tran 0.5n 462.0n 0 2.0n
+tran 0.5n 462.0n 0 1.0n
 let vddp = v(xdut.vddp)
 set wr_singlescale
 set wr_vecnames

@@ -240,7 +240,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.sb15)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear trtol=1
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
 
 .control
 save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
@@ -249,7 +249,7 @@ save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt
 + v(xdut.vddp) v(xdut.xcore.pre_n) v(xdut.xcore.sae) v(xdut.xcore.xcol0.wbl) v(xdut.xcore.xcol1.wbl)
 + v(xdut.xcore.xcol2.wbl) v(xdut.xcore.xcol3.wbl) v(xdut.xcore.xcol4.wbl) v(xdut.xcore.xcol5.wbl)
 + v(xdut.xcore.xcol6.wbl) v(xdut.xcore.xcol7.wbl)
-tran 0.5n 941.0n 0 2.0n
+tran 0.5n 941.0n 0 1.0n
 let vddp = v(xdut.vddp)
 let pre_n = v(xdut.xcore.pre_n)
 let sae = v(xdut.xcore.sae)

@@ -191,7 +191,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.sb15)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear trtol=1
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
 
 .control
 save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
@@ -202,7 +202,7 @@ save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt
 + v(xdut.c13) v(xdut.c14) v(xdut.c15) v(xdut.c16) v(xdut.c17) v(xdut.c18) v(xdut.c19) v(xdut.c20)
 + v(xdut.c21) v(xdut.c22) v(xdut.c23) v(xdut.c24) v(xdut.c25) v(xdut.c26) v(xdut.c27) v(xdut.c28)
 + v(xdut.c29) v(xdut.c30) v(xdut.c31)
-tran 0.5n 291.0n 0 2.0n
+tran 0.5n 291.0n 0 1.0n
 let vddp = v(xdut.vddp)
 let iso = v(xdut.iso)
 let reset_n = v(xdut.reset_n)

@@ -96,6 +96,22 @@ to 0.3 um, which gives 0.26 ns and less than 1 nA a bit asleep.
 A 10 um discharge NMOS took 130 ns to pull VDDP below 0.1 V (blk_power). It is 30 um wide, and takes about
 50 ns.
 
+3.8 A short EN low pulse that cleared the release in part
+---------------------------------------------------------
+
+The sleep delay ended in an inverter on a resistor-capacitor ramp, and the same ramp cleared the
+release delay through one NMOS. An EN low pulse that brought the ramp just over the inverter's
+threshold started a power-down, but EN rose again before the release ramp was empty: at ff,
+1.32 V, 85 C a 5.0 ns pulse raised ISO 0.35 ns after EN had risen, left the release ramp at
+0.48 V, and RESET_N came back 19.7 ns after EN in place of the full delay. A sweep of the old
+blk_power in 0.25 ns steps gave the window as 4.75 to 6.5 ns at ff, 6.5 to 7 ns at tt and 8 to
+10 ns at ss. The decision is now a Schmitt trigger on the ramp (XHOLDP1 to XHOLDN3 in dg_power),
+whose output drives the header, the release resistor and, through an inverter, the clear device.
+Once taken it holds until the ramp, discharged slowly through a long NMOS after EN rises, falls back
+through the lower threshold, by which time the release ramp is empty. blk_enpulse runs EN low
+pulses of 1 to 25 ns at every corner, finer across each corner's old window, and counts every
+pulse that neither keeps the wake state nor restarts the full delay (en_pulse_outcomes row).
+
 4. Netlists
 ===========
 
@@ -206,6 +222,19 @@ OR and OT reached below half supply while the latch decided (blk_trip). Narrower
 (1 by 0.4 um) and strong PMOS loads (4 by 0.13 um) keep the losing output above half supply, and
 a longer SAE replica (XMR2C at 1.5 um, about 45 fF) gives a 3 mV search input the time to set the
 SR latch before SAE falls.
+
+5.8 RBL above the supply at fs
+------------------------------
+
+At fs, 1.08 V, 85 C, column 0's RBL stood at 1.085 to 1.098 V at SAE when words 0 and 1 were
+read, over VDD. The charge comes from the precharge device of dg_pre turning off: as PRE_N rises,
+the PMOS channel charge and its gate-drain overlap go onto the floating RBL, and PRE_N itself
+overshoots the supply through the Miller capacitance of its driver. The column bench at fs, with
+four measures added to a scratch copy of benches/column.sp (not committed), gives RBL 1.0800 V
+before PRE_N rises, 1.0850 V 0.25 ns later with PRE_N at 1.097 V, and at most 1.0886 V before
+the read wordline takes it back to 1.078 V. The same step occurs in every strobe of the search,
+where the CAL switch and its gate driver match the precharge device (5.4), so the trim takes it in
+and nothing fails. The fast PMOS of fs gives the largest channel charge.
 
 6. Benches and run time
 =======================

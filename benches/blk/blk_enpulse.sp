@@ -81,10 +81,10 @@ Ven EN_in 0 PWL(0.0000n {vdd} 9.9750n {vdd} 10.0250n 0 159.9750n 0 160.0250n {vd
 + 4215.9750n 0 4216.0250n {vdd})
 Ren EN_in EN 1k
 
-.option method=gear trtol=1
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
 .control
 save v(vdd) v(en) v(iso) v(reset_n) v(vddp) v(xdut.sleep_ramp) v(xdut.release_ramp)
-tran 0.1n 4316.0n 0 2.0n
+tran 0.1n 4316.0n 0 1.0n
 set wr_singlescale
 set wr_vecnames
 wrdata blk_enpulse.dat v(vdd) v(en) v(iso) v(reset_n) v(vddp) v(xdut.sleep_ramp) v(xdut.release_ramp)

@@ -20,10 +20,13 @@ VVDDP  VDDP  0  {vdd}
 *  23 ns   armed edge, ARM falling 0.3 ns into the pulse
 *  29 ns   armed edge under ISO
 *  34 ns   armed edges with EVT high for 2 ns, then low for 2 ns
+*  42 ns   armed edge with EVT high for 1 ns, under the 2 ns minimum, to time how soon a falling
+*          EVT ends the pulse through the series device that holds SB low
 VEVT   EVTS  0  pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 8n 0 8.05n {vdd} 11n {vdd} 11.05n 0
 +                13n 0 13.05n {vdd} 16n {vdd} 16.05n 0 18n 0 18.05n {vdd} 21n {vdd} 21.05n 0
 +                23n 0 23.05n {vdd} 26n {vdd} 26.05n 0 29n 0 29.05n {vdd} 31n {vdd} 31.05n 0
-+                34n 0 34.05n {vdd} 36n {vdd} 36.05n 0 38n 0 38.05n {vdd} 40n {vdd} 40.05n 0)
++                34n 0 34.05n {vdd} 36n {vdd} 36.05n 0 38n 0 38.05n {vdd} 40n {vdd} 40.05n 0
++                42n 0 42.05n {vdd} 43n {vdd} 43.05n 0)
 REVT   EVTS  EVT   1k
 VARM   ARMS  0  pwl(0 {vdd} 6n {vdd} 6.05n 0 13.3n 0 13.35n {vdd} 23.3n {vdd} 23.35n 0 27n 0 27.05n {vdd})
 RARM   ARMS  ARM   1k
@@ -73,7 +76,7 @@ XM7  WWLM  0  VDDP  0  0  VDD  0  SM7 SBM7  dg_cell
 +   v(sm6)={vdd} v(sbm6)=0 v(sm7)={vdd} v(sbm7)=0
 
 .control
-tran 20p 42n
+tran 20p 47n
 meas tran vsup avg v(vddp) from=0.5n to=1n
 let half = vsup/2
 
@@ -111,6 +114,13 @@ meas tran tf5 when v(wwl)=half fall=5
 let short_high_pulse_ns = (tf4 - tr4)*1e9
 let short_low_pulse_ns = (tf5 - tr5)*1e9
 
+* EVT margin: a falling EVT ends the pulse cut_ns after its 50 % crossing, so an EVT high for the
+* 2 ns minimum cuts it at 2 ns + cut_ns after the event; the margin is that less the natural close
+meas tran tv6 when v(evt)=half fall=9
+meas tran tf6 when v(wwl)=half fall=6
+let cut_ns = (tf6 - tv6)*1e9
+let evt_margin_ns = 2 + cut_ns - latency_ns
+
 echo "pulse_ns = $&pulse_ns"
 echo "latency_ns = $&latency_ns"
 echo "rise_ns = $&rise_ns"
@@ -122,6 +132,8 @@ echo "armfall_pulse_ns = $&armfall_pulse_ns"
 echo "armfall_top_pct = $&armfall_top_pct"
 echo "short_high_pulse_ns = $&short_high_pulse_ns"
 echo "short_low_pulse_ns = $&short_low_pulse_ns"
+echo "cut_ns = $&cut_ns"
+echo "evt_margin_ns = $&evt_margin_ns"
 
 * --------------------------------------------------------------------------
 *  Mid-swing sweep

@@ -93,7 +93,7 @@ Cw_rwlen RWLEN   0 20f
 
 .control
 save v(rclk) v(cal) v(pre_n) v(rwlen) v(calsw_n) v(sae) v(rbl0)
-tran 5p 120n 0 20p
+tran 5p 120n
 let half = vdd/2
 
 * read cycle, RCLK rising at 5 ns
