@@ -164,17 +164,24 @@ def preload(words_gray):
     return "\n".join(lines) + "\n"
 
 
-# One solver set for every macro deck: Gear steps, a truncation tolerance of 1, which d_cosim sets
-# by itself and the arm deck, run without the logic, sets in the deck, a relative tolerance of
-# 5e-4, 10 aF from every node to ground, and steps of at most MAX_STEP. Trapezoidal steps ring on
-# the supply current. The step collapsed 1.26 ns after the RCLK edge of a trip-point read of the
-# offset deck, as the latches regenerate, on one or two of four samples with any of the other
-# settings tried (design failures 6.9), and ran through on all eight with the tighter tolerance. A
-# 2 ns step that lands on the flip of dg_power's sleep decision after EN rises left the arm deck
-# with no converging step at ff and sf; 1 ns steps run it through. KLU took about 20 % off the CPU
-# time with the same figures, but its factorisation gave way on the VDDP ramp of blk_enpulse and
-# at two trip-point reads of the offset deck, where the default solver ran through.
+# One solver set for every macro deck but the wake deck (WAKE_SOLVER): Gear steps, a truncation
+# tolerance of 1, which d_cosim sets by itself and the arm deck, run without the logic, sets in the
+# deck, a relative tolerance of 5e-4, 10 aF from every node to ground, and steps of at most
+# MAX_STEP. Trapezoidal steps ring on the supply current. The step collapsed 1.26 ns after the RCLK
+# edge of a trip-point read of the offset deck, as the latches regenerate, on one or two of four
+# samples with any of the other settings tried (design failures 6.9), and ran through on all eight
+# with the tighter tolerance. A 2 ns step that lands on the flip of dg_power's sleep decision after
+# EN rises left the arm deck with no converging step at ff and sf; 1 ns steps run it through. KLU
+# took about 20 % off the CPU time of the earlier decks with the same figures, but its
+# factorisation gave way on the VDDP ramp of blk_enpulse and at two trip-point reads of the offset
+# deck, where the default solver ran through.
 SOLVER = ".option method=gear trtol=1 reltol=5e-4 cshunt=1e-17\n"
+
+# The one exception: with SOLVER the wake run at fs stopped 1.45 ns after the RCLK edge at 220 ns,
+# as the latches decide at a search strobe, while the capture, sequence and offset decks ran
+# every corner and sample through. The same deck with KLU ran all five corners through, so the
+# wake deck adds it (design failures 6.9).
+WAKE_SOLVER = ".option method=gear trtol=1 reltol=5e-4 cshunt=1e-17 klu\n"
 
 
 def inputs(sources):
@@ -185,7 +192,7 @@ def inputs(sources):
             + "\n" + rule + "*  Stored pattern, asleep at the start\n" + rule + "\n")
 
 
-def deck(title, sources, words_gray, control, extra_ic=""):
+def deck(title, sources, words_gray, control, extra_ic="", solver=SOLVER):
     text = HEADER.format(title=title,
                          events=" ".join(f"EVT{word}" for word in range(16)),
                          gray=" ".join(f"G{bit}" for bit in range(8)),
@@ -193,7 +200,7 @@ def deck(title, sources, words_gray, control, extra_ic=""):
                          loads="\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS))
     text += inputs(sources) + preload(words_gray)
     text += ".ic v(xdut.vddp)=0\n" + extra_ic
-    text += "\n" + SOLVER + "\n" + control + "\n.end\n"
+    text += "\n" + solver + "\n" + control + "\n.end\n"
     return text
 
 
@@ -420,7 +427,7 @@ def wake():
         sources[pin] = held(0)
 
     text = deck("wake bench of the Dongram macro", sources, preload_gray,
-                control(stop, "wake.dat", WAKE_INNER))
+                control(stop, "wake.dat", WAKE_INNER), solver=WAKE_SOLVER)
     case = {"data": "wake.dat", "period_ns": PERIOD, "preload_gray": preload_gray, "full_wake_ups": 1,
             "releases": 1, "events": [], "min_reads": 1, "stop_ns": stop}
     write("wake", text, case)

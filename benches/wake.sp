@@ -191,7 +191,7 @@ Rg7 G7_in G7 1k
 + v(xdut.xcore.xcol7.sb15)={vdd}
 .ic v(xdut.vddp)=0
 
-.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17
+.option method=gear trtol=1 reltol=5e-4 cshunt=1e-17 klu
 
 .control
 save v(vdd) v(en) v(rclk) v(ready) v(a0) v(a1) v(a2) v(a3) v(evt0) v(evt1) v(evt2) v(evt3) v(evt4)
