@@ -48,24 +48,24 @@ extract: layout
 # --------------------------------------------------------------------------
 
 typical: rtl layout
-	@echo "make $@: capture bench at tt, 1 run; expect about 11 CPU minutes and 11 minutes of wall time"
+	@echo "make $@: capture bench at tt, 1 run; expect about 14 CPU minutes and 14 minutes of wall time"
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt
 
 wake: rtl layout
-	@echo "make $@: wake bench at tt, ss, ff, sf and fs, 5 runs; expect about 17 CPU minutes and 4 minutes of wall time on 5 or more cores"
+	@echo "make $@: wake bench at tt, ss, ff, sf and fs, 5 runs; expect about 19 CPU minutes and 5 minutes of wall time on 5 or more cores"
 	$(SIGNOFF) sim $(CONFIG) wake
 
 corners: rtl layout
-	@echo "make $@: capture (tt ss ff sf fs), pattern (tt sf), read (ss at -20 and 85 C), wake (five corners), sequence (ss ff), pdown (ff) and power (tt), one bench after another, 18 runs; expect about 150 CPU minutes and 60 minutes of wall time on 8 cores"
+	@echo "make $@: capture (tt ss ff sf fs), pattern (tt sf), read (ss at -20 and 85 C), wake (five corners), sequence (ss ff), pdown (ff) and power (tt), one bench after another, 18 runs; expect about 190 CPU minutes and 76 minutes of wall time on 8 cores"
 	for bench in capture pattern read wake sequence pdown power; do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
 mismatch: rtl layout
-	@echo "make $@: offset bench at tt on 8 mismatch samples, 8 runs; expect about 67 CPU minutes and 9 minutes of wall time on 8 cores"
+	@echo "make $@: offset bench at tt on 8 mismatch samples, 8 runs; expect about 69 CPU minutes and 9 minutes of wall time on 8 cores"
 	$(SIGNOFF) sim $(CONFIG) offset --samples 8
 
 # the model against its transistor reference at every corner of the limits
 model-check: rtl layout
-	@echo "make $@: model bench at tt, ss, ff, sf and fs, 5 runs; expect about 14 CPU minutes and 3 minutes of wall time on 5 or more cores"
+	@echo "make $@: model bench at tt, ss, ff, sf and fs, 5 runs; expect about 42 CPU minutes and 16 minutes of wall time on 8 cores"
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs
 
 # Long records of the model at tt, from the parameter file that the model bench wrote there:
@@ -108,7 +108,7 @@ crossings: rtl
 SWEEP_BENCHES  := sweep_phase_even sweep_phase_odd sweep_burst sweep_counts sweep_gphase
 
 sweep: rtl layout
-	@echo "make $@: $(SWEEP_BENCHES) at tt, ss, ff, sf and fs, 25 runs; expect about 250 CPU minutes and 35 minutes of wall time on 8 cores"
+	@echo "make $@: $(SWEEP_BENCHES) at tt, ss, ff, sf and fs, 25 runs; expect about 350 CPU minutes and 45 minutes of wall time on 8 cores, an estimate"
 	rm -rf build/signoff/sweep.sim.*
 	-$(SIGNOFF) sim benches/sweep.toml $(SWEEP_BENCHES)
 	$(PYTHON) -m measure.sweep_table "$$(ls -d build/signoff/sweep.sim.*)" doc/capture_sweep.csv \
@@ -118,7 +118,7 @@ sweep: rtl layout
 
 # dg_trim through the kit's OpenROAD flow, into build/flow
 flow:
-	@echo "make $@: dg_trim through the OpenROAD flow at its own slow and fast corners, 1 run on 2 threads; expect about 1 CPU minute and 1 minute of wall time"
+	@echo "make $@: dg_trim through the OpenROAD flow at its own slow and fast corners, 1 run on 2 threads; expect about 1 CPU minute and 1.3 minutes of wall time"
 	$(PYTHON) benches/cmd/flow.py
 
 # --------------------------------------------------------------------------
@@ -132,7 +132,7 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@echo "make $@: signoff run of each configuration in signoff/: every row at its corners and samples, the drawing checks and the planted faults; expect about 250 CPU minutes and 40 minutes of wall time on 8 cores"
+	@echo "make $@: signoff run of each configuration in signoff/: every row at its corners and samples, the drawing checks and the planted faults; expect about 320 CPU minutes and 50 minutes of wall time on 8 cores"
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

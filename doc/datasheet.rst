@@ -52,6 +52,16 @@ count of the count at the event provided the write closes less than 10 ns after 
 one-shot is armed by ARM through a latch that is transparent only while EVT is low, so an edge that
 starts armed always finishes, and events before READY are ignored.
 
+EVT is also one of the series devices that hold the write pulse's SB node low, so a falling EVT
+ends the pulse shortly after its edge. An EVT high for the 2 ns minimum does not cut the pulse at
+any corner: the pulse closes at most 2.24 ns after the event (fs, 1.08 V, 85 C), while a falling
+EVT would end it 0.38 ns after its edge there, at 2.38 ns, a margin of 0.14 ns. The margin is
+0.37 ns at ff_low (1.08 V, 85 C), 0.44 ns at ss, 1.08 V, -20 C (close 2.03 ns, cut 0.46 ns),
+0.48 ns at ss_hot, 0.61 to 0.64 ns at tt and sf, 0.70 ns at ff and ff_wcs and 0.98 ns at ff_cold
+(blk_oneshot, which times the cut on an event with EVT
+high for 1 ns; signoff sim of benches/crossings.toml at the five corners and the five crossings,
+commit ad94c0b).
+
 3.2 Read
 --------
 
@@ -63,15 +73,17 @@ bits to binary, and always-on output gates drive Q.
 
 Q keeps the previous read for a hold time after RCLK rises and is invalid from then until the
 access time, because bits of the XOR tree can swing to the other rail and back while the levels
-below them settle. The shortest hold is 1.14 ns, at ff (capture bench on the extracted column, CI
-run of section 8); tt gives 1.54 ns, sf 2.05 ns, fs 1.95 ns and ss 2.55 ns.
+below them settle. The shortest hold is 1.04 ns, at ff, 1.32 V, -20 C, the fastest crossing
+(signoff sim of the capture bench at ff with --at temp=-20 on commit ade7cce); the CI run's
+capture bench gives 1.14 ns at ff, 85 C, 1.55 ns at tt, 2.07 ns at sf, 1.99 ns at fs and 2.56 ns
+at ss.
 
 A read returns undefined data for a word whose event rises from 3 ns before to 2 ns after the RCLK
-edge. The window comes from the write pulse, which closes at most 2.03 ns after the event
-(blk_oneshot at ss, 1.08 V, -20 C), and the sensing interval, which ends at SAE at most 1.35 ns
-after RCLK (blk_rtime at the same corner), with about 1 ns of margin on the early side and 0.65 ns
-on the late side (both block benches on schematics, the crossing runs of section 9). The capture
-bench leaves exactly these reads unchecked.
+edge. The window comes from the write pulse, which closes at most 2.24 ns after the event
+(blk_oneshot at fs, 1.08 V, 85 C; 2.03 ns at ss, 1.08 V, -20 C; section 3.1), and the sensing
+interval, which ends at SAE at most 1.35 ns after RCLK (blk_rtime at ss, 1.08 V, -20 C), with
+0.76 ns of margin on the early side and 0.65 ns on the late side (both block benches on
+schematics). The capture bench leaves exactly these reads unchecked.
 
 3.3 Wake-up and trim
 --------------------
@@ -84,22 +96,30 @@ the search every read pulse runs with its read wordline held off, and a CAL swit
 bitline to tap T8 until the pulse opens it, so the latch sees the same kickback and supply droop
 as in a read. The first strobe after CAL rises is not counted, because the CAL switches still pull
 T8 then. Each of the next four strobes decides one code bit for all eight columns, keeping the bit
-when the latch finds the bitline above the selected tap. T8 lies half a step above the read
-threshold TM, so every column's trip point ends within half a step of TM. CAL then falls and READY
+when the latch finds the bitline above the selected tap. T8 lies half a step (about 5 mV at tt) above the read
+threshold TM, so with no other error a column's trip point would end within half a step of TM.
+The measured residuals spread further: over the eight mismatch samples of the CI run (section 8)
+the 64 residuals lie from -5.60 to +5.42 mV about a mean of -0.04 mV, with a standard deviation of
+2.96 mV and three of them past 5 mV, and on eight further samples the design review found up to
+6.09 mV at tt. The rest comes from the difference between the kicks of RBL and TAPIN at the search
+strobes, which the read strobe does not repeat exactly (blk_colkick on the extracted column, up to
+4.4 mV at tt and 10 mV at ss), from the mismatch of the ladder taps, and from noise, 0.8 to 1.0 mV
+rms (section 10.3). All of it stays within the 12 mV of residual_offset. CAL then falls and READY
 rises one cycle later. The write bitlines are held still while CAL is high, so the running counter
 cannot couple onto the bitlines during the search. A trim is valid for the supply at which it was
 made, and a change of supply asks for a new wake-up. Trimmed at 1.08 V and read at 1.32 V, the
 worst residual of two mismatch samples at tt is 9.34 and 7.36 mV, and trimmed at 1.32 V and read at 1.08 V
 7.53 and 5.03 mV (offset_supply_up and offset_supply_down benches, outside CI, on schematics, signoff sim of commit b3230c1 with two samples and --at vdd=1.08 or 1.32; the same runs on the extracted column stopped at their 45-minute limit while CI ran beside them and have not been repeated).
 
-The wake sequence with RCLK at 50 MHz is given in the following table. The release delay is the
-range of blk_power at the five corners (schematic, signoff sim run of commit 07d5b1c); the other steps
-are cycles of the trim logic.
+The wake sequence with RCLK at 50 MHz is given in the following table. The first step runs from EN
+rising to RESET_N rising and holds the sleep decision's hold (section 3.4), the VDDP ramp and the
+release delay; its length is the full delay of blk_enpulse at the five corners in the CI run
+(section 8), 57.8 ns at ff to 83.8 ns at ss. The other steps are cycles of the trim logic.
 
 =========================================== ============== ==========================================
 Step                                        Length         Ends when
 =========================================== ============== ==========================================
-VDDP ramp and release delay                 48 to 73 ns    ISO falls and RESET_N rises
+Decision hold, VDDP ramp and release delay  58 to 84 ns    ISO falls and RESET_N rises
 Reset synchronisation                       2 cycles       The search logic leaves reset
 CAL rise                                    half a cycle   CAL rises on the next falling edge
 Uncounted strobe                            1 cycle        T8 has settled
@@ -107,16 +127,19 @@ Search                                      4 cycles       CAL falls
 Bitline restore                             1 cycle        READY rises
 =========================================== ============== ==========================================
 
-READY comes 201.8 to 242.9 ns after EN rises over the five corners (wake bench on the extracted
-column, CI run of section 8), 60 ns sooner than with the four ladder cycles of the first cut. READY is
-taken from ARM through a Schmitt trigger in dg_power whose threshold lies above the trip of the
-one-shots' arm latches, so when READY rises every one-shot is already armed. An event from
-about 1 ns before READY on may therefore already be captured, earlier ones are ignored, and
-every event after READY is captured (arm bench at ss and ff, events stepped in 0.5 ns steps from
-about 4.4 ns before to 3 ns after READY).
+READY comes 221.8 to 242.9 ns after EN rises over the five corners (the wake run of section 8,
+on the extracted column; at ff one RCLK cycle later than the 201.8 ns of the CI run of c91b0b8,
+which fits the sleep decision's hold of section 3.4). READY is taken from ARM through a Schmitt trigger in dg_power whose
+threshold lies above the trip of the one-shots' arm latches, so when READY rises every one-shot is
+already armed. ARM crosses half supply 1.67 ns before READY at ss, 1.36 ns at sf, 0.91 ns at ff
+and 0.76 ns at ff, 1.32 V, -20 C, and the earliest event that was captured came 0.96, 0.52, 0.42
+and 0.20 ns before READY there (arm bench in the CI run at ss, sf and ff, and signoff sim of the
+arm bench at ff with --at temp=-20 on commit ade7cce; events stepped in 0.5 ns steps from about
+4.4 ns before to 3 ns after READY). An event up to that lead before READY may therefore already be
+captured, earlier ones are ignored, and every event after READY is captured.
 
-The following plot shows a wake-up at tt from the wake bench of the same CI run: EN, VDDP, ISO,
-RESET_N and READY, each offset for clarity (measure/plots.py).
+The following plot shows a wake-up at tt from the wake run of section 8: EN, VDDP, ISO, RESET_N
+and READY, each offset for clarity (measure/plots.py).
 
 .. image:: wake_up.png
    :width: 70 %
@@ -130,12 +153,32 @@ resets the trim logic. The header then opens and VDDP discharges to VSS. The arr
 from VDD. The sequence bench checks the order with an event 0.5 ns before EN falls (wake_event
 row).
 
-The sleep delay, from EN falling to RESET_N falling, is 4.8 ns at ff and 8.5 ns at ss (sequence
-bench on schematics, signoff sim run of commit 07d5b1c). An EN low pulse shorter than 4.8 ns therefore
-does not power the periphery down. READY, ARM and Q are low while EN is low and return when EN
+The sleep decision is a Schmitt trigger on the sleep ramp, which charges through a resistor while
+EN is low, so every EN low pulse has one of two outcomes. A pulse up to the longest kept width
+leaves the wake state as it was: READY, ARM and Q are low while EN is low and return when EN
 rises, Q with the last read, and the trim codes, the stored words and a search in progress are
-kept. A longer pulse can restart the wake-up. RESET_N reaches the search only through its reset
-synchroniser, so every pulse either leaves the wake state as it was or restarts the whole wake-up.
+kept. A pulse from the shortest restarting width on powers the periphery down and restarts the
+full release delay and the whole wake-up. Once taken, the decision holds after EN rises until the
+ramp has discharged through the lower threshold, which outlasts the clearing of the release
+ramp, so no pulse leaves the release part-way. The following table gives both widths at the five
+corners (blk_enpulse in the CI run, EN low pulses of 1 to 25 ns, 0.1 ns apart from 4 to 6.5 ns).
+No pulse had another outcome, no release came with VDDP under 95 % of VDD, and RESET_N and ISO
+never dwelt between 10 and 90 % of VDD for longer than twice their own edge (en_pulse_outcomes
+row).
+
+======= ======================= ========================= ==========================
+Corner  Longest pulse kept, ns  Shortest restarting, ns   Full delay, EN to RESET_N
+======= ======================= ========================= ==========================
+ff      4.2                     4.3                       57.8 ns
+tt      5.3                     5.4                       67.9 ns
+fs      5.2                     5.3                       70.0 ns
+sf      5.8                     5.9                       73.6 ns
+ss      5.9                     6.0                       83.8 ns
+======= ======================= ========================= ==========================
+
+An EN low pulse of up to 4.2 ns is therefore kept at every corner, and one of 6.0 ns or more
+restarts the wake-up at every corner; between the two the outcome depends on the corner, but it is
+always one of the two. RESET_N reaches the search only through its reset synchroniser.
 RCLK is not gated at EN. A read pulse still fires at an RCLK edge within the sleep delay after EN
 falls, which is harmless because the output gates hold Q low, and no strobe of the search is ever
 skipped. The sequence bench runs EN low pulses of 2 ns across a strobe of the search and of 4 ns
@@ -152,7 +195,7 @@ Parameter                                            Value            Checked by
 ==================================================== ================ =================
 RCLK frequency                                       10 to 50 MHz     macro benches, logic bench
 RCLK to valid Q (ss, 1.08 V, -20 and 85 C)           at most 4 ns     read bench
-Q hold after RCLK rising                             at least 1.14 ns capture bench
+Q hold after RCLK rising                             at least 1.04 ns capture bench
 RADDR setup to RCLK rising                           at least 1 ns    every macro bench
 RADDR hold after RCLK rising                         at least 3 ns    every macro bench
 EVT high, EVT low                                    at least 2 ns    blk_oneshot
@@ -164,6 +207,14 @@ EN rising to READY                                   at most 1 us     wake bench
 The lowest RCLK frequency follows from the wake-up. The search takes up to 8.5 cycles after the
 release delay, so READY comes within 1 us of EN down to about 10 MHz, where the logic bench runs
 its slowest wake-ups.
+
+A read clock of 100 MHz is not offered. A trial at ss with RCLK at 100 MHz throughout, on a
+scratch copy of the decks, gave a read access of 3.017 ns with no wrong read and
+READY about 85 ns sooner, so the read path itself would fit a 10 ns period. A datasheet mode would
+need every bench that wakes up or reads back to run again at 100 MHz at every corner, the flow
+timed at 10 ns, where D arriving up to 4 ns after RCLK and outputs due 4 ns before the next edge
+(section 12) would leave the search logic 2 ns, the logic bench's fastest clock and the model; those runs would add to the run-minutes that
+this release has to cut (section 7), so the macro stays specified from 10 to 50 MHz.
 
 The following plot gives the read access at each corner and temperature of the CI run: the read
 bench at ss at both temperature ends, and the model bench's reference run on the extracted column
@@ -227,13 +278,13 @@ dg_pre      8     1       PMOS precharge from VPRE, equal to the CAL switch
 dg_sa       8     28      StrongARM latch, tap sample switch, balancing gate, SR latch, CAL switch
 dg_tapsel   8     30      Four-level PMOS tree, taps within 300 mV of VDDP
 dg_ladder   1     17      rppd string, 10 mV taps at 1.2 V, about 30 uA
-dg_g2b      1     130     Sklansky prefix tree of twelve XORs, three levels for every bit
+dg_g2b      1     138     Sklansky prefix tree of twelve XORs, three levels, inputs held low by ISO
 dg_rtime    1     42      RCLK gated by CAL or READY, replica-timed SAE and pulse end
-dg_power    1     98      Header, 30 pF decap, release chain, READY Schmitt trigger, output gates
+dg_power    1     104     Header, 30 pF decap, Schmitt sleep decision, release chain, READY, gates
 dg_trim     1     RTL     Reset synchroniser and search, co-simulated with 67 kit inverter outputs
 =========== ===== ======= ==========================================================================
 
-The devices were counted from the netlists in blocks/. The whole macro holds 2419 MOS devices in
+The devices were counted from the netlists in blocks/. The whole macro holds 2433 MOS devices in
 the blocks of the table, 67 kit inverter cells between dg_trim and the analog blocks, 19 rppd
 resistors (17 in the ladder, 2 in the release chain) and one cap_cmim capacitor.
 
@@ -242,77 +293,95 @@ resistors (17 in the ladder, 2 in the release chain) and one cap_cmim capacitor.
 
 Every macro bench is a plain ngspice deck written by benches/gen_benches.py and measured by a Python
 script in measure/. Every one simulates the column slice extracted from its drawing and every other
-block from its schematic, one thread a run, with Gear steps, KLU in every deck and 1 Tohm from
-every node to ground, except where a deck stopped with a collapsed step (design failures 6.8, 9.6
-and 9.7): the offset deck adds a relative tolerance of 5e-4 and 10 aF from every node, the arm
-deck takes 10 aF in place of 1 Tohm, and the sequence and sweep decks take both the tolerance and
-10 aF in place of 1 Tohm. The command benches model, logic and flow are Python scripts in
-benches/cmd/. The following table gives each bench with its corners and its time in the CI run
-named in section 8, where up to eight runs ran at once on eight cores, so the minutes of a run
-are close to its CPU minutes.
+block from its schematic, one thread a run, with one solver set: Gear steps, a truncation
+tolerance of 1, a relative tolerance of 5e-4, 10 aF from every node to ground and steps of at
+most 1 ns. The wake deck alone adds KLU, without which its run at fs stopped at a search strobe
+(design failures 6.9). blk_enpulse and the model bench's decks take the same set. The command
+benches model, logic and flow are Python scripts in benches/cmd/.
 
-============ ======================= ===== ============= ===================================================
-Bench        Corners                 Runs  Minutes a run Checks
-============ ======================= ===== ============= ===================================================
-sequence     ss, ff                  2     14.2 to 15.0  Two wake-ups, EN low for 2, 4, 20, 50 and 150 ns,
-                                                         events during the searches and 0.5 ns before EN
-                                                         falls
-capture      tt, ss, ff, sf, fs      5     11.2 to 12.4  Sixteen captures across a count boundary with reads
-                                                         running, then a read-back of every word
-pattern      tt, sf                  2     11.3 to 11.6  One-hot and one-cold Gray codes in every column
-power        tt                      1     10.4          Reads at 50 MHz with one capture a word
-offset       tt, 8 mismatch samples  8     8.2 to 8.6    The real search with G counting, then each column's
-                                                         trip point in eight reads
-read         ss at -20 and 85 C      2     5.4 to 6.1    Eight reads that move every Q bit both ways
-wake         tt, ss, ff, sf, fs      5     2.9 to 3.7    EN rising to READY, the codes, a stored pattern and
-                                                         Q low until the first read
-model        tt, ss, ff, sf, fs      5     2.3 to 3.2    Block runs for the model's parameters, the model in
-                                                         Icarus and a reference read run (section 10)
-arm          ss, ff, sf              3     1.9 to 2.1    Events stepped across READY in 0.5 ns steps, then
-                                                         sixteen events at once
-blk_rtime    tt, ss, ff, sf, fs      5     1.3 to 1.5    RCLK to SAE of dg_rtime (sense_enable row)
-column       tt, ss, ff, sf, fs      5     0.9           dg_column.toml: a pattern through the extracted
-                                                         column's driver, latch and tap selector
-flow         its own slow and fast   1     0.8           dg_trim through the OpenROAD flow on two threads
-                                                         (section 12)
-pdown        ff                      1     0.3           Asleep from the start with a stored pattern
-blk_g2b      tt, ss, ff, sf, fs      5     0.1           Every Gray code through the converter, kit gates
-                                                         driving and loading it
-logic        none (Icarus)           1     under 0.1     The logic bench and the reset test of dg_trim
-============ ======================= ===== ============= ===================================================
+The following table gives each bench of the CI run (section 8) with its corners and the minutes of
+each run, from the time its command file was written to the last change of its log
+(measure/bench_times.py on the run's output folders). Up to eight runs ran at once on eight
+cores, and the model bench runs up to four ngspice runs of its own at once, so a run's minutes
+are its wall time and lie at or above its CPU time; for the model bench the table also gives the
+CPU minutes that it prints itself.
 
-The benches took about 250 minutes of run time in all, up to eight runs at a time. The whole CI
-run, with the Python tests, the drawing, DRC, LVS, extraction and the four planted faults (234 s
-for the three of dongram.toml), took 41.6 minutes of wall time on a clean clone, within the 60
-minutes that a landing allows but over the plan's aim of 30 minutes, so ci_time stays in the
-pending list. A further .ci/run of commit e40ca25, which changes only the docs, the plots, the
-model's records and their offset sigma in the Makefile, gave every figure to the printed digit in
-36.7 minutes, and the .ci/run of commit 2d7fdf7, which adds only comments and shares the solver
-options of the decks as constants (every deck byte for byte the same), gave them again in 39.9
-minutes of wall time and about 230 run-minutes, with 210 pytest tests passed and SIGNOFF PASS for
-both configurations. The two sequence runs, the longest, started 22 minutes into the run of c91b0b8,
-once cores were free, and ended 36 minutes in, before the planted faults. The same decks ran
-about 1.5 times slower in the CI runs of 2026-12-21 (capture 16.7 to 18.8 minutes a run in the CI
-run of commit 184ad9f, 52.5 minutes in all), so part of the difference lies in the machine. The
-first cut's CI took 77.3 minutes with every block from schematics.
+================= ======================= ===== ============= ====== ==========================================
+Bench             Corners                 Runs  Minutes a run In all Checks
+================= ======================= ===== ============= ====== ==========================================
+capture           tt, ss, ff, sf, fs      5     13.1 to 14.6  70.2   Sixteen captures across a count boundary
+                                                                     with reads running, then a read-back of
+                                                                     every word
+offset            tt, 8 mismatch samples  8     8.4 to 9.1    69.1   The real search with G counting, then each
+                                                                     column's trip point in eight reads
+model             tt, ss, ff, sf, fs      5     5.1 to 16.2   49.7   Block runs for the model's parameters, the
+                                                                     model in Icarus and a reference read run
+                                                                     (section 10); 4.0 to 14.6 CPU minutes
+sequence          ss, ff                  2     16.5 to 16.7  33.3   Two wake-ups, EN low for 2, 4, 20, 50 and
+                                                                     150 ns, events during the searches and
+                                                                     0.5 ns before EN falls
+pattern           tt, sf                  2     16.2 to 16.6  32.8   One-hot and one-cold Gray codes in every
+                                                                     column
+wake              tt, ss, ff, sf, fs      5     2.8 to 4.5    19.4   EN rising to READY, the codes, a stored
+                                                                     pattern and Q low until the first read
+power             tt                      1     15.2          15.2   Reads at 50 MHz with one capture a word
+read              ss at -20 and 85 C      2     6.7 to 7.6    14.3   Eight reads that move every Q bit both ways
+blk_rtime         tt, ss, ff, sf, fs      5     1.3 to 1.9    8.4    RCLK to SAE of dg_rtime (sense_enable row)
+arm               ss, ff, sf              3     2.4 to 2.7    7.6    Events stepped across READY in 0.5 ns
+                                                                     steps, then sixteen events at once
+blk_enpulse       tt, ss, ff, sf, fs      5     0.9 to 1.4    5.5    EN low pulses of 1 to 25 ns on dg_power
+column            tt, ss, ff, sf, fs      5     0.5 to 0.6    2.8    dg_column.toml: a pattern through the
+                                                                     extracted column's driver, latch and tap
+                                                                     selector
+flow              its own slow and fast   1     1.3           1.3    dg_trim through the OpenROAD flow on two
+                                                                     threads (section 12)
+blk_g2b           tt, ss, ff, sf, fs      5     0.1           0.6    Every Gray code through the converter, kit
+                                                                     gates driving and loading it
+pdown             ff                      1     0.4           0.4    Asleep from the start with a stored pattern
+logic             none (Icarus)           1     under 0.1     0.0    The logic bench and the reset test of
+                                                                     dg_trim
+planted faults    the faulted rows'       15    up to 4.3     12.9   blk_rtime at five corners, blk_g2b at five,
+                  corners                                            the logic bench, the drawn column's LVS,
+                                                                     and signoff's own steps
+================= ======================= ===== ============= ====== ==========================================
+
+The runs took 343.4 minutes in all (340.6 for dongram.toml and 2.8 for dg_column.toml). The whole
+CI run, with the Python tests, the drawing, DRC, LVS and extraction, took 49.6 minutes of wall time
+and 322.2 minutes of user CPU time on a clean clone on eight cores, against the plan's 140
+run-minutes and 30 minutes (ci_time, which stays in the pending list with its attempts and the
+floor that the rows' own reads set). The wake run at fs stopped there at 221.4 ns with "timestep
+too small", so that CI run ended SIGNOFF FAIL on wake_up, which lost its fs run (every other
+row was met and the four planted faults were caught); the wake deck then took KLU, and its signoff sim at all five corners on commit ade7cce
+is the wake run of section 8.
+
+Against the CI run of commit c91b0b8 (about 250 run-minutes with the old solver sets, 41.6
+minutes of wall time) the one solver set costs time: capture took 13.1 to 14.6 minutes a run
+against 11.2 to 12.4, pattern 16.2 to 16.6 against 11.3 to 11.6, power 15.2 against 10.4 and the
+model bench 4.0 to 14.6 CPU minutes against 2.2 to 3.2, while the offset samples took about as
+long (8.4 to 9.1 against 8.2 to 8.6) and wake, read and arm moved by under a minute a run. The
+blk_enpulse bench and the 1 ns steps are new in this run.
 
 8. Results
 ==========
 
 The figures of every row are in the results table of the README. They come from the CI run:
-.ci/run of commit c91b0b8 in a clean clone with an empty HOME on 2026-12-22, whose last line was
-SIGNOFF PASS, with the column extracted from its drawing in every macro run. The main ones are a
-read access of 3.024 ns at ss (limit 4 ns), READY 242.9 ns after EN at ss (limit 1000 ns),
-a worst residual trip-point error of 3.39 to 5.60 mV over eight mismatch samples at tt
-(limit 12 mV), 149.6 nA asleep at ff (limit 400 nA) and 134.5 uW active at tt (limit 450 uW).
-The model agrees with the transistors within 2.3 to 4.0 % at every corner (section 10), the trim
-logic passes its bench, reset test and flow (section 12), and the capture sweep outside CI is in
-section 11. Design review R10, a trim at one supply used at the other, is in section 3.3.
+.ci/run of commit ad94c0b in a clean clone with an empty HOME on 2026-12-22, with the column
+extracted from its drawing in every macro run. Its last line was SIGNOFF FAIL, because the wake
+run at fs stopped with "timestep too small" and wake_up lost a corner; every other row was met
+and the four planted faults were caught. The wake figures come from the wake run: signoff sim of
+the wake bench at the five corners on commit ade7cce, which adds KLU to the wake deck and changes
+nothing else. The main figures are a read access of 3.036 ns at ss (limit 4 ns), READY 242.9 ns
+after EN at ss (limit 1000 ns), a worst residual trip-point error of 3.41 to 5.60 mV over eight
+mismatch samples at tt (limit 12 mV), 159.0 nA asleep at ff (limit 400 nA) and 135.0 uW active at
+tt (limit 450 uW). The model agrees with the transistors within 0.9 to 1.9 % at every corner
+(section 10), the trim logic passes its bench, reset test and flow (section 12), and the capture
+sweep outside CI is in section 11. Design review R10, a trim at one supply used at the other, is
+in section 3.3.
 
 The following plot gives, for every column of the eight mismatch samples of the CI run, the latch
 offset (trip point less its tap at the middle code) and the residual after the search (trip point
-less TM), from measure/plots.py.
-The 64 residuals are centred at -0.06 mV and lie from -5.60 to +5.41 mV, within one tap step.
+less TM), from measure/plots.py. The 64 residuals are centred at -0.04 mV and lie from -5.60 to
++5.42 mV, within one tap step (section 3.3).
 
 .. image:: offset_trim.png
    :width: 70 %
@@ -385,6 +454,14 @@ sub-figures where it prints several.
      - 1.176
      - 1.508
      - 2.028
+   * - blk_oneshot
+     - margin of a 2 ns EVT over the close, ns
+     - 0.436
+     - 0.479
+     - 0.369
+     - 0.983
+     - 0.702
+     - 0.436
    * - blk_cellleak
      - cell leakage asleep, nA
      - 0.0012
@@ -411,12 +488,12 @@ sub-figures where it prints several.
      - 12.4
    * - blk_g2b
      - conversion, ns (budget 0.85)
-     - 0.728
-     - 0.477
+     - 0.733
+     - 0.480
      - 0.460
-     - 0.321
-     - 0.333
-     - 0.728
+     - 0.314
+     - 0.336
+     - 0.733
    * - blk_g2b
      - wrong codes
      - 0
@@ -467,20 +544,20 @@ sub-figures where it prints several.
      - 1.352
    * - blk_power
      - release delay, ns
-     - 73.4
-     - 70.0
-     - time-out
-     - 45.9
-     - time-out
-     - time-out
+     - 84.7
+     - 82.4
+     - 62.6
+     - 52.6
+     - 78.2
+     - 64.3
    * - blk_power
      - control leakage asleep, nA
-     - 0.14
-     - 1.41
-     - 14.02
-     - 5.91
-     - 21.98
-     - 0.14
+     - 0.15
+     - 1.67
+     - 20.14
+     - 6.51
+     - 29.39
+     - 0.15
    * - blk_trim
      - search failures
      - 0
@@ -514,10 +591,10 @@ sub-figures where it prints several.
      - 0
      - 0
 
-blk_power did not finish within its 30-minute limit at ff_low, ff_wcs and ss_bcs in this run, where
-it ran beside a CI run and trial runs on the same eight cores, so its release delay is missing
-there; its leakage, printed before the transient, is given. Those three runs have not been
-repeated. blk_saoffset gives the latch's fixed offset with the tap input held by a source, which
+dg_power (its sleep decision) and dg_g2b (its ISO clamps) changed after that run, so their rows
+come from signoff sim of benches/crossings.toml with blk_power and blk_g2b on commit ade7cce, and
+the EVT margin row of blk_oneshot from the same on commit ad94c0b (section 3.1); the other rows
+are those of the run of 87399aa. blk_saoffset gives the latch's fixed offset with the tap input held by a source, which
 the trim takes out; blk_kick is the schematic latch with the RBL wire raised to the drawn load.
 
 10. Model
@@ -617,24 +694,25 @@ section come from the model bench of the CI run of section 8, on the extracted c
 ------------
 
 The following table gives the model bench at each corner in the CI run, with the column extracted
-from its drawing. The model is 2.3 to 4.0 % slower than the transistors, within the 15 % of
-model_agreement at every corner, and the reference at ss agrees with the read bench's 3.008 and
-3.024 ns. The latch fit leaves 1.8 to 12.3 ps rms over its eight strobes, and the latch offset at
-code 8 is -11.1 to -20.0 mV. The bitline of a stored 1 has fallen far below its tap by SAE, so the
-slowest bits are those that read a 0. The latch's own noise is 0.29 to 0.42 mV of the 0.82 to
-1.00 mV noise term, from 7.6 to 9.6 nV/sqrt(Hz) over t0. The CPU minutes are those of the
-bench's own ngspice and Icarus runs.
+from its drawing. The model is 0.9 to 1.9 % slower than the transistors, within the 15 % of
+model_agreement at every corner, and the reference at ss agrees with the read bench's 3.022 and
+3.036 ns. The latch fit leaves 2.0 to 12.8 ps rms over its eight strobes, and the latch offset at
+code 8 is -7.1 to -15.4 mV. The bitline of a stored 1 has fallen far below its tap by SAE, so the
+slowest bits are those that read a 0. The latch's own noise is 0.30 to 0.42 mV of the 0.82 to
+1.00 mV noise term. The CPU minutes are those of the bench's own ngspice and Icarus runs; with the
+one solver set of section 7 they are 4.0 to 14.6 against 2.2 to 3.2 with the earlier sets, and
+the errors are smaller than the 2.3 to 4.0 % of that run.
 
 ====== ========= ========= ====== ======= ====== ====== ====== ====== ======= ====== =======
 Corner Model, ns Reference Error  RCLK to t0, ns tau,   dV 1,  dV 0,  Latch   Noise, CPU
                  ns               SAE, ns        ps     mV     mV     noise,  mV     minutes
                                                                       mV
 ====== ========= ========= ====== ======= ====== ====== ====== ====== ======= ====== =======
-tt     1.927     1.860     3.60 % 0.832   0.249  29.5   596.5  184.1  0.34    0.90   2.68
-ss     3.092     3.003     2.95 % 1.380   0.366  65.1   553.4  172.0  0.29    0.82   3.15
-ff     1.395     1.364     2.28 % 0.601   0.188  19.9   634.9  196.1  0.42    1.00   2.24
-sf     2.477     2.413     2.64 % 1.128   0.318  41.9   546.1  171.0  0.30    0.82   2.67
-fs     2.475     2.380     3.98 % 1.052   0.322  43.6   554.8  160.9  0.38    0.99   2.99
+tt     1.894     1.866     1.52 % 0.827   0.242  29.6   609.0  188.5  0.35    0.90   9.55
+ss     3.046     3.017     0.96 % 1.363   0.359  65.5   556.0  174.8  0.30    0.82   14.59
+ff     1.392     1.366     1.93 % 0.609   0.183  26.6   676.8  203.6  0.42    1.00   4.28
+sf     2.446     2.425     0.87 % 1.127   0.309  40.6   570.9  172.9  0.31    0.83   4.04
+fs     2.424     2.387     1.53 % 1.038   0.311  43.4   557.3  168.0  0.38    1.00   9.98
 ====== ========= ========= ====== ======= ====== ====== ====== ====== ======= ====== =======
 
 10.5 Planted fault
@@ -658,14 +736,16 @@ sense_enable gave 1.134 to 2.636 ns and missed its 2 ns at two corners, ss worst
 -----------------
 
 ``make model-records`` runs the model at tt from model/parameters_tt.txt, the parameter file of
-the tt model run of the CI run, and writes model/records/. The residual trip-point error is taken
+the tt model run of the earlier CI run of commit c91b0b8, and writes model/records/; neither the
+file nor the records were rewritten from the CI run of section 8. The residual trip-point error is taken
 over 1000 wake-ups with the noise term on, each a new sample of the eight latch offsets with a
 sigma of 11.13 mV, the standard deviation of the 64 raw trip errors (trip less tap at code 8) of
-the eight offset samples of the same CI run, whose mean is -14.3 mV. The worst residual over the
+the eight offset samples of the same run of c91b0b8, whose mean is -14.3 mV (11.12 mV and
+-14.30 mV in the CI run of section 8). The worst residual over the
 1000 samples is 7.29 mV and the mean of each sample's worst is 4.87 mV, none over 12 mV. The model
 knows no kick or search error, so its residuals lie within half a step plus the noise, and over
 8000 columns the noise term reaches further than over the 64 columns of the eight transistor
-samples of the same CI run, whose worst residuals are 3.39 to 5.60 mV. Events stepped by 50 ps across one
+samples of that run, whose worst residuals are 3.39 to 5.60 mV. Events stepped by 50 ps across one
 count store the count at the event or the next one, the next one for the 33 of 200 phases that lie
 within the write latency of the next G edge.
 
@@ -756,7 +836,7 @@ of the trim range and 157 past the lower end, with no wrong code, no READY or CA
 error of the bench itself, so logic.failures is 0 (logic_bench). The reset test found no unknown
 output (logic_reset). The flow bench of the same run routed dg_trim with no route or antenna
 violation (logic_route) and timed it with a worst setup slack of 4.876 ns at the slow corner and a
-worst hold slack of 0.125 ns at the fast one (logic_setup_slack, logic_hold_slack), in 55.2 s
-of CPU time. The planted fault tests/faults/trim_keep_inverted.patch inverts the keep rule of the
+worst hold slack of 0.125 ns at the fast one (logic_setup_slack, logic_hold_slack), in 56.9 s
+of CPU time and 75.7 s of wall time. The planted fault tests/faults/trim_keep_inverted.patch inverts the keep rule of the
 search; signoff's faults check of the CI run planted it in a copy, where logic_bench counted all
 872 judged codes as failures.

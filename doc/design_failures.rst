@@ -110,7 +110,12 @@ whose output drives the header, the release resistor and, through an inverter, t
 Once taken it holds until the ramp, discharged slowly through a long NMOS after EN rises, falls back
 through the lower threshold, by which time the release ramp is empty. blk_enpulse runs EN low
 pulses of 1 to 25 ns at every corner, finer across each corner's old window, and counts every
-pulse that neither keeps the wake state nor restarts the full delay (en_pulse_outcomes row).
+pulse that neither keeps the wake state nor restarts the full delay (en_pulse_outcomes row). In
+the .ci/run of commit ad94c0b it counted none at any corner: pulses up to 4.2 ns (ff) to 5.9 ns
+(ss) keep the wake state, and pulses from 4.3 to 6.0 ns on restart the full delay of 57.8 to
+83.8 ns. The hold after EN rises adds the sleep ramp's discharge to the lower threshold to the
+release delay. READY at ff came one RCLK cycle later than in the CI run of c91b0b8 (221.8 against
+201.8 ns, wake bench), which fits the added hold, and the slowest corner, ss, kept its 242.9 ns.
 
 4. Netlists
 ===========
@@ -323,6 +328,54 @@ sample, less than the 12.9 to 14.9 minutes of the default solver without the tig
 worst residuals of 6.90 to 8.89 mV (signoff sim of the offset bench with eight samples, with the
 decks of commit 184ad9f). The offset deck sets all three, and residual_offset is met on the
 extracted column.
+
+6.9 One solver set
+------------------
+
+The macro decks had come to carry four solver sets, each found by trial where a deck had stopped
+with "timestep too small" (4.3, 4.4, 6.6, 6.8, 9.6 and 9.7), and a small change of stimulus moved
+the collapse. Three causes were found in turn.
+
+On the VDDP ramp the eight sense latches' SR outputs, which have no reset, rose balanced at
+mid-supply, drove the Gray-to-binary tree and the Q gates through their crowbar region and
+resolved only near the top of the ramp, where the read deck and the successive-count sweep run had
+stopped at 29.6 and 29.7 ns. ISO now holds the tree's inputs low until the release (XMCL0 to XMCL7
+in dg_g2b), so the latches wake with D low, and the ramp runs through with Gear steps and a
+truncation tolerance of 1 alone (commit 919318b).
+
+With that set and 2 ns steps, the .ci/run of commit 919318b lost the arm runs at ff and sf at
+20.3 ns, where a 2 ns step ends on the flip of dg_power's sleep decision after EN rises; no step
+converged from there down to 2.5e-21 s, with the read-stack node between the two off devices of a
+cell in the first column named as the trouble. 10 aF from every node (at ff and sf, signoff sim
+on a copy of the decks), 1 TOhm from every node, 40 iterations a time point and a node tolerance of
+10 uV (at ff, by hand on the deck of that run) each stopped at the same point, and a 1 ns step
+limit ran both through. The same CI run lost offset sample 3 of eight at tt at 441.27 ns, 1.27 ns
+after the RCLK edge of a trip-point read, while the latches regenerate. On the first four samples
+at tt (signoff sim of the offset bench on copies of the decks), 1 ns steps without a shunt lost
+samples 3 and 4 (441.27 and 321.26 ns), and 10 aF with 1 ns steps lost sample 4 at 421.26 ns;
+10 aF with 2 ns steps ran all four through, but it is the set that lost the arm runs. A 0.4 to 0.6 VDD band in place of the single threshold of the
+logic's input bridge changed nothing. A relative tolerance of 5e-4 with 10 aF and 1 ns steps ran
+sample 4 through and then all eight samples, with worst residuals of 3.41 to 5.60 mV.
+
+Every macro deck, blk_enpulse and the model bench's decks now take that one set: Gear steps, a
+truncation tolerance of 1, a relative tolerance of 5e-4, 10 aF from every node to ground and steps
+of at most 1 ns (benches/gen_benches.py, commit ad94c0b). In the .ci/run of that commit every run
+went through except the wake run at fs, which stopped 1.45 ns after the RCLK edge at 220 ns, at a
+search strobe, with "cause unrecorded"; run by hand on the same deck it stopped at the same point,
+while without the tighter tolerance, with KLU added, or with a 100 ps delay on the logic's input
+bridges it ran through. The wake deck adds KLU (commit ade7cce), which ran its five corners
+through with READY within 0.01 ns of the CI run's, so two solver sets remain. Its cost, from runs on the same eight
+cores with seven other runs beside each: the capture run at tt took 15.2 minutes against 12.7
+without the tighter tolerance, and an offset sample 8.8 to 9.4 minutes against 7.1 to 7.2 with six
+runs beside it. No cause was found for the two remaining collapses, so the tolerance stands in for
+a mend.
+
+6.10 A step limit on blk_rtime
+------------------------------
+
+A longest step of 20 ps added to blk_rtime to shorten it made its run at ss stop at 75 ns, on the
+current of its VDDP source, and sense_enable went unmeasured, which also left the planted replica
+fault with nothing to catch. blk_rtime runs without the step limit again.
 
 7. Layout
 =========

@@ -331,3 +331,103 @@ which run on the extracted column.
        1.32 V, and the reverse.
      - Worst residual 9.34 and 7.36 mV trimmed at 1.08 V and read at 1.32 V, 7.53 and 5.03 mV the reverse, against 12 mV (schematics, signoff sim of commit b3230c1); the same runs on the extracted column stopped at their 45-minute limit beside CI and have not been repeated
 
+
+4. Repairs of the built macro
+=============================
+
+A review of the built macro found the following faults on cases that its benches did not hold,
+and set the CI run a budget of 140 run-minutes. Each repair below names the run that shows it and
+its result. "CI run" here is the .ci/run of commit ad94c0b in a clean clone with an empty HOME on
+2026-12-22; block benches are schematic runs made with signoff sim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 36 34
+
+   * - Item
+     - Fault
+     - Repair and run
+     - Result
+   * - 1
+     - Runt EN pulses (R24). An EN low pulse of 4.75 to 6.5 ns at ff (6.5 to 7 ns at tt, 8 to
+       10 ns at ss) started a power-down but cleared the release ramp only in part, so RESET_N
+       came back 9.6 to 47 ns after EN in place of the full delay.
+     - A regenerative sleep decision in dg_power (design failures 3.8). blk_enpulse runs EN low
+       pulses of 1 to 25 ns at every corner, in 0.1 ns steps from 4 to 6.5 ns, where every
+       corner's decision now lies, and in 0.5 to 1 ns steps across the old windows at tt and
+       ss, and counts every pulse that neither keeps the wake state nor restarts the full delay,
+       that leaves RESET_N or ISO between 10 and 90 % of VDD for longer than twice its own edge,
+       or that releases with VDDP under 95 % (en_pulse_outcomes row, in CI).
+     - en_pulse_outcomes 0 at tt, ss, ff, sf and fs (CI run). Longest pulse kept 4.2 ns at ff to
+       5.9 ns at ss, shortest restarting pulse 4.3 to 6.0 ns, full delay 57.8 to 83.8 ns.
+       Datasheet section 3.4
+   * - 2
+     - EVT width (R25). A falling EVT ends the write pulse through the series device that holds
+       SB low; the margin of a 2 ns EVT over the natural close was not given.
+     - blk_oneshot adds an event with EVT high for 1 ns and times the cut from EVT falling to
+       WWL falling; the margin is 2 ns plus the cut less the natural close. Run at the five
+       corners and the five crossings of benches/crossings.toml (signoff sim, commit ad94c0b).
+     - Smallest margin 0.14 ns at fs, 1.08 V, 85 C, where the pulse closes 2.24 ns after the
+       event and a falling EVT cuts it 0.38 ns after its edge; 0.37 ns at ff_low, 0.44 ns at
+       ss, 1.08 V, -20 C (close 2.03 ns), up to 0.98 ns at ff_cold. A 2 ns EVT still gives the
+       full pulse at every corner and crossing. Datasheet sections 3.1 and 3.2
+   * - 3
+     - Q hold (R26). The datasheet's 1.14 ns came from ff, 85 C; at ff, 1.32 V, -20 C Q moved
+       1.038 ns after RCLK.
+     - Capture bench at ff with --at temp=-20 (signoff sim, commit ade7cce), beside the CI run's
+       five corners.
+     - 1.04 ns at ff, 1.32 V, -20 C; 1.14 to 2.56 ns at the five corners of the CI run. The
+       timing table gives at least 1.04 ns (datasheet sections 3.2 and 4)
+   * - 4
+     - ARM ahead of READY (R27). The datasheet said about 1 ns.
+     - The arm bench prints the lead of ARM over READY at half supply and the earliest event
+       that was captured (CI run at ss, ff and sf).
+     - ARM leads READY by 1.67 ns at ss, 1.36 ns at sf and 0.91 ns at ff, and 0.76 ns at ff,
+       -20 C (signoff sim of commit ade7cce); the earliest captured events came 0.96, 0.52, 0.42
+       and 0.20 ns before READY. Datasheet section 3.3
+   * - 5
+     - Residuals past half a step (R28). The datasheet said every trip point ends within half a
+       step of TM; eight further samples gave up to 6.09 mV at tt.
+     - The half-step statement is replaced by the measured spread and its reasons: the
+       quantisation of one tap step, the kick difference at the search inputs (blk_colkick, up
+       to 4.4 mV at tt and 10 mV at ss), the mismatch of the taps and noise.
+     - Not removed. CI run, eight samples at tt: 64 residuals from -5.60 to +5.42 mV, mean
+       -0.04 mV, standard deviation 2.96 mV, three past 5 mV; datasheet section 3.3 gives them
+       and their reasons. The review's eight further samples were not rerun
+   * - 6
+     - VDDP droop (R29). Sixteen writes at once pull VDDP down about twice the 14.7 mV of the
+       power bench.
+     - The arm bench's sixteen-write step prints the droop (CI run at ss, ff and sf, and the arm
+       bench at ff with --at temp=-20, signoff sim of commit ade7cce).
+     - 28.3 mV at ff, 1.32 V, 85 C, 27.1 mV at ff, -20 C, 22.0 mV at ss and 21.6 mV at sf, against
+       14.8 mV from the power bench; the README gives the worst case
+   * - 7
+     - RBL above VDD (R30). At fs RBL stood at 1.085 to 1.098 V at SAE.
+     - Column bench at fs with four extra measures in a scratch copy (design failures 5.8).
+     - The precharge device's channel charge and gate overlap as PRE_N rises, with PRE_N over
+       the supply; the search sees the same step and the trim takes it in. No change
+   * - 8
+     - Absolute paths in the header of doc/capture_sweep.csv.
+     - measure/sweep_table.py names each run folder from the project's root, and from the
+       build folder for a run made in another clone (commit 94fc572).
+     - The committed table names only relative folders; tests/test_sweep.py checks the header
+   * - 9
+     - make typical printed nothing for 11 minutes.
+     - Every make target that runs benches prints what it runs, at which corners, and its
+       expected CPU and wall minutes before it starts.
+     - make typical, wake, corners, mismatch, model-check, crossings, sweep, flow, pytest and
+       signoff print their line first
+   * - 10
+     - Four solver sets found by trial, and step collapses that moved with the stimulus.
+     - The collapse on the VDDP ramp came from the eight sense-latch outputs, which have no
+       reset and rose balanced at mid-supply into the Gray-to-binary tree; ISO now holds the
+       tree's inputs low until the release (dg_g2b, XMCL0 to XMCL7). One solver set for every
+       macro deck (design failures 6.9).
+     - Gear, truncation tolerance 1, relative tolerance 5e-4, 10 aF from every node and 1 ns
+       steps in every macro deck, blk_enpulse and the model bench. The wake deck adds KLU, after
+       its run at fs stopped in the CI run, so two sets remain. Costs in datasheet section 7;
+       ci_time stays pending
+   * - 11
+     - Read clock at 100 MHz.
+     - A trial at ss with RCLK at 100 MHz throughout.
+     - Not adopted: datasheet section 4 gives the reasons; RCLK stays 10 to 50 MHz

@@ -5,8 +5,9 @@
 
 Usage: python3 -m measure.bench_times FOLDER [FOLDER ...]
 FOLDER is a signoff output folder (build/signoff/NAME, or the --out of signoff sim). Every run
-there has its own folder holding run.log.cmd, written as the run starts, and run.log, which the
-run writes to its end, so a run's minutes are the time between the two files' last changes.
+there has its own folder holding run.log.cmd (command.log.cmd for a command bench), written as
+the run starts, and run.log (command.log), which the run writes to its end, so a run's minutes
+are the time between the two files' last changes.
 Runs are grouped by the folder above their corner folder (spec/BENCH, or a planted fault's).
 With at most one run a core these are close to each run's CPU minutes; with more runs than
 cores they are longer.
@@ -26,13 +27,14 @@ def runs_of(folder):
     if not folder.is_dir():
         raise TimesError(f"{folder}: no such folder")
     found = []
-    for command in sorted(folder.rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = sorted(list(folder.rglob("run.log.cmd")) + list(folder.rglob("command.log.cmd")))
+    for command in commands:
+        log = command.with_name(command.name[:-len(".cmd")])
         if not log.is_file():
-            raise TimesError(f"{command.parent}: run.log.cmd without run.log")
+            raise TimesError(f"{command.parent}: {command.name} without {log.name}")
         minutes = (log.stat().st_mtime - command.stat().st_mtime) / 60.0
         if minutes < 0:
-            raise TimesError(f"{command.parent}: run.log is older than run.log.cmd")
+            raise TimesError(f"{command.parent}: {log.name} is older than {command.name}")
         corner = command.parent
         found.append((str(corner.parent.relative_to(folder)), corner.name, minutes))
     if not found:
