@@ -132,7 +132,7 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@echo "make $@: signoff run of each configuration in signoff/: every row at its corners and samples, the drawing checks and the planted faults; expect about 320 CPU minutes and 50 minutes of wall time on 8 cores"
+	@echo "make $@: signoff run of each configuration in signoff/: every row at its corners and samples, the drawing checks and the planted faults; expect about 300 CPU minutes and 47 minutes of wall time on 8 cores"
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -350,9 +350,15 @@ CI run, with the Python tests, the drawing, DRC, LVS and extraction, took 49.6 m
 and 322.2 minutes of user CPU time on a clean clone on eight cores, against the plan's 140
 run-minutes and 30 minutes (ci_time, which stays in the pending list with its attempts and the
 floor that the rows' own reads set). The wake run at fs stopped there at 221.4 ns with "timestep
-too small", so that CI run ended SIGNOFF FAIL on wake_up, which lost its fs run (every other
-row was met and the four planted faults were caught); the wake deck then took KLU, and its signoff sim at all five corners on commit ade7cce
-is the wake run of section 8.
+too small", so that CI run ended SIGNOFF FAIL on wake_up, which lost its fs run (every other row
+was met and the four planted faults were caught); the wake deck then took KLU, and its signoff sim
+at all five corners on commit ade7cce is the wake run of section 8. The .ci/run of commit 6a36856,
+which holds the decks of ade7cce and the documents before their last figures, ran on a clean clone
+with an empty HOME with no other work on the machine: every row met, wake_up 242.884 ns at ss,
+every other figure as in the CI run to the printed digit, the four planted faults caught and
+SIGNOFF PASS for both configurations, in 46.7 minutes of wall time, 302.2 minutes of user CPU time
+and 307.6 run-minutes (capture 12.4 to 14.1 minutes a run, offset 7.9 to 8.2, sequence 16.4 to
+16.5, pattern 13.8 to 14.1, power 12.7, read 6.5 to 7.6, wake 2.5 to 3.3, model 3.7 to 13.5).
 
 Against the CI run of commit c91b0b8 (about 250 run-minutes with the old solver sets, 41.6
 minutes of wall time) the one solver set costs time: capture took 13.1 to 14.6 minutes a run

@@ -35,7 +35,9 @@ on 2026-12-22, except the wake rows, which come from the wake run: signoff sim o
 all five corners on commit ade7cce. In the CI run the wake run at fs stopped with "timestep too
 small" at a search strobe, so its last line was SIGNOFF FAIL on wake_up alone; commit ade7cce adds
 KLU to the wake deck and changes nothing else, and every other row was met and all four planted
-faults were caught in the CI run. The open items are in `signoff/pending`. In these runs every
+faults were caught in the CI run. The `.ci/run` of commit 6a36856, with these decks,
+ended SIGNOFF PASS for both configurations with the same figures (datasheet section 7). The open
+items are in `signoff/pending`. In these runs every
 macro bench simulates the column slice extracted from its
 drawing (dg_column, with its sixteen cells, write driver, precharge, tap selector and latch, and
 their wire capacitance) and every other block from its schematic; signoff's own table calls such a
@@ -155,7 +157,7 @@ other runs, at or above its CPU time. The same decks ran about 1.5 times slower 
 | `make flow` | 1 | 1.3 | dg_trim through OpenROAD on two threads |
 | `make crossings` | about 340 | about 45 on eight cores | eleven block benches at six crossings, timed on 2026-12-21 with the solver settings of then; blk_power now takes 2.4 to 2.7 minutes a crossing (signoff sim of commit ade7cce) |
 | `make sweep` | about 350, estimated as 25 runs of about a capture run each | about 45, estimated | five capture runs at five corners (section 11 of the datasheet); not run with the present decks |
-| `make test` | 322 of user CPU time, 343 run-minutes | 49.6 | pytest and `signoff run` of both configurations (CI) |
+| `make test` | 302 of user CPU time, 308 run-minutes (322 and 343 in the CI run above, beside trial runs) | 46.7 (49.6) | pytest and `signoff run` of both configurations (the `.ci/run` of 6a36856) |
 
 ## Contents
 
