@@ -58,8 +58,8 @@ any corner: the pulse closes at most 2.24 ns after the event (fs, 1.08 V, 85 C),
 EVT would end it 0.38 ns after its edge there, at 2.38 ns, a margin of 0.14 ns. The margin is
 0.37 ns at ff_low (1.08 V, 85 C), 0.44 ns at ss, 1.08 V, -20 C (close 2.03 ns, cut 0.46 ns),
 0.48 ns at ss_hot, 0.61 to 0.64 ns at tt and sf, 0.70 ns at ff and ff_wcs and 0.98 ns at ff_cold
-(blk_oneshot, which times the cut on an event with EVT
-high for 1 ns; signoff sim of benches/crossings.toml at the five corners and the five crossings,
+(blk_oneshot on schematics, which times the cut on an event
+with EVT high for 1 ns; signoff sim of benches/crossings.toml at the five corners and the five crossings,
 commit ad94c0b).
 
 3.2 Read
@@ -74,7 +74,8 @@ bits to binary, and always-on output gates drive Q.
 Q keeps the previous read for a hold time after RCLK rises and is invalid from then until the
 access time, because bits of the XOR tree can swing to the other rail and back while the levels
 below them settle. The shortest hold is 1.04 ns, at ff, 1.32 V, -20 C, the fastest crossing
-(signoff sim of the capture bench at ff with --at temp=-20 on commit ade7cce); the CI run's
+(signoff sim of the capture bench on the extracted column at ff with --at temp=-20 on commit
+ade7cce); the CI run's
 capture bench gives 1.14 ns at ff, 85 C, 1.55 ns at tt, 2.07 ns at sf, 1.99 ns at fs and 2.56 ns
 at ss.
 
@@ -133,7 +134,7 @@ which fits the sleep decision's hold of section 3.4). READY is taken from ARM th
 threshold lies above the trip of the one-shots' arm latches, so when READY rises every one-shot is
 already armed. ARM crosses half supply 1.67 ns before READY at ss, 1.36 ns at sf, 0.91 ns at ff
 and 0.76 ns at ff, 1.32 V, -20 C, and the earliest event that was captured came 0.96, 0.52, 0.42
-and 0.20 ns before READY there (arm bench in the CI run at ss, sf and ff, and signoff sim of the
+and 0.20 ns before READY there (arm bench on the extracted column in the CI run at ss, sf and ff, and signoff sim of the
 arm bench at ff with --at temp=-20 on commit ade7cce; events stepped in 0.5 ns steps from about
 4.4 ns before to 3 ns after READY). An event up to that lead before READY may therefore already be
 captured, earlier ones are ignored, and every event after READY is captured.
@@ -161,7 +162,8 @@ kept. A pulse from the shortest restarting width on powers the periphery down an
 full release delay and the whole wake-up. Once taken, the decision holds after EN rises until the
 ramp has discharged through the lower threshold, which outlasts the clearing of the release
 ramp, so no pulse leaves the release part-way. The following table gives both widths at the five
-corners (blk_enpulse in the CI run, EN low pulses of 1 to 25 ns, 0.1 ns apart from 4 to 6.5 ns).
+corners (blk_enpulse on schematics in the CI run, EN low pulses of 1 to 25 ns, 0.1 ns apart from 4 to
+6.5 ns).
 No pulse had another outcome, no release came with VDDP under 95 % of VDD, and RESET_N and ISO
 never dwelt between 10 and 90 % of VDD for longer than twice their own edge (en_pulse_outcomes
 row).

@@ -380,8 +380,9 @@ its result. "CI run" here is the .ci/run of commit ad94c0b in a clean clone with
        timing table gives at least 1.04 ns (datasheet sections 3.2 and 4)
    * - 4
      - ARM ahead of READY (R27). The datasheet said about 1 ns.
-     - The arm bench prints the lead of ARM over READY at half supply and the earliest event
-       that was captured (CI run at ss, ff and sf).
+     - The arm bench on the extracted column prints how long before READY the ARM pin crosses
+       half supply, and the offset from READY of the earliest stepped event that stored a new
+       code (CI run at ss, ff and sf).
      - ARM leads READY by 1.67 ns at ss, 1.36 ns at sf and 0.91 ns at ff, and 0.76 ns at ff,
        -20 C (signoff sim of commit ade7cce); the earliest captured events came 0.96, 0.52, 0.42
        and 0.20 ns before READY. Datasheet section 3.3

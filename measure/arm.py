@@ -109,10 +109,12 @@ def analyse(waves, case):
     droop = before - float(waves["vddp"][inside].min())
 
     captured = [offsets[word] for word in offsets if figures[f"word{word}_outcome"] == CAPTURED]
+    if not captured:
+        raise MeasureError("no stepped event was captured, so the earliest capture is undefined")
     return {"order_errors": corrupt + missed, "corrupt_words": corrupt, "missed_after_ready": missed,
             "simultaneous_error_counts": worst, "ready_after_rdyi_ns": (ready - float(rdyi[0])) * 1e9,
             "arm_lead_ns": (ready - float(arm_half[0])) * 1e9,
-            "earliest_capture_ns": min(captured) * 1e9 if captured else 0.0,
+            "earliest_capture_ns": min(captured) * 1e9,
             "simultaneous_droop_mv": droop * 1e3,
             "arm_top_after_ready_ns": (float(arm_top[0]) - ready) * 1e9, "runt_pulses": runts,
             "first_offset_ns": min(offsets.values()) * 1e9, "last_offset_ns": max(offsets.values()) * 1e9,

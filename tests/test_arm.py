@@ -220,3 +220,11 @@ def test_deck_preloads_every_cell_and_names_them_as_the_case():
                 assert f"v({case['storage'].format(column=column, word=word, side=side)})=" in deck
     assert deck.count(".ic ") == 16 + 1
     assert "dg_trim_io.spice" not in deck and "d_cosim" not in deck
+
+
+def test_no_capture_fails_rather_than_giving_zero():
+    # every stepped word keeps its preload, so the earliest capture has no value
+    _, case = scenario()
+    kept = {item["word"]: to_binary(case["preload_gray"][item["word"]]) for item in case["steps"]}
+    with pytest.raises(MeasureError, match="no stepped event was captured"):
+        arm.analyse(*scenario(stored=kept))

@@ -85,7 +85,7 @@ trim search inverted (logic_bench) and the SAE replica capacitor drawn too long 
 
 The worst VDDP droop is that of sixteen writes at once: 28.3 mV at ff, 1.32 V, 85 C, 27.1 mV at
 ff, 1.32 V, -20 C (signoff sim of the arm bench with --at temp=-20 on commit ade7cce), 21.6 mV at
-sf and 22.0 mV at ss, against the 14.8 mV of the power bench's reads at tt with one capture a
+sf and 22.0 mV at ss, all on the extracted column, against the 14.8 mV of the power bench's reads at tt with one capture a
 word. The arm bench's sixteen-write step prints it.
 
 Outside CI, `make sweep` ran the capture sweep on the extracted column at every corner, five runs
