@@ -857,8 +857,9 @@ def blk_enpulse():
         time += width + ENPULSE_GAP
     stop = time
 
-    shots = "".join(f"Xshot{word} 0 ARM ISO WWL{word} VDDP 0 dg_oneshot\nCwwl{word} WWL{word} 0 6f\n"
-                    for word in range(ENPULSE_SHOTS))
+    shots = "* whole one-shots, each wordline with the 6 fF wire of blk_oneshot's CWWL\n" + "".join(
+        f"Xshot{word} 0 ARM ISO WWL{word} VDDP 0 dg_oneshot\nCwwl{word} WWL{word} 0 6f\n"
+        for word in range(ENPULSE_SHOTS))
     others = 16 - ENPULSE_SHOTS
     latches = "".join(f"XD{bit} D{bit} VDD VDDP 0 sg13g2_inv_1\n" for bit in range(8))
     loads = "\n".join(f"Cl_{pin.lower()} {pin} 0 10f" for pin in OUTPUTS)

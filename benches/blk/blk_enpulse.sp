@@ -13,6 +13,7 @@
 Vdd VDD 0 {vdd}
 Xdut EN RDYI QEN B0 B1 B2 B3 B4 B5 B6 B7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY ARM ISO RESET_N VDDP VDD 0 dg_power
 Xg2b D0 D1 D2 D3 D4 D5 D6 D7 B0 B1 B2 B3 B4 B5 B6 B7 ISO VDDP 0 dg_g2b
+* whole one-shots, each wordline with the 6 fF wire of blk_oneshot's CWWL
 Xshot0 0 ARM ISO WWL0 VDDP 0 dg_oneshot
 Cwwl0 WWL0 0 6f
 Xshot1 0 ARM ISO WWL1 VDDP 0 dg_oneshot
