@@ -25,7 +25,8 @@ The pins are listed in the following table.
 Pin            Dir    Function
 ============== ====== ================================================================================
 VDD, VSS       supply 1.08 to 1.32 V. The array and the sequencer are always on
-EN             in     High wakes the macro, low powers the periphery down (section 3.4)
+EN             in     High wakes the macro, low powers the periphery down (section 3.4). EN must rise
+                      only once VDD is within 1.08 to 1.32 V
 RCLK           in     Read clock, at most 50 MHz. Every rising edge after READY reads RADDR. It also
                       clocks the wake-up search and must run during wake-up
 RADDR[3:0]     in     Read address (A0 to A3 in the netlist), set up 1 ns before RCLK rises and held
@@ -108,7 +109,10 @@ strobes, which the read strobe does not repeat exactly (blk_colkick on the extra
 rms (section 10.3). All of it stays within the 12 mV of residual_offset. CAL then falls and READY
 rises one cycle later. The write bitlines are held still while CAL is high, so the running counter
 cannot couple onto the bitlines during the search. A trim is valid for the supply at which it was
-made, and a change of supply asks for a new wake-up. Trimmed at 1.08 V and read at 1.32 V, the
+made, and a change of supply asks for a new wake-up. This includes power-up. With EN high while
+VDD ramps, the search runs below 1.08 V, READY can rise before VDD is in range, and the trim fails
+the residual_offset limit at full supply. EN must then be taken low for at least 6.0 ns and high
+again once VDD is in range. Trimmed at 1.08 V and read at 1.32 V, the
 worst residual of two mismatch samples at tt is 9.34 and 7.36 mV, and trimmed at 1.32 V and read at 1.08 V
 7.53 and 5.03 mV (offset_supply_up and offset_supply_down benches, outside CI, on schematics, signoff sim of commit b3230c1 with two samples and --at vdd=1.08 or 1.32; the same runs on the extracted column stopped at their 45-minute limit while CI ran beside them and have not been repeated).
 

@@ -432,3 +432,8 @@ its result. "CI run" here is the .ci/run of commit ad94c0b in a clean clone with
      - Read clock at 100 MHz.
      - A trial at ss with RCLK at 100 MHz throughout.
      - Not adopted: datasheet section 4 gives the reasons; RCLK stays 10 to 50 MHz
+   * - 12
+     - EN high while VDD ramps trims below 1.08 V, and the trim fails residual_offset at full
+       supply.
+     - Datasheet sections 2 and 3.3: EN rises only once VDD is in range.
+     - Documents only; no project bench powers up with EN high.
