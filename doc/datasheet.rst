@@ -111,8 +111,8 @@ rises one cycle later. The write bitlines are held still while CAL is high, so t
 cannot couple onto the bitlines during the search. A trim is valid for the supply at which it was
 made, and a change of supply asks for a new wake-up. This includes power-up. With EN high while
 VDD ramps, the search runs below 1.08 V, READY can rise before VDD is in range, and the trim fails
-the residual_offset limit at full supply. EN must then be taken low for at least 6.0 ns and high
-again once VDD is in range. Trimmed at 1.08 V and read at 1.32 V, the
+the residual_offset limit at full supply. EN must then be taken low for at least 6.0 ns (section 3.4)
+and high again once VDD is in range. Trimmed at 1.08 V and read at 1.32 V, the
 worst residual of two mismatch samples at tt is 9.34 and 7.36 mV, and trimmed at 1.32 V and read at 1.08 V
 7.53 and 5.03 mV (offset_supply_up and offset_supply_down benches, outside CI, on schematics, signoff sim of commit b3230c1 with two samples and --at vdd=1.08 or 1.32; the same runs on the extracted column stopped at their 45-minute limit while CI ran beside them and have not been repeated).
 
@@ -365,6 +365,13 @@ every other figure as in the CI run to the printed digit, the four planted fault
 SIGNOFF PASS for both configurations, in 46.7 minutes of wall time, 302.2 minutes of user CPU time
 and 307.6 run-minutes (capture 12.4 to 14.1 minutes a run, offset 7.9 to 8.2, sequence 16.4 to
 16.5, pattern 13.8 to 14.1, power 12.7, read 6.5 to 7.6, wake 2.5 to 3.3, model 3.7 to 13.5).
+The .ci/run of commit 7c0a5e6, whose decks differ from those of 6a36856 only in a comment of the
+blk_enpulse deck, ran the same way: SIGNOFF PASS for both configurations, 230 Python tests passed,
+the four planted faults caught, and every row's figures the same as in the README's results table
+to the printed digit (signoff's report, and the offset runs' logs for offset_before_trim), in 51.5
+minutes of wall time, 350.7 minutes of user CPU time and 355.5 run-minutes (capture 15.7 to 17.5
+minutes a run, offset 9.2 to 10.3, sequence 15.5 to 16.2, pattern 14.4 to 15.1, power 14.5, read
+7.8 to 9.0, wake 3.7 to 3.9, model 4.3 to 15.9).
 
 Against the CI run of commit c91b0b8 (about 250 run-minutes with the old solver sets, 41.6
 minutes of wall time) the one solver set costs time: capture took 13.1 to 14.6 minutes a run
